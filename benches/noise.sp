@@ -1,0 +1,105 @@
+noise: readout-chain noise at the column input, estimate from .noise
+* ============================================================================
+* noise.sp  Readout-chain noise estimate, reset and amplify phases
+* ============================================================================
+* ngspice has no periodic noise analysis, so the switched stage is taken in
+* its two phases, each held by DC levels, and the figure is an estimate. When
+* the reset switch opens, CS freezes the noise of X against VREFC, which
+* reaches OUT with the gain of four, as a column signal would. The noise of
+* the amplify phase is sampled at OUT by the next stage. Both are integrated
+* from 1 kHz, below which the calibration at each wake-up removes the drift,
+* to 1 GHz, and summed in power at the column input. The pixel's own reset
+* noise is left out, so PD is held through a noiseless 1 TOhm.
+
+.include $ROOT/benches/lib/bench_sources.inc
+.include $ROOT/benches/lib/column_line.inc
+
+.param rst_on = 1
+.param shift  = 0
+
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
+VDDA   vdda   0  {vdd}
+VBENCH vbench 0  {vdd}
+VEN    en_s   0  {vdd}
+REN    en_s   en 1k
+XIREF  iref vbench bench_iref
+XBIAS  vdda 0 iref en ib_col ib_ota1 ib_ota2 ib_dac ib_cmp bias_gen
+XDCMP  ib_cmp ib_cmp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ comparator's diode
+
+* ----------------------------------------------------------------------------
+* Phase controls and trim code 16
+* ----------------------------------------------------------------------------
+VRSTPH rstph_s 0  {vdd * rst_on}
+RRSTPH rstph_s rstph 1k
+VAMP   amp_s   0  {vdd * (1 - rst_on)}
+RAMP   amp_s   amp   1k
+RCAL   cal     0     1k
+RD0    d0      0     1k
+RD1    d1      0     1k
+RD2    d2      0     1k
+RD3    d3      0     1k
+VD4    d4_s    0  {vdd}
+RD4    d4_s    d4    1k
+
+* ----------------------------------------------------------------------------
+* Active and reference pixels on their columns
+* ----------------------------------------------------------------------------
+VSEL   sel     0  {vdd}
+VRST   rst     0  0
+VHOLD  hold    0  dc 1.2 ac 1
+RHOLD  hold    pd   1T noisy=0
+RHOLDR hold    pdr  1T noisy=0
+XPIX   vdda 0 vdda rst sel pd pixtop pixel3t
+XPD    0 pd sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
+XLINE  pixtop col vdda 0 column_line
+XLOAD  col ib_col en 0 column_load
+XPIXR  vbench 0 vbench rst sel pdr reftop pixel3t
+XPDR   0 pdr sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
+XLINER reftop vrefc vbench 0 column_line
+IHALF  hdiode 0 0.5u
+XMHD   hdiode hdiode vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHO   ibref  hdiode vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLOADR vrefc ibref vbench 0 column_load
+
+* ----------------------------------------------------------------------------
+* Gain stage leaf blocks, wired as in the gain stage
+* ----------------------------------------------------------------------------
+* X has no DC path in amplify, so a noiseless 1 GOhm from OUT through
+* VSHIFT sets its level. Its pole lies below 1 kHz.
+XVCM   vcm bench_vcm
+Xota   vdda 0 vcm x out ib_ota1 ib_ota2 en trima trimb ota
+Xdac   vdda 0 ib_dac en d0 d1 d2 d3 d4 trima trimb trim_dac
+Xsc    vdda 0 col vrefc x out rstph amp cal sc_network
+VSHIFT out fb {shift}
+RFB    fb  x  1G noisy=0
+XNEXT  out vdda bench_next_stage
+
+.control
+set num_threads=1
+option sparse
+
+* reset phase, X against VREFC
+noise v(x, vrefc) vhold dec 20 1k 1g
+setplot noise2
+let reset_sampled = onoise_total
+setplot const
+let reset_sampled_uv = 1e6 * noise2.reset_sampled
+
+* amplify phase, OUT placed near full light
+alterparam rst_on = 0
+alterparam shift = 0.9
+reset
+noise v(out) vhold dec 20 1k 1g
+setplot noise4
+let amplify_out = onoise_total
+setplot const
+let amplify_out_uv = 1e6 * noise4.amplify_out
+
+let amplify_input_uv = amplify_out_uv / 4
+let input_noise_uv = sqrt(reset_sampled_uv^2 + amplify_input_uv^2)
+print reset_sampled_uv amplify_out_uv amplify_input_uv input_noise_uv
+.endc
+
+.end

@@ -1,0 +1,45 @@
+#!/usr/bin/env python3
+# ============================================================================
+# post_transfer.py  Output error over the four light levels
+# ============================================================================
+
+import sys
+
+from hailux.measure import crossing, crossings, last_crossing, mean_between, output_offset, value_at, worst
+from hailux.post import report, run_dir, supply
+from hailux.waveform import WaveformError, column, read_wrdata
+
+LEVELS = 4
+WINDOW = 0.2e-6      # sample averaged over 200 ns ahead of the frame's end
+MARGIN = 0.1e-6      # window ends this long before EN falls
+AHEAD = 20e-9        # reference read this long before the amplify edge
+
+
+def main():
+    table = read_wrdata(run_dir() / "transfer.txt")
+    time = column(table, "time")
+    threshold = supply() / 2
+    readies = crossings(time, column(table, "v(ready)"), threshold, "rise")
+    if len(readies) != LEVELS:
+        raise WaveformError(f"{len(readies)} READY edges, expected {LEVELS}")
+
+    errors = []
+    for level, ready in enumerate(readies):
+        amplify = last_crossing(time, column(table, "v(amp)"), threshold, "rise", before=ready)
+        vrefc = value_at(time, column(table, "v(vrefc)"), amplify - AHEAD)
+        stop = crossing(time, column(table, "v(en)"), threshold, "fall", after=ready) - MARGIN
+        start = stop - WINDOW
+        out, vcm, col = (mean_between(time, column(table, f"v({name})"), start, stop)
+                         for name in ("out", "vcm", "col"))
+        error = output_offset(out, vcm, vrefc, col)
+        errors.append(error)
+        report(f"error_level{level}_mv", error * 1e3)
+        report(f"swing_level{level}_mv", (vrefc - col) * 1e3)
+        if level == 0:
+            report("vrefc_minus_col_dark_mv", (vrefc - col) * 1e3)
+
+    report("error_mv", abs(worst(errors)) * 1e3)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,130 @@
+.. ============================================================================
+.. design_notes.rst  Design failures met, with cause and fix
+.. ============================================================================
+
+=====================
+Hailux design notes
+=====================
+
+Each note below records a failure met while the blocks and benches were
+designed, its cause and the fix. Figures are schematic simulations at the
+corner named.
+
+1 Pixel and column
+==================
+
+1.1 Dark column too low at ss_cold
+----------------------------------
+
+With a w 4 um follower the dark column at ss_cold sat at 0.467 V, leaving
+177 mV across the sink, because the lvt follower at 1.5 uA with body effect
+runs in moderate inversion. A w 8 um follower gives 0.508 V and 220 mV of
+headroom (column_headroom, ss_cold). A larger or shorter reset device
+lowered the reset level through more PD capacitance and feedthrough, so it
+stays w 1 um, l 0.5 um.
+
+1.2 Soft-reset level scattered with the time step
+-------------------------------------------------
+
+At the default relative tolerance and a 20 ns step the PD level at the end
+of reset jumped by up to 7 mV from frame to frame, because the subthreshold
+tail of a soft reset is sensitive to integration error. The pixel benches
+run at reltol 1e-4 with a 5 ns maximum step, which holds the scatter under
+0.1 mV.
+
+1.3 Unequal bench currents on the reference column
+--------------------------------------------------
+
+A w 2 um output from a w 4 um, l 2 um bench mirror gave 0.667 uA where
+0.5 uA was meant, and put a false 10 mV offset between the columns. The
+reference column now has its own 0.5 uA reference and a matched w 2 um,
+l 4 um pair.
+
+1.4 Dark reference climbing from frame to frame
+-----------------------------------------------
+
+A soft reset ends in subthreshold, so a pixel without photocurrent starts
+each reset where the last one ended and climbs. Ten frames at ss_cold lifted
+the dark reference by 41 mV on PD and 35 mV on its column (about 140 mV at
+OUT), while the lit pixel stayed within 2 mV (column_frames before the fix).
+The pixel's reset drain became its own row line (VRST), and every reset now
+starts with a flush: VRST is held low for the first 0.3 us of a 1.3 us RST
+pulse, then the soft reset runs for 1 us. The climb fell to under 0.01 mV
+(column_frames, ss_cold), and the own row reference_drift holds it.
+
+1.5 Reference column loaded by CS during the pixel reset
+--------------------------------------------------------
+
+With the pixels' reset ending while the stage was already in its reset phase,
+CS hung on VREFC but not on COL. The two followers then coupled different
+amounts of the RST edge back into their photodiodes, and the dark frame of
+column_transfer showed VREFC 15 mV above COL at tt. The testbenches now
+reset the pixels before EN rises, as a frame's reset row would, and the
+reference column's sink follows BIAS_EN like the active one. The full-light
+sample error at tt fell from 2.1 mV to 0.3 mV (wakeup).
+
+2 OTA and trim DAC
+==================
+
+2.1 Pair transconductance below budget
+--------------------------------------
+
+The composite lvt pair gives about 22 uS per side (gm/I near 17), not the
+31 uS of a pair deep in weak inversion. With a 1 pF Miller capacitor the
+amplify-phase crossover was only 0.7 MHz, too slow for 2 us of settling.
+The Miller capacitor was cut to 0.6 pF, which gives a GBW of 5.6 MHz and
+about 4 V/us of slew while the reset-phase phase margin stays above 65
+degrees (ota_ac, gain_loop, every corner).
+
+2.2 DC gain short of 90 dB at tt
+--------------------------------
+
+The short upper devices of the second stage and of its pfet load limited the
+output resistance, worst at OUT 1.3 V (89.2 dB). Lengthening the
+second-stage upper nfet to 0.75 um and the load's upper pfets to 1 um, with
+the aspect ratios kept, raised the worst level to 93.4 dB (ota_ac, tt). The
+reset-phase phase margin fell by about 4 degrees.
+
+2.3 Leakage of minimum-length logic in power-down
+-------------------------------------------------
+
+A minimum-length off pfet leaks about 40 nA at ff, 1.98 V and 85 C. The trim
+DAC's steering inverters spent 188 nA in power-down, and the capacitor
+network's switch drivers 244 nA (supply, ff_hot). Every logic device in
+these blocks is now 0.5 um long, which brought the DAC to 4 nA and the
+network under 1 nA.
+
+3 Benches and measurements
+==========================
+
+3.1 Scratch runs differed from the sign-off runs
+------------------------------------------------
+
+Early scratch runs of the OTA differed from signoff's by about 2.5 dB of
+gain, because signoff runs ngspice with its HSPICE compatibility mode
+(ngbehavior hsa) and the scratch runs did not. Scratch runs now use the
+same settings, and every recorded figure comes from signoff.
+
+3.2 Pixel leakage taken for unsettled output
+--------------------------------------------
+
+The wake-up time was first taken from OUT alone. OUT follows the column's
+slow droop from photodiode leakage (about 0.7 mV/us at tt), so it never
+stayed within 1 mV of its final value. The measurement now settles the
+sample's error against its ideal, OUT - VCM - 4 (VREFC - COL), with VREFC
+taken where CS leaves it and COL followed.
+
+3.3 Reference read inside the switch's kick
+-------------------------------------------
+
+The reference level was read at the amplify edge, where the VREFC switch's
+charge injection moves it by up to 3.5 mV, which showed as a 15 mV sample
+error at ff_hot. It is now read 20 ns ahead of the edge.
+
+3.4 Full light varied with the corner
+-------------------------------------
+
+A fixed photocurrent gave a full-light swing of 206 mV at ss_cold and 300 mV
+at ff_hot, where OUT then left its linear range. The bench photocurrent now
+fades out as the column reaches the swing asked for, so full light is the
+same 245 mV at every corner.

@@ -1,0 +1,161 @@
+.. ============================================================================
+.. design_review.rst  Findings of the architecture review
+.. ============================================================================
+
+=========================
+Hailux design review
+=========================
+
+1 Method
+========
+
+The architecture was reviewed by reading and hand calculation against the
+specification before any block was designed. Each finding below was worked
+through as a concrete failing case. Two of them (the pfet thresholds of
+finding 4 and the dark column level of finding 2) were confirmed afterwards
+with single-device runs at ss, 1.62 V and -20 C. The architecture carries
+every fix. A second review of the architecture, also by reading, added the
+cases of section 3.
+
+2 First review
+==============
+
+The findings of the first review, their fixes and the runs that cover them
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A dark reference pixel held in reset settles 0.1 to 0.3 V above a
+       pulsed pixel at ss_cold, which pushes the full-light output past
+       1.7 V.
+     - serious
+     - The reference pixel receives the active pixel's RST pulse with the
+       same falling edge and has no photocurrent.
+     - wakeup (sample_error_mv at full light, every corner), column_transfer
+       (vrefc_minus_col_dark_mv at tt)
+   * - 2
+     - Without body effect the dark column was over-estimated. With it, narrow
+       devices at 3 uA leave 0.30 V dark and 0.05 V at full light, and the
+       sink leaves saturation.
+     - serious
+     - The column is budgeted at ss_cold with body effect. A wide follower in
+       weak inversion at 1.5 uA gives about 0.59 V dark. The sink is switched
+       off at its gate, never by a series switch.
+     - own row column_headroom (sink Vds - Vdsat at full light, every corner)
+   * - 3
+     - In reset CS still hangs on OUT, so the load is 2.15 to 2.4 pF instead
+       of 1.25 pF, and plain Miller compensation gives 30 to 37 degrees at
+       unity feedback. Ringing reaches OUT with a gain of four and can flip a
+       SAR decision.
+     - serious
+     - Budget 2.4 pF in reset, run the second stage at 16 uA, add a nulling
+       resistor and use two-cycle resets.
+     - gain_loop (phase_margin_amplify_deg and phase_margin_reset_deg, every
+       corner)
+   * - 4
+     - A regular pfet input pair needs 1.10 V of source-gate voltage at ss,
+       -20 C, leaving 0.22 V for the tail above VCM at 1.62 V.
+     - serious
+     - The input pair is pfet_01v8_lvt (0.64 V).
+     - ota_ac at ss_cold with tail_headroom_mv
+   * - 5
+     - All 31 DAC units entering the first stage in common mode add or remove
+       1.9 uA of a 2.5 uA tail, costing 5 dB of gain or half the slew rate.
+     - serious
+     - A fixed half-scale current of opposite polarity enters each midpoint.
+     - ota_ac at code 16 with the DAC attached, every corner
+   * - 6
+     - A trim range five times wider than needed lets the trimmed pair sit
+       61% unbalanced at ss_cold, and the 1 V step then settles in 2.3 us.
+     - serious
+     - A 2 mV step and a range of +-31 mV at 25 C, with the systematic offset
+       designed below 10 mV.
+     - gain_settle (settle_us at code 16 and at the codes that cancel
+       +-20 mV, every corner)
+   * - 7
+     - The trim step follows absolute temperature because the weak-inversion
+       pair's gm falls as UT rises, so the range shrinks by 15% cold and the
+       step grows by 20% hot.
+     - serious
+     - The range is sized at -20 C and the residual at 85 C.
+     - own row trim_reach (mean and 3 sigma of pre-trim offset over reach,
+       20 samples, every corner)
+   * - 8
+     - Five SAR decisions leave a one-sided residual of up to one step, which
+       with the old step and the comparator reaches 10.6 mV at 85 C.
+     - serious
+     - A fixed half-unit cell centres the residual, the step is 2 mV and the
+       comparator's residual after offset storage is held to 1 mV.
+     - calibrate (20 samples, every corner), own row comparator_offset
+   * - 9
+     - Clamping the IREF diode in power-down leaves the bench pushing 1 uA
+       through the clamp, twice the power-down limit, and unseen where only
+       VDDA is read.
+     - serious
+     - The IREF path is opened in power-down, and the power-down figure sums
+       VDDA and IREF.
+     - supply at ff_hot
+   * - 10
+     - A falling EN takes two to three cycles through the synchroniser while
+       the SAR continues.
+     - minor
+     - EN low forces power-down asynchronously. Only its rise is
+       synchronised.
+     - logic bench (EN dropped mid-SAR, not built yet) and reset test (not
+       built yet)
+   * - 11
+     - Sixty whole-column mismatch runs with cosimulated logic need 9 to 14
+       minutes on 8 cores against a 10 minute budget.
+     - minor
+     - Mismatch benches leave out the pixel and end right after the sample.
+     - calibrate run time in CI
+   * - 12
+     - The OTA noise sampled onto CS in the reset phase is the largest term,
+       and an amplify-phase .noise run misses it.
+     - minor
+     - The estimate sums .noise runs of both phases.
+     - noise (an estimate from .noise)
+
+3 Second review
+===============
+
+The cases of the second review and their outcome are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - No.
+     - Failing case
+     - Outcome
+     - Covered by
+   * - 1
+     - The dark reference pixel has no photocurrent, so each soft reset
+       continues from the last level and the reference climbs from frame to
+       frame, which makes lit pixels read too bright.
+     - See section 4.
+     - column_frames
+   * - 2
+     - READY rises 2.0 us after amplify starts, which leaves no margin over
+       the stage's own settling, and no row catches a sample taken before
+       OUT has settled.
+     - The wake-up figure is taken at the later of READY and a settled OUT,
+       and a row holds OUT within 1 mV of its final value from READY onwards,
+       at full light.
+     - own row ready_settled, wakeup_us
+   * - 3
+     - Trim range and comparator offset are simulated but held to no
+       requirement, so parts beyond 3.2 sigma can escape calibration.
+     - Own rows hold the pre-trim offset inside 0.75 of the trim's reach at
+       mean and 3 sigma, which keeps four sigma inside the range, and the
+       comparator offset below one measured trim step in every sample.
+     - own rows trim_reach and comparator_offset

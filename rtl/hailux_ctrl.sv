@@ -1,0 +1,195 @@
+// ============================================================================
+// hailux_ctrl.sv  Wake-up sequencer and SAR offset calibration
+// ============================================================================
+
+module hailux_ctrl (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       EN,
+    input  logic       COMP,
+    output logic       BIAS_EN,
+    output logic       RSTPH,
+    output logic       AMP,
+    output logic       CAL,
+    output logic       AZ,
+    output logic       LATCH,
+    output logic [4:0] TRIM,
+    output logic       READY
+);
+
+    // ------------------------------------------------------------------------
+    // Sequence lengths in clock cycles
+    // ------------------------------------------------------------------------
+
+    localparam int START_CYCLES    = 8;
+    localparam int AUTOZERO_CYCLES = 2;
+    localparam int BIT_RESET       = 2;
+    localparam int BIT_AMPLIFY     = 2;
+    localparam int BIT_CYCLES      = BIT_RESET + BIT_AMPLIFY + 1;
+    localparam int SAMPLE_RESET    = 2;
+    localparam int SAMPLE_AMPLIFY  = 10;
+    localparam int SAMPLE_CYCLES   = SAMPLE_RESET + SAMPLE_AMPLIFY;
+
+    localparam logic [4:0] TRIM_MID = 5'b10000;
+
+    // OFF to START flips one state bit, because the state register is the
+    // second synchroniser stage of the EN rise.
+    typedef enum logic [2:0] {
+        OFF      = 3'b000,
+        START    = 3'b001,
+        AUTOZERO = 3'b011,
+        SAR      = 3'b010,
+        SAMPLE   = 3'b110,
+        DONE     = 3'b100
+    } phase_t;
+
+    // ------------------------------------------------------------------------
+    // Power-down and reset
+    // ------------------------------------------------------------------------
+
+    // EN low clears every flip-flop at once, so the outputs fall without a
+    // clock. Only the rise of EN passes through the synchroniser.
+    logic clear_n;
+    assign clear_n = RST_N & EN;
+
+    logic en_meta;
+
+    always_ff @(posedge CLK or negedge clear_n) begin
+        if (!clear_n) en_meta <= 1'b0;
+        else          en_meta <= 1'b1;
+    end
+
+    // ------------------------------------------------------------------------
+    // Next state
+    // ------------------------------------------------------------------------
+
+    phase_t     phase, phase_next;
+    logic [3:0] count, count_next;
+    logic [2:0] bit_index, bit_next;
+    logic [4:0] trim_code, trim_next;
+
+    always_comb begin
+        phase_next = phase;
+        count_next = count + 4'd1;
+        bit_next   = bit_index;
+        trim_next  = trim_code;
+
+        case (phase)
+            OFF: begin
+                count_next = '0;
+                if (en_meta) begin
+                    phase_next = START;
+                    trim_next  = TRIM_MID;
+                end
+            end
+
+            START: begin
+                if (count == 4'(START_CYCLES - 1)) begin
+                    phase_next = AUTOZERO;
+                    count_next = '0;
+                end
+            end
+
+            AUTOZERO: begin
+                if (count == 4'(AUTOZERO_CYCLES - 1)) begin
+                    phase_next = SAR;
+                    count_next = '0;
+                    bit_next   = 3'd4;
+                end
+            end
+
+            // COMP high means OUT above VCM, so the trial code is too high
+            SAR: begin
+                if (count == 4'(BIT_CYCLES - 1)) begin
+                    count_next = '0;
+                    if (COMP) trim_next[bit_index] = 1'b0;
+                    if (bit_index == 3'd0) begin
+                        phase_next = SAMPLE;
+                    end else begin
+                        bit_next              = bit_index - 3'd1;
+                        trim_next[bit_next]   = 1'b1;
+                    end
+                end
+            end
+
+            SAMPLE: begin
+                if (count == 4'(SAMPLE_CYCLES - 1)) begin
+                    phase_next = DONE;
+                    count_next = '0;
+                end
+            end
+
+            DONE: begin
+                count_next = '0;
+            end
+
+            default: begin
+                phase_next = OFF;
+                count_next = '0;
+                trim_next  = '0;
+            end
+        endcase
+    end
+
+    always_ff @(posedge CLK or negedge clear_n) begin
+        if (!clear_n) begin
+            phase     <= OFF;
+            count     <= '0;
+            bit_index <= '0;
+            trim_code <= '0;
+        end else begin
+            phase     <= phase_next;
+            count     <= count_next;
+            bit_index <= bit_next;
+            trim_code <= trim_next;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Registered outputs
+    // ------------------------------------------------------------------------
+
+    // Outputs are decoded from the next state and registered, so the analog
+    // switches never see a decoding glitch.
+    logic in_reset, in_amplify;
+    logic bias_d, rstph_d, amp_d, cal_d, az_d, latch_d, ready_d;
+
+    always_comb begin
+        in_reset   = (phase_next == SAR    && count_next <  4'(BIT_RESET))
+                  || (phase_next == SAMPLE && count_next <  4'(SAMPLE_RESET));
+        in_amplify = (phase_next == SAR    && count_next >= 4'(BIT_RESET))
+                  || (phase_next == SAMPLE && count_next >= 4'(SAMPLE_RESET))
+                  || (phase_next == DONE);
+
+        bias_d  = (phase_next != OFF);
+        rstph_d = (phase_next == START) || (phase_next == AUTOZERO) || in_reset;
+        amp_d   = in_amplify;
+        cal_d   = (phase_next == SAR) && in_amplify;
+        az_d    = (phase_next == AUTOZERO);
+        latch_d = (phase_next == SAR) && (count_next == 4'(BIT_CYCLES - 1));
+        ready_d = (phase_next == DONE);
+    end
+
+    always_ff @(posedge CLK or negedge clear_n) begin
+        if (!clear_n) begin
+            BIAS_EN <= 1'b0;
+            RSTPH   <= 1'b0;
+            AMP     <= 1'b0;
+            CAL     <= 1'b0;
+            AZ      <= 1'b0;
+            LATCH   <= 1'b0;
+            TRIM    <= '0;
+            READY   <= 1'b0;
+        end else begin
+            BIAS_EN <= bias_d;
+            RSTPH   <= rstph_d;
+            AMP     <= amp_d;
+            CAL     <= cal_d;
+            AZ      <= az_d;
+            LATCH   <= latch_d;
+            TRIM    <= trim_next;
+            READY   <= ready_d;
+        end
+    end
+
+endmodule

@@ -1,0 +1,217 @@
+# ============================================================================
+# test_measure.py  Known-answer tests of the waveform measurements
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from hailux.measure import (crossing, mean_between, output_offset, settling_time,
+                            value_at, wakeup, worst)
+from hailux.waveform import WaveformError, column, read_wrdata
+
+TAU = 0.2e-6
+
+
+def exponential_step(amplitude=1.0, start=1e-6, stop=6e-6, points=20001):
+    time = np.linspace(0.0, stop, points)
+    rise = np.where(time > start, 1.0 - np.exp(-(time - start) / TAU), 0.0)
+    return time, 0.3 + amplitude * rise
+
+
+# ----------------------------------------------------------------------------
+# crossing
+# ----------------------------------------------------------------------------
+
+def test_crossing_rise_and_fall_differ():
+    time = np.linspace(0.0, 10e-6, 1001)
+    pulse = np.where((time >= 2e-6) & (time < 7e-6), 1.8, 0.0)
+    assert crossing(time, pulse, 0.9, "rise") == pytest.approx(2e-6, abs=2e-8)
+    assert crossing(time, pulse, 0.9, "fall") == pytest.approx(7e-6, abs=2e-8)
+
+
+def test_crossing_interpolates_between_samples():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, 0.0, 2.0])
+    assert crossing(time, value, 0.5, "rise") == pytest.approx(1.25)
+
+
+def test_crossing_after_skips_earlier_edges():
+    time = np.linspace(0.0, 4.0, 401)
+    square = np.where(np.floor(time) % 2 == 1, 1.0, 0.0)
+    assert crossing(time, square, 0.5, "rise", after=1.5) == pytest.approx(3.0, abs=0.011)
+
+
+def test_crossing_missing_edge_fails():
+    time = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(WaveformError):
+        crossing(time, np.zeros_like(time), 0.5, "rise")
+
+
+def test_crossing_rejects_unknown_edge():
+    time = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(ValueError):
+        crossing(time, time, 0.5, "up")
+
+
+# ----------------------------------------------------------------------------
+# settling
+# ----------------------------------------------------------------------------
+
+def test_settling_of_a_first_order_step():
+    time, value = exponential_step()
+    settle = settling_time(time, value, 1e-6, 1e-3)
+    assert settle == pytest.approx(TAU * math.log(1000), rel=0.01)
+
+
+def test_settling_of_a_falling_step_matches_rising():
+    time, value = exponential_step(amplitude=-1.0)
+    settle = settling_time(time, value, 1e-6, 1e-3)
+    assert settle == pytest.approx(TAU * math.log(1000), rel=0.01)
+
+
+def test_settling_scales_with_band():
+    time, value = exponential_step()
+    wide = settling_time(time, value, 1e-6, 10e-3)
+    narrow = settling_time(time, value, 1e-6, 1e-3)
+    assert wide == pytest.approx(TAU * math.log(100), rel=0.01)
+    assert narrow - wide == pytest.approx(TAU * math.log(10), rel=0.02)
+
+
+def test_settling_counts_a_late_excursion():
+    time, value = exponential_step()
+    glitch = (time > 4e-6) & (time < 4.1e-6)
+    value = value + np.where(glitch, 5e-3, 0.0)
+    assert settling_time(time, value, 1e-6, 1e-3) == pytest.approx(3.1e-6, abs=0.01e-6)
+
+
+def test_settling_undecided_at_end_of_record_fails():
+    time, value = exponential_step(stop=2.2e-6)
+    with pytest.raises(WaveformError):
+        settling_time(time, value, 1e-6, 1e-3, final=1.3)
+
+
+def test_settling_too_close_to_end_fails():
+    time, value = exponential_step(stop=2.45e-6)
+    with pytest.raises(WaveformError):
+        settling_time(time, value, 1e-6, 1e-3, hold=0.2e-6)
+
+
+def test_settling_rejects_start_outside_record():
+    time, value = exponential_step()
+    with pytest.raises(WaveformError):
+        settling_time(time, value, 7e-6, 1e-3)
+
+
+def test_settling_rejects_nan():
+    time, value = exponential_step()
+    value[100] = np.nan
+    with pytest.raises(WaveformError):
+        settling_time(time, value, 1e-6, 1e-3)
+
+
+# ----------------------------------------------------------------------------
+# offset and worst case
+# ----------------------------------------------------------------------------
+
+def test_output_offset_sign():
+    assert output_offset(0.31, 0.30, 0.60, 0.60) == pytest.approx(0.01)
+    assert output_offset(0.29, 0.30, 0.60, 0.60) == pytest.approx(-0.01)
+
+
+def test_output_offset_uses_gain_of_four():
+    assert output_offset(1.30, 0.30, 0.60, 0.35) == pytest.approx(0.0, abs=1e-12)
+    assert output_offset(0.80, 0.30, 0.60, 0.35) == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("values", [[2e-3, -7e-3, 5e-3], [5e-3, -7e-3, 2e-3], [-7e-3, 5e-3, 2e-3]])
+def test_worst_keeps_sign_in_any_order(values):
+    assert worst(values) == pytest.approx(-7e-3)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        worst([])
+
+
+def test_value_and_mean():
+    time = np.linspace(0.0, 1.0, 101)
+    assert value_at(time, 2 * time, 0.25) == pytest.approx(0.5)
+    assert mean_between(time, 2 * time, 0.0, 1.0) == pytest.approx(1.0)
+    with pytest.raises(WaveformError):
+        value_at(time, time, 2.0)
+
+
+# ----------------------------------------------------------------------------
+# wake-up
+# ----------------------------------------------------------------------------
+
+def wakeup_record(ready_at, settle_start):
+    time = np.linspace(0.0, 14e-6, 14001)
+    enable = np.where(time >= 1e-6, 1.8, 0.0)
+    ready = np.where(time >= ready_at, 1.8, 0.0)
+    rise = np.where(time > settle_start, 1.0 - np.exp(-(time - settle_start) / TAU), 0.0)
+    return time, enable, ready, 0.3 + rise
+
+
+def test_wakeup_ready_after_settling():
+    time, enable, ready, out = wakeup_record(ready_at=11e-6, settle_start=8e-6)
+    figures = wakeup(time, enable, ready, out, 0.9, 1e-3)
+    assert figures["wakeup_s"] == pytest.approx(10e-6, abs=0.01e-6)
+    assert figures["drift_after_ready_v"] < 1e-3
+
+
+def test_wakeup_ready_before_settling():
+    time, enable, ready, out = wakeup_record(ready_at=8.5e-6, settle_start=8e-6)
+    figures = wakeup(time, enable, ready, out, 0.9, 1e-3)
+    settled = 8e-6 + TAU * math.log(1000)
+    assert figures["wakeup_s"] == pytest.approx(settled - 1e-6, rel=0.01)
+    assert figures["drift_after_ready_v"] > 0.05
+
+
+def test_wakeup_without_ready_fails():
+    time, enable, _, out = wakeup_record(ready_at=11e-6, settle_start=8e-6)
+    with pytest.raises(WaveformError):
+        wakeup(time, enable, np.zeros_like(time), out, 0.9, 1e-3)
+
+
+# ----------------------------------------------------------------------------
+# wrdata reader
+# ----------------------------------------------------------------------------
+
+def write(tmp_path, text):
+    path = tmp_path / "record.txt"
+    path.write_text(text)
+    return path
+
+
+def test_reader_reads_named_columns(tmp_path):
+    path = write(tmp_path, " time  v(out)  v(amp)\n 0 0.3 0\n 1e-6 0.5 1.8\n 2e-6 0.7 1.8\n")
+    table = read_wrdata(path)
+    assert column(table, "V(OUT)")[2] == pytest.approx(0.7)
+    assert column(table, "time")[1] == pytest.approx(1e-6)
+
+
+def test_reader_missing_file_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        read_wrdata(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("text", [
+    " time v(out)\n 0 0.3\n 1e-6 abc\n 2e-6 0.4\n",
+    " time v(out)\n 0 0.3\n 1e-6\n 2e-6 0.4\n",
+    " 0 0.3\n 1e-6 0.4\n 2e-6 0.5\n",
+    " time v(out)\n 0 0.3\n 2e-6 0.4\n 1e-6 0.5\n",
+    " time v(out)\n 0 0.3\n 1e-6 nan\n 2e-6 0.5\n",
+    " time v(out)\n 0 0.3\n",
+])
+def test_reader_garbled_input_fails(tmp_path, text):
+    with pytest.raises(WaveformError):
+        read_wrdata(write(tmp_path, text))
+
+
+def test_missing_column_fails(tmp_path):
+    table = read_wrdata(write(tmp_path, " time v(out)\n 0 0.3\n 1e-6 0.4\n 2e-6 0.5\n"))
+    with pytest.raises(WaveformError):
+        column(table, "v(amp)")

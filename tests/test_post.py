@@ -1,0 +1,181 @@
+# ============================================================================
+# test_post.py  Bench post scripts on known records
+# ============================================================================
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+TAU = 0.2e-6
+VDD = 1.8
+
+
+def write_table(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in table]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_post(script, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures
+
+
+def step_record(delay, amplitude=1.0):
+    time = np.linspace(0.0, 4e-6, 8001)
+    amp = np.where(time >= 0.4e-6, VDD, 0.0)
+    start = 0.4e-6 + delay
+    out = 0.3 + amplitude * np.where(time > start, 1.0 - np.exp(-(time - start) / TAU), 0.0)
+    return {"time": time, "v(out)": out, "v(amp)": amp}
+
+
+# ----------------------------------------------------------------------------
+# settling
+# ----------------------------------------------------------------------------
+
+def test_settle_reports_the_slowest_record(tmp_path):
+    write_table(tmp_path / "settle_mid.txt", step_record(0.0))
+    write_table(tmp_path / "settle_plus20.txt", step_record(0.3e-6))
+    write_table(tmp_path / "settle_minus20.txt", step_record(0.1e-6, amplitude=-1.0))
+    code, figures = run_post("post_settle.py", tmp_path)
+    assert code == 0
+    linear = TAU * math.log(1000) * 1e6
+    assert figures["settle_mid_us"] == pytest.approx(linear, rel=0.01)
+    assert figures["settle_plus20_us"] == pytest.approx(linear + 0.3, rel=0.01)
+    assert figures["settle_us"] == pytest.approx(linear + 0.3, rel=0.01)
+    assert figures["step_minus20_v"] == pytest.approx(-1.0, abs=1e-3)
+
+
+def test_settle_fails_on_a_missing_record(tmp_path):
+    write_table(tmp_path / "settle_mid.txt", step_record(0.0))
+    write_table(tmp_path / "settle_plus20.txt", step_record(0.0))
+    code, _ = run_post("post_settle.py", tmp_path)
+    assert code != 0
+
+
+def test_settle_fails_without_run_folder():
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "post_settle.py")], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+# ----------------------------------------------------------------------------
+# wake-up
+# ----------------------------------------------------------------------------
+
+def wakeup_record(ready_at, error_start, error=0.0):
+    time = np.linspace(0.0, 12e-6, 12001)
+    enable = np.where(time >= 1e-6, VDD, 0.0)
+    amp = np.where(time >= 8e-6, VDD, 0.0)
+    ready = np.where(time >= ready_at, VDD, 0.0)
+    vrefc = np.full_like(time, 0.80)
+    col = np.where(time >= 2e-6, 0.55, 0.80)
+    settled = np.where(time > error_start, 1.0 - np.exp(-(time - error_start) / TAU), 0.0)
+    out = 0.3 + error + 4 * (0.80 - 0.55) * settled
+    return {"time": time, "v(en)": enable, "v(ready)": ready, "v(amp)": amp, "v(out)": out,
+            "v(vcm)": np.full_like(time, 0.3), "v(vrefc)": vrefc, "v(col)": col}
+
+
+def test_wakeup_waits_for_the_later_of_ready_and_settling(tmp_path):
+    write_table(tmp_path / "wakeup.txt", wakeup_record(ready_at=10e-6, error_start=8e-6))
+    code, figures = run_post("post_wakeup.py", tmp_path)
+    assert code == 0
+    assert figures["wakeup_us"] == pytest.approx(9.0, abs=0.01)
+    assert figures["sample_error_mv"] < 0.1
+
+    write_table(tmp_path / "wakeup.txt", wakeup_record(ready_at=8.5e-6, error_start=8e-6))
+    code, figures = run_post("post_wakeup.py", tmp_path)
+    assert code == 0
+    assert figures["wakeup_us"] == pytest.approx(7.0 + TAU * math.log(1000) * 1e6, rel=0.01)
+    assert figures["drift_after_ready_mv"] == pytest.approx(1e3 * math.exp(-0.5e-6 / TAU), rel=0.02)
+
+
+def test_wakeup_error_keeps_its_sign(tmp_path):
+    write_table(tmp_path / "wakeup.txt", wakeup_record(ready_at=10e-6, error_start=8e-6, error=-5e-3))
+    code, figures = run_post("post_wakeup.py", tmp_path)
+    assert code == 0
+    assert figures["sample_error_mv"] == pytest.approx(5.0, abs=0.05)
+    assert figures["sample_error_signed_mv"] == pytest.approx(-5.0, abs=0.05)
+
+
+def test_wakeup_fails_without_ready(tmp_path):
+    record = wakeup_record(ready_at=10e-6, error_start=8e-6)
+    record["v(ready)"] = np.zeros_like(record["time"])
+    write_table(tmp_path / "wakeup.txt", record)
+    code, _ = run_post("post_wakeup.py", tmp_path)
+    assert code != 0
+
+
+# ----------------------------------------------------------------------------
+# calibration and transfer
+# ----------------------------------------------------------------------------
+
+def calibrate_record(offset, code):
+    time = np.linspace(0.0, 10e-6, 1001)
+    record = {"time": time, "v(ready)": np.where(time >= 9.5e-6, VDD, 0.0),
+              "v(out)": np.full_like(time, 0.3 + offset), "v(vcm)": np.full_like(time, 0.3),
+              "v(vrefc)": np.full_like(time, 0.6), "v(col)": np.full_like(time, 0.6)}
+    for bit in range(5):
+        record[f"v(d{bit})"] = np.full_like(time, VDD if code >> bit & 1 else 0.0)
+    return record
+
+
+@pytest.mark.parametrize("offset", [3e-3, -3e-3])
+def test_calibrate_reports_absolute_offset_and_code(tmp_path, offset):
+    write_table(tmp_path / "calibrate.txt", calibrate_record(offset, 0b10110))
+    code, figures = run_post("post_calibrate.py", tmp_path)
+    assert code == 0
+    assert figures["offset_mv"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["offset_signed_mv"] == pytest.approx(offset * 1e3, abs=1e-3)
+    assert figures["trim_code"] == 22
+
+
+def test_calibrate_fails_on_garbled_record(tmp_path):
+    (tmp_path / "calibrate.txt").write_text(" time v(out)\n 0 0.3\n 1e-6 x\n 2e-6 0.3\n")
+    code, _ = run_post("post_calibrate.py", tmp_path)
+    assert code != 0
+
+
+def transfer_record(errors):
+    frame = 14e-6
+    time = np.linspace(0.0, frame * len(errors), 28000, endpoint=False)
+    phase = time % frame
+    level = np.floor(time / frame).astype(int)
+    enable = np.where((phase >= 1.5e-6) & (phase < 12.9e-6), VDD, 0.0)
+    amp = np.where((phase >= 9.3e-6) & (phase < 12.9e-6), VDD, 0.0)
+    ready = np.where((phase >= 11.1e-6) & (phase < 12.9e-6), VDD, 0.0)
+    swing = np.array([0.0, 0.08, 0.16, 0.245])[level]
+    offset = np.array(errors)[level]
+    col = 0.8 - swing
+    out = 0.3 + 4 * swing + offset
+    return {"time": time, "v(en)": enable, "v(ready)": ready, "v(amp)": amp, "v(out)": out,
+            "v(vcm)": np.full_like(time, 0.3), "v(vrefc)": np.full_like(time, 0.8), "v(col)": col}
+
+
+@pytest.mark.parametrize("errors", [[1e-3, -4e-3, 2e-3, 0.5e-3], [0.5e-3, 2e-3, -4e-3, 1e-3]])
+def test_transfer_takes_the_worst_level_in_any_order(tmp_path, errors):
+    write_table(tmp_path / "transfer.txt", transfer_record(errors))
+    code, figures = run_post("post_transfer.py", tmp_path)
+    assert code == 0
+    assert figures["error_mv"] == pytest.approx(4.0, abs=0.02)
+    assert figures["swing_level3_mv"] == pytest.approx(245.0, abs=0.1)
+
+
+def test_transfer_fails_with_a_missing_level(tmp_path):
+    write_table(tmp_path / "transfer.txt", transfer_record([1e-3, 2e-3, 3e-3]))
+    code, _ = run_post("post_transfer.py", tmp_path)
+    assert code != 0
