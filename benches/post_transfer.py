@@ -5,14 +5,14 @@
 
 import sys
 
-from hailux.measure import crossing, crossings, last_crossing, mean_between, output_offset, value_at, worst
+from hailux.measure import crossing, crossings, worst
 from hailux.post import report, run_dir, supply
+from hailux.sample import sample_error, sampled_reference
 from hailux.waveform import WaveformError, column, read_wrdata
 
 LEVELS = 4
 WINDOW = 0.2e-6      # sample averaged over 200 ns ahead of the frame's end
 MARGIN = 0.1e-6      # window ends this long before EN falls
-AHEAD = 20e-9        # reference read this long before the amplify edge
 
 
 def main():
@@ -25,13 +25,9 @@ def main():
 
     errors = []
     for level, ready in enumerate(readies):
-        amplify = last_crossing(time, column(table, "v(amp)"), threshold, "rise", before=ready)
-        vrefc = value_at(time, column(table, "v(vrefc)"), amplify - AHEAD)
+        vrefc = sampled_reference(table, threshold, ready)
         stop = crossing(time, column(table, "v(en)"), threshold, "fall", after=ready) - MARGIN
-        start = stop - WINDOW
-        out, vcm, col = (mean_between(time, column(table, f"v({name})"), start, stop)
-                         for name in ("out", "vcm", "col"))
-        error = output_offset(out, vcm, vrefc, col)
+        error, col = sample_error(table, vrefc, stop - WINDOW, stop)
         errors.append(error)
         report(f"error_level{level}_mv", error * 1e3)
         report(f"swing_level{level}_mv", (vrefc - col) * 1e3)

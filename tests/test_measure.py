@@ -215,3 +215,26 @@ def test_missing_column_fails(tmp_path):
     table = read_wrdata(write(tmp_path, " time v(out)\n 0 0.3\n 1e-6 0.4\n 2e-6 0.5\n"))
     with pytest.raises(WaveformError):
         column(table, "v(amp)")
+
+
+# ----------------------------------------------------------------------------
+# sampled reference
+# ----------------------------------------------------------------------------
+
+def test_sampled_reference_is_read_ahead_of_the_kick():
+    from hailux.sample import sampled_reference
+    time = np.linspace(0.0, 10e-6, 10001)
+    amp = np.where(((time >= 2e-6) & (time < 3e-6)) | (time >= 6e-6), 1.8, 0.0)
+    droop = 1e3 * time
+    kick = np.where((time >= 6e-6) & (time < 6.01e-6), 5e-3, 0.0)
+    table = {"time": time, "v(amp)": amp, "v(vrefc)": 0.80 - droop * 1e-3 + kick}
+    assert sampled_reference(table, 0.9, ready=8e-6) == pytest.approx(0.80 - 5.98e-6, abs=0.1e-6)
+    assert sampled_reference(table, 0.9, ready=4e-6) == pytest.approx(0.80 - 1.98e-6, abs=0.1e-6)
+
+
+def test_sampled_reference_needs_an_amplify_edge():
+    from hailux.sample import sampled_reference
+    time = np.linspace(0.0, 10e-6, 101)
+    table = {"time": time, "v(amp)": np.zeros_like(time), "v(vrefc)": np.full_like(time, 0.8)}
+    with pytest.raises(WaveformError):
+        sampled_reference(table, 0.9, ready=8e-6)
