@@ -21,7 +21,7 @@ VCLK   clk_s  0  pulse(0 {dvdd} 100n 2n 2n 98n 200n)
 RCLK   clk_s  clk  100
 VRSTN  rstn_s 0  pwl(0 0 0.1u 0 0.102u {dvdd})
 RRSTN  rstn_s rst_n 1k
-VEN    en_s   0  pwl(0 0 0.5u 0 0.502u {dvdd})
+VEN    en_s   0  pwl(0 0 0.45u 0 0.452u {dvdd})
 REN    en_s   en 1k
 
 * ----------------------------------------------------------------------------
@@ -51,7 +51,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(ready) v(out) v(vcm) v(vrefc) v(col) v(d0) v(d1) v(d2) v(d3) v(d4)
-tran 5n 10.4u 0 5n
+tran 5n 11u 0 5n
 wrdata calibrate.txt v(ready) v(out) v(vcm) v(vrefc) v(col) v(d0) v(d1) v(d2) v(d3) v(d4)
 .endc
 

@@ -8,30 +8,22 @@ column_frames: flushed reset of a lit and a dark pixel over ten frames
 * ----------------------------------------------------------------------------
 VDD   VDDA  0  {vdd}
 VBNCH VBNCH 0  {vdd}
-VLOAD VLOAD 0  {vdd}
 
 * ----------------------------------------------------------------------------
-* Bench PMOS mirrors, reference current and dark column bias
+* Column bias
 * ----------------------------------------------------------------------------
-IREFB RDIO  0  1u
-XMR1  RDIO  RDIO VBNCH VBNCH sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR2  ROUT  RDIO VBNCH VBNCH sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRREF ROUT  IREF 0 sky130_fd_pr__res_high_po w=0.35 l=5
-
+* Both sinks take 0.5 uA from one bench diode through matched mirrors, so the
+* two columns differ only in their pixels' history.
 IREFD DDIO  0  0.5u
 XMD1  DDIO  DDIO VBNCH VBNCH sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD2  DOUT  DDIO VBNCH VBNCH sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRDRK DOUT  IBD  0 sky130_fd_pr__res_high_po w=0.35 l=5
+XMD3  LOUT  DDIO VBNCH VBNCH sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRLIT LOUT  IBN  0 sky130_fd_pr__res_high_po w=0.35 l=5
 
 VENS  ENS 0 pulse(0 {vdd} 0.2u 5n 5n 1 2)
 XREN  ENS EN 0 sky130_fd_pr__res_high_po w=1 l=2.5
 CEN   EN  0 5f                                             $ wire load estimate
-
-XBIAS VDDA 0 IREF EN IBN LOTA1 LOTA2 LDAC LCMP bias_gen
-XLO1D LOTA1 LOTA1 VLOAD VLOAD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLO2D LOTA2 LOTA2 VLOAD VLOAD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLDCD LDAC  LDAC  VLOAD VLOAD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLCMD LCMP  LCMP  VLOAD VLOAD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 * Row drivers, one flushed reset every 20 us frame
@@ -52,10 +44,11 @@ CSEL  SEL  0 20f                                           $ wire load estimate
 * Lit pixel and dark reference, each on its own column
 * ----------------------------------------------------------------------------
 * The lit photocurrent takes the column about 250 mV down in one frame at the
-* slow corner.
+* slow corner. The light goes out before the tenth reset, so that frame shows
+* any lag of the lit pixel against the dark one.
 XPL   VDDA 0 VRST RST SEL PDL LC0 pixel3t
 XDL   0 PDL sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
-IPH   PDL 0 pulse(0 0.19n 0.5u 5n 5n 1 2)
+IPH   PDL 0 pwl(0 0 0.5u 0 0.505u 0.19n 181.9u 0.19n 181.905u 0)
 XPR   VDDA 0 VRST RST SEL PDR RC0 pixel3t
 XDR   0 PDR sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
 
@@ -113,12 +106,14 @@ meas tran coll_top find v(lc3) at=163.8u
 meas tran coll_end find v(lc3) at=181.9u
 let lit_swing_mv = (coll_top - coll_end)*1000
 
-let ref_climb_mv     = (pdr_now - pdr_first)*1000
-let ref_col_climb_mv = (colr_now - colr_first)*1000
+* Frame 10 has no light, so the two pixels must reset alike
+let ref_climb_mv       = (pdr_now - pdr_first)*1000
+let ref_col_climb_mv   = (colr_now - colr_first)*1000
 let reference_drift_mv = abs(ref_col_climb_mv)
-let lit_vs_ref_mv    = (pdl_now - pdr_now)*1000
-let col_lit_vs_ref_mv = (coll_now - colr_now)*1000
-print ref_climb_mv ref_col_climb_mv reference_drift_mv lit_vs_ref_mv col_lit_vs_ref_mv lit_swing_mv
+let lag_pd_mv          = (pdl_now - pdr_now)*1000
+let lag_col_mv         = (coll_now - colr_now)*1000
+let lag_mv             = abs(lag_col_mv)
+print ref_climb_mv ref_col_climb_mv reference_drift_mv lag_pd_mv lag_col_mv lag_mv lit_swing_mv
 .endc
 
 .end

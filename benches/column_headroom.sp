@@ -61,10 +61,14 @@ IPH   PD 0 pulse(0 {iph} 6u 5n 5n 5u 100u)
 XLINE C0 C6 VDDA 0 column_line
 XCOL  C6 IBN EN 0 column_load
 
+* Thermal voltage at the run's temperature. In weak inversion the sink
+* saturates only some 4 UT above its source, more than BSIM's vdsat there.
+BUT   UT 0 V = 8.617e-5 * (temper + 273.15)
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(c6) v(pd) @m.xcol.xms1.msky130_fd_pr__nfet_01v8[vdsat]
+save v(c6) v(pd) v(ut) @m.xcol.xms1.msky130_fd_pr__nfet_01v8[vdsat]
 
 * Three passes scale the photocurrent until the column falls 250 mV
 let pass = 0
@@ -83,13 +87,16 @@ end
 meas tran vds_light   avg v(c6) from=13.5u to=14u
 meas tran vdsat_light avg @m.xcol.xms1.msky130_fd_pr__nfet_01v8[vdsat] from=13.5u to=14u
 meas tran pd_dark     avg v(pd) from=5u to=5.5u
+meas tran ut_run      avg v(ut) from=13.5u to=14u
+let saturation  = max(vdsat_light, 4*ut_run)
 let col_dark_v  = dark
 let col_light_v = light
 let swing_mv    = (dark - light)*1000
-let headroom_mv = (vds_light - vdsat_light)*1000
+let headroom_mv = (vds_light - saturation)*1000
 let vdsat_mv    = vdsat_light*1000
+let saturation_mv = saturation*1000
 let iph_na      = @iph[pulse][1]*1e9
-print col_dark_v col_light_v swing_mv headroom_mv vdsat_mv pd_dark iph_na
+print col_dark_v col_light_v swing_mv headroom_mv vdsat_mv saturation_mv pd_dark iph_na
 .endc
 
 .end

@@ -5,7 +5,7 @@
 
 import sys
 
-from hailux.measure import crossing, wakeup
+from hailux.measure import crossing, overlap_time, wakeup
 from hailux.post import report, run_dir, supply
 from hailux.sample import error_waveform, sample_error, sampled_reference
 from hailux.waveform import column, read_wrdata
@@ -27,6 +27,11 @@ def main():
                      error_waveform(table, vrefc), threshold, BAND)
     error, col = sample_error(table, vrefc, time[-1] - WINDOW, time[-1])
 
+    # The pixels' reset must end with CS on neither column.
+    overlap = overlap_time(time, column(table, "v(rst)"),
+                           [column(table, f"v({name})") for name in ("rstph", "amp", "cal")],
+                           threshold)
+
     report("wakeup_us", figures["wakeup_s"] * 1e6)
     report("ready_us", (figures["ready_s"] - figures["enable_s"]) * 1e6)
     report("error_settled_us", (figures["settled_s"] - figures["enable_s"]) * 1e6)
@@ -34,6 +39,7 @@ def main():
     report("sample_error_mv", abs(error) * 1e3)
     report("sample_error_signed_mv", error * 1e3)
     report("vrefc_minus_col_mv", (vrefc - col) * 1e3)
+    report("reset_overlap_ns", overlap * 1e9)
 
 
 if __name__ == "__main__":

@@ -21,39 +21,42 @@ VBENCH vbench 0  {vdd}
 * ----------------------------------------------------------------------------
 * Clock, reset and enable
 * ----------------------------------------------------------------------------
-* 5 MHz clock with 2 ns edges through 100 Ohm. EN rises at 1.5 us, after
-* the pixels' reset, as at the end of a frame's reset row.
+* 5 MHz clock with 2 ns edges through 100 Ohm. EN rises at 0.45 us, halfway
+* between clock edges.
 VCLK   clk_s  0  pulse(0 {dvdd} 100n 2n 2n 98n 200n)
 RCLK   clk_s  clk  100
 VRSTN  rstn_s 0  pwl(0 0 0.1u 0 0.102u {dvdd})
 RRSTN  rstn_s rst_n 1k
-VEN    en_s   0  pwl(0 0 1.5u 0 1.502u {dvdd})
+VEN    en_s   0  pwl(0 0 0.45u 0 0.452u {dvdd})
 REN    en_s   en 1k
 
 * ----------------------------------------------------------------------------
 * Row drivers
 * ----------------------------------------------------------------------------
 * Both pixels share one flushed reset with one falling edge: VRST is low for
-* the first 0.3 us of the 1.3 us RST pulse.
-VRST   rst_s  0  pulse(0 {vdd} 0.1u 5n 5n 1.3u 100u)
+* the first 0.3 us of the 1.3 us RST pulse. The reset falls inside the
+* controller's start window, where BIAS_EN is high, so both followers carry
+* their read current, and CS is on neither column.
+VRST   rst_s  0  pulse(0 {vdd} 1.0u 5n 5n 1.3u 100u)
 RRST   rst_s  rst 1k
 CRST   rst    0  20f                                    $ wire load estimate
-VDRN   drn_s  0  pulse({vdd} 0 0.1u 5n 5n 0.3u 100u)
+VDRN   drn_s  0  pulse({vdd} 0 1.0u 5n 5n 0.3u 100u)
 RDRN   drn_s  vrst 1k
 CDRN   vrst   0  20f                                    $ wire load estimate
-VSEL   sel_s  0  pwl(0 0 1.5u 0 1.505u {vdd})
+VSEL   sel_s  0  pwl(0 0 0.5u 0 0.505u {vdd})
 RSEL   sel_s  sel 1k
 CSEL   sel    0  20f                                    $ wire load estimate
 
 * ----------------------------------------------------------------------------
 * Active pixel and column
 * ----------------------------------------------------------------------------
-* Light falls on the pixel from 1.5 us until 8.5 us, ahead of the sample. The bench's photocurrent fades out as the column reaches the swing
+* Light falls on the pixel from the end of reset until 8.5 us, ahead of the
+* sample. The bench's photocurrent fades out as the column reaches the swing
 * asked for, so full light is the same swing at every corner, whatever the
 * photodiode's capacitance and the follower's gain.
 XPIX   vdda 0 vrst rst sel pd pixtop pixel3t
 XPD    0 pd sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
-VLIGHT light 0 pwl(0 0 1.5u 0 1.51u 1 8.5u 1 8.51u 0)
+VLIGHT light 0 pwl(0 0 2.3u 0 2.31u 1 8.5u 1 8.51u 0)
 BPH    pd 0 I = {iph} * v(light) * 0.5 * (1 - tanh((v(vrefc) - v(col) - {swing}) / 2m))
 XLINE  pixtop col vdda 0 column_line
 
@@ -86,9 +89,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(en) v(ready) v(amp) v(out) v(vcm) v(vrefc) v(col)
-tran 5n 13.5u 0 5n
-wrdata wakeup.txt v(en) v(ready) v(amp) v(out) v(vcm) v(vrefc) v(col)
+save v(en) v(ready) v(amp) v(out) v(vcm) v(vrefc) v(col) v(rst) v(rstph) v(cal)
+tran 5n 12.5u 0 5n
+wrdata wakeup.txt v(en) v(ready) v(amp) v(out) v(vcm) v(vrefc) v(col) v(rst) v(rstph) v(cal)
 .endc
 
 .end

@@ -63,4 +63,11 @@ XMOFFP   PDIO   ENI   VDDA   VDDA  sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.2
 * uses this level to pull its own mirror gate to VSSA.
 XMHOLD   IB_COL ENI   VDDA   VDDA  sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* wire load estimate
+CWCOL    IB_COL  VSSA  10f
+CWOTA1   IB_OTA1 VSSA  10f
+CWOTA2   IB_OTA2 VSSA  10f
+CWDAC    IB_DAC  VSSA  10f
+CWCMP    IB_CMP  VSSA  10f
+
 .ends bias_gen

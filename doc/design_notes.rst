@@ -52,16 +52,24 @@ starts with a flush: VRST is held low for the first 0.3 us of a 1.3 us RST
 pulse, then the soft reset runs for 1 us. The climb fell to under 0.01 mV
 (column_frames, ss_cold), and the own row reference_drift holds it.
 
-1.5 Reference column loaded by CS during the pixel reset
---------------------------------------------------------
+1.5 Pixel reset against the channel's state
+-------------------------------------------
 
-With the pixels' reset ending while the stage was already in its reset phase,
-CS hung on VREFC but not on COL. The two followers then coupled different
-amounts of the RST edge back into their photodiodes, and the dark frame of
-column_transfer showed VREFC 15 mV above COL at tt. The testbenches now
-reset the pixels before EN rises, as a frame's reset row would, and the
-reference column's sink follows BIAS_EN like the active one. The full-light
-sample error at tt fell from 2.1 mV to 0.3 mV (wakeup).
+With the pixels' reset ending while the stage was already in its reset
+phase, CS hung on VREFC but not on COL. The two followers then coupled
+different amounts of the RST edge back into their photodiodes, and the dark
+frame of column_transfer showed VREFC 15 mV above COL at tt. Moving the
+reset ahead of EN, with the sinks off and SEL low, removed that offset but,
+as the review of section 5 of the design review showed, let PD fall by about
+0.2 V when the followers later turned on, which left the sink at ss_cold on
+the edge of saturation at full light, and brought back about 33 mV of lag.
+The controller's start phase now holds CS on neither column for its first
+nine cycles while the bias runs, and the pixel reset falls inside that
+window with both followers at their read current. The dark column at
+ss_cold is 0.50 V in the wake-up run, as in column_headroom, the lag after
+nine lit frames is below the simulator's resolution at every corner
+(column_frames, with both sinks on matched bench currents), and the own rows
+image_lag and reset_isolation hold both.
 
 2 OTA and trim DAC
 ==================
@@ -89,15 +97,58 @@ reset-phase phase margin fell by about 4 degrees.
 -------------------------------------------------
 
 A minimum-length off pfet leaks about 40 nA at ff, 1.98 V and 85 C. The trim
-DAC's steering inverters spent 188 nA in power-down, and the capacitor
-network's switch drivers 244 nA (supply, ff_hot). Every logic device in
-these blocks is now 0.5 um long, which brought the DAC to 4 nA and the
-network under 1 nA.
+DAC's steering inverters spent 188 nA in power-down, the capacitor network's
+switch drivers 244 nA and the comparator's control logic 312 nA (supply,
+ff_hot). Every logic device in these blocks is now 0.5 um long, which
+brought the DAC to 4 nA, the network under 1 nA and the comparator to
+26 nA, and the whole column to 53 nA.
 
-3 Benches and measurements
+3 Comparator and controller
+===========================
+
+3.1 Headroom of the resistor-loaded preamp
+------------------------------------------
+
+With the lvt pair's well on its source, the sources sat at 0.46 V at ff_hot,
+which left room for a gain of only about 5 across the poly loads. The wells
+now sit on VDDA, where body effect lifts the sources to 0.77 V, and a second
+nfet stage with its own offset storage brings the gain ahead of the latch to
+about 37.
+
+3.2 No model for a short lvt pfet
+---------------------------------
+
+ngspice stopped with "could not find a valid modelname" for pfet_01v8_lvt at
+0.15 um, a length the kit does not bin. The lvt pfet switches are 0.35 um
+long.
+
+3.3 Latch decisions lost to the integrator
+------------------------------------------
+
+With trapezoidal integration at 1 ns steps the latch resolved against a
+37 mV input, which showed as a false 3.3 mV offset. The comparator benches
+use gear integration, and a weaker latch tail (w 1 um, l 0.5 um) slows the
+regeneration.
+
+3.4 Latch mismatch
+------------------
+
+The first latch (inputs w 2 um, l 0.5 um, cross-coupled devices at
+0.15 um, 35 fF second storage) reached 0.84 mV of offset over 20 samples.
+Inputs of w 3 um, l 1 um, cross-coupled devices at 0.5 um and 65 fF of
+storage bring the sigma to 0.16 to 0.20 mV.
+
+3.5 Cosimulation library name
+-----------------------------
+
+vlnggen names its output after the first source ending in .v, so
+SystemVerilog sources give a file named .so. The make rule renames it to
+build/cosim/hailux_ctrl.so.
+
+4 Benches and measurements
 ==========================
 
-3.1 Scratch runs differed from the sign-off runs
+4.1 Scratch runs differed from the sign-off runs
 ------------------------------------------------
 
 Early scratch runs of the OTA differed from signoff's by about 2.5 dB of
@@ -105,7 +156,7 @@ gain, because signoff runs ngspice with its HSPICE compatibility mode
 (ngbehavior hsa) and the scratch runs did not. Scratch runs now use the
 same settings, and every recorded figure comes from signoff.
 
-3.2 Pixel leakage taken for unsettled output
+4.2 Pixel leakage taken for unsettled output
 --------------------------------------------
 
 The wake-up time was first taken from OUT alone. OUT follows the column's
@@ -114,14 +165,14 @@ stayed within 1 mV of its final value. The measurement now settles the
 sample's error against its ideal, OUT - VCM - 4 (VREFC - COL), with VREFC
 taken where CS leaves it and COL followed.
 
-3.3 Reference read inside the switch's kick
+4.3 Reference read inside the switch's kick
 -------------------------------------------
 
 The reference level was read at the amplify edge, where the VREFC switch's
 charge injection moves it by up to 3.5 mV, which showed as a 15 mV sample
 error at ff_hot. It is now read 20 ns ahead of the edge.
 
-3.4 Full light varied with the corner
+4.4 Full light varied with the corner
 -------------------------------------
 
 A fixed photocurrent gave a full-light swing of 206 mV at ss_cold and 300 mV

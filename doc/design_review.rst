@@ -159,3 +159,69 @@ table.
        mean and 3 sigma, which keeps four sigma inside the range, and the
        comparator offset below one measured trim step in every sample.
      - own rows trim_reach and comparator_offset
+
+4 Flushed reset
+===============
+
+The first case of the second review held. A ten-frame run of a lit and a
+dark pixel at ss_cold showed the dark reference climbing by 41 mV on PD and
+35 mV on its column, against a lit pixel that stayed within 2 mV, which is
+about 140 mV at OUT. The pixel's reset drain therefore became its own row
+line (VRST, so pixel3t's ports are VDDA VSSA VRST RST SEL PD COL), and every
+reset starts with a flush: VRST is held low for the first 0.3 us of the
+1.3 us RST pulse, and the soft reset then runs for 1 us from an emptied
+photodiode. The climb after ten frames is now under 0.01 mV at ss_cold and
+0.14 mV at ff_hot on the column, held by the own row reference_drift
+(column_frames). The lit pixel still resets about 14 mV lower on its column,
+because its photocurrent flows during the soft reset. That difference is
+part of the signal and is the same in every frame.
+
+5 Review of the flushed reset
+=============================
+
+The flushed reset changes the architecture, so it was reviewed in the same
+way, by reading, hand calculation and short two-pixel runs, against the
+specification and the architecture. The findings and their outcome are given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the reset ending while SEL was low and the sinks off, PD fell
+       from 1.09 V to 0.86 V when the followers turned on. At ss_cold the
+       full-light column then sat at 0.105 V, about 4.8 UT above ground,
+       at the edge of the sink's saturation, while column_headroom, which
+       resets with the sink on, reported 218 mV.
+     - serious
+     - The controller's start phase holds CS on neither column for nine
+       cycles while the bias runs, and the pixel reset falls in that window
+       with SEL high and both sinks on. The headroom is judged against the
+       larger of BSIM's vdsat and 4 UT.
+     - own row column_headroom, wakeup at ss_cold (dark column 0.50 V)
+   * - 2
+     - In the same order the follower's source floats during the flush, so
+       the soft reset's end level depends on the last frame: a pixel after
+       a full-light frame read 33 to 36 mV above an always-dark one.
+     - serious
+     - The same as finding 1.
+     - own row image_lag (column_frames, nine lit frames and one dark)
+   * - 3
+     - Nothing forbids a reset while CS hangs on one column. A flush then
+       drags that column down, and the follower's recovery lifts PD 61 to
+       191 mV above the soft-reset level, depending on the last frame.
+     - serious
+     - A sequencing rule: RSTPH, AMP and CAL are low whenever RST is high.
+     - own row reset_isolation (wakeup, every corner)
+
+The review found no fault in the flush's completeness, the row line's
+current and coupling, the reset device's leakage or the power-down current.
+It rated the lit pixel's 14 mV lower reset level, from photocurrent during
+the soft reset, as minor, because it acts as about 1 us of extra exposure
+and no row of the specification covers it.

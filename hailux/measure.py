@@ -63,6 +63,19 @@ def value_at(time, value, when):
     return float(np.interp(when, time, value))
 
 
+def overlap_time(time, first, others, threshold):
+    """Time during which `first` and any of `others` are all above threshold."""
+    time, first = _check(time, first)
+    if not others:
+        raise ValueError("no other waveform to overlap with")
+    busy = np.zeros(time.shape, dtype=bool)
+    for other in others:
+        _, other = _check(time, other)
+        busy |= other > threshold
+    both = ((first > threshold) & busy).astype(float)
+    return float(np.sum(0.5 * (both[:-1] + both[1:]) * np.diff(time)))
+
+
 def mean_between(time, value, start, stop):
     """Time-weighted mean over a window that lies inside the record."""
     time, value = _check(time, value)

@@ -21,7 +21,8 @@ module hailux_ctrl (
     // Sequence lengths in clock cycles
     // ------------------------------------------------------------------------
 
-    localparam int START_CYCLES    = 8;
+    localparam int START_CYCLES    = 11;
+    localparam int START_IDLE      = 9;
     localparam int AUTOZERO_CYCLES = 2;
     localparam int BIT_RESET       = 2;
     localparam int BIT_AMPLIFY     = 2;
@@ -150,7 +151,9 @@ module hailux_ctrl (
     // ------------------------------------------------------------------------
 
     // Outputs are decoded from the next state and registered, so the analog
-    // switches never see a decoding glitch.
+    // switches never see a decoding glitch. The first START_IDLE cycles of
+    // START leave CS on neither column, which is the window for the pixel
+    // row's reset: the column sinks already run, but no column carries CS.
     logic in_reset, in_amplify;
     logic bias_d, rstph_d, amp_d, cal_d, az_d, latch_d, ready_d;
 
@@ -162,7 +165,8 @@ module hailux_ctrl (
                   || (phase_next == DONE);
 
         bias_d  = (phase_next != OFF);
-        rstph_d = (phase_next == START) || (phase_next == AUTOZERO) || in_reset;
+        rstph_d = (phase_next == START && count_next >= 4'(START_IDLE))
+               || (phase_next == AUTOZERO) || in_reset;
         amp_d   = in_amplify;
         cal_d   = (phase_next == SAR) && in_amplify;
         az_d    = (phase_next == AUTOZERO);

@@ -238,3 +238,19 @@ def test_sampled_reference_needs_an_amplify_edge():
     table = {"time": time, "v(amp)": np.zeros_like(time), "v(vrefc)": np.full_like(time, 0.8)}
     with pytest.raises(WaveformError):
         sampled_reference(table, 0.9, ready=8e-6)
+
+
+# ----------------------------------------------------------------------------
+# overlap
+# ----------------------------------------------------------------------------
+
+def test_overlap_counts_only_common_time():
+    from hailux.measure import overlap_time
+    time = np.linspace(0.0, 10.0, 10001)
+    first = np.where((time >= 2) & (time < 5), 1.8, 0.0)
+    early = np.where((time >= 4) & (time < 6), 1.8, 0.0)
+    late = np.where(time >= 8, 1.8, 0.0)
+    assert overlap_time(time, first, [early, late], 0.9) == pytest.approx(1.0, abs=0.01)
+    assert overlap_time(time, first, [late], 0.9) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        overlap_time(time, first, [], 0.9)

@@ -86,8 +86,28 @@ def wakeup_record(ready_at, error_start, error=0.0):
     col = np.where(time >= 2e-6, 0.55, 0.80)
     settled = np.where(time > error_start, 1.0 - np.exp(-(time - error_start) / TAU), 0.0)
     out = 0.3 + error + 4 * (0.80 - 0.55) * settled
+    reset = np.where((time >= 1.2e-6) & (time < 2.5e-6), VDD, 0.0)
     return {"time": time, "v(en)": enable, "v(ready)": ready, "v(amp)": amp, "v(out)": out,
-            "v(vcm)": np.full_like(time, 0.3), "v(vrefc)": vrefc, "v(col)": col}
+            "v(vcm)": np.full_like(time, 0.3), "v(vrefc)": vrefc, "v(col)": col,
+            "v(rst)": reset, "v(rstph)": np.where((time >= 2.7e-6) & (time < 8e-6), VDD, 0.0),
+            "v(cal)": np.zeros_like(time)}
+
+
+def test_wakeup_reports_reset_overlap(tmp_path):
+    record = wakeup_record(ready_at=10e-6, error_start=8e-6)
+    code, figures = run_post("post_wakeup.py", write_and_return(tmp_path, record))
+    assert code == 0
+    assert figures["reset_overlap_ns"] == pytest.approx(0.0, abs=1e-6)
+
+    record["v(rstph)"] = np.where(record["time"] >= 2.3e-6, VDD, 0.0)
+    code, figures = run_post("post_wakeup.py", write_and_return(tmp_path, record))
+    assert code == 0
+    assert figures["reset_overlap_ns"] == pytest.approx(200.0, abs=2.0)
+
+
+def write_and_return(folder, record):
+    write_table(folder / "wakeup.txt", record)
+    return folder
 
 
 def test_wakeup_waits_for_the_later_of_ready_and_settling(tmp_path):

@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+# ============================================================================
+# results_table.py  Types out the README's results table from a run
+# ============================================================================
+# Reads spec/values.csv and spec/table.md of a signoff run and the rows of
+# the configuration, and prints one Markdown row a specification row with the
+# worst figure at each corner and the run's own status of the row.
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def rows(config):
+    """Every [[spec]] row of a configuration and its includes, in order."""
+    data = tomllib.loads(config.read_text())
+    found = []
+    for include in [data.get("include", [])] if isinstance(data.get("include"), str) else data.get("include", []):
+        found += rows(Path(include))
+    return found + data.get("spec", [])
+
+
+def limit(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    return " and ".join(parts)
+
+
+def worst(row, values):
+    if "max" in row and "min" not in row:
+        return max(values)
+    if "min" in row and "max" not in row:
+        return min(values)
+    return max(values, key=abs)
+
+
+def statuses(table_path):
+    """The run's status of each row, keyed by the row's description."""
+    found = {}
+    for line in Path(table_path).read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        found[cells[0]] = cells[-1]
+    return found
+
+
+def main(spec_folder, config_path):
+    spec_folder = Path(spec_folder)
+    figures = {}
+    status_of = statuses(spec_folder / "table.md")
+    with open(spec_folder / "values.csv") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0].rstrip(",")
+            figures.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
+
+    print("| Row | Limit | Unit | tt | ss_cold | ff_hot | Status |")
+    print("|---|---|---|---|---|---|---|")
+    for row in rows(Path(config_path)):
+        name = row["name"]
+        measured = figures.get(name, {})
+        cells = []
+        for corner in CORNERS:
+            values = measured.get(corner)
+            cells.append(f"{worst(row, values):.4g}" if values else "")
+        status = status_of.get(row["about"], "")
+        print(f"| {name} | {limit(row)} | {row.get('unit', '')} | {' | '.join(cells)} | {status} |")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: results_table.py SPEC_FOLDER CONFIG_TOML")
+    main(sys.argv[1], sys.argv[2])

@@ -36,11 +36,26 @@ The output follows OUT = VCM + 4 (VREFC − COL) + offset, with VCM = 0.30 V. Th
 | hailux_channel | circuits/hailux_channel.spice | parent of bias_gen, column_load, gain_stage and comparator |
 | hailux_ctrl | rtl/hailux_ctrl.sv | SAR and sequencer |
 
-## 2 Results
+## 2 Wake-up sequence
+
+The controller runs from a 5 MHz clock. EN low powers every block down at once, and the rise of EN is synchronised in two stages. The sequence, in cycles of 200 ns, is given in the following table.
+
+| Step | Cycles | Action |
+|---|---|---|
+| Synchronise | 2 | EN crosses into the clock domain |
+| Start | 11 | BIAS_EN high, TRIM at 10000; for 9 cycles CS is on neither column (pixel reset window), then 2 cycles of reset on VREFC |
+| Autozero | 2 | comparator inputs on VCM, preamp offset stored |
+| SAR, 5 bits | 25 | each bit: trial code, 2 reset, 2 amplify with CS on VREFC, 1 latch and decide |
+| Sample | 12 | 2 reset on VREFC, then amplify on COL, READY after 10 cycles |
+| Total | 52 | 10.4 µs |
+
+The pixel row, with its own reset drain VRST, is reset by a flush: VRST is held low for the first 0.3 µs of a 1.3 µs RST pulse, and the soft reset then runs for 1 µs. RST must be high only while BIAS_EN is high, at least 0.3 µs after BIAS_EN rises, and while RSTPH, AMP and CAL are low, which the start window provides. The trim code is not kept across power-down.
+
+## 3 Results
 
 RESULTS_TABLE
 
-## 3 Use
+## 4 Use
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its `vlnggen` script, Verilator, Python 3.10 or later, and `signoff`, the sign-off tool that judges every bench against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, which `make test` prints.
 
@@ -55,7 +70,7 @@ Pass the tests (cosimulation build, pytest, and `signoff run` on every configura
 
 `.ci/run` installs what the tests need and runs `make test`.
 
-## 4 Layout of the repository
+## 5 Layout of the repository
 
 | Folder | Content |
 |---|---|
