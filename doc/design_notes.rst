@@ -67,7 +67,7 @@ The controller's start phase now holds CS on neither column for its first
 nine cycles while the bias runs, and the pixel reset falls inside that
 window with both followers at their read current. The dark column at
 ss_cold is 0.50 V in the wake-up run, as in column_headroom, the lag after
-nine lit frames is below the simulator's resolution at tt and ff_hot
+nine lit frames is below the simulator's resolution at every corner
 (column_frames, with both sinks on matched bench currents), and the own rows
 image_lag and reset_isolation hold both.
 

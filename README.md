@@ -53,11 +53,41 @@ The pixel row, with its own reset drain VRST, is reset by a flush: VRST is held 
 
 ## 3 Results
 
-RESULTS_TABLE
+Every figure below comes from one run, `signoff run signoff/hailux.toml` in the CI run of commit a9e94db on a clean clone, whose verdict was SIGNOFF OPEN. All figures are simulations of the schematic netlists with estimated wire loads, none of a model or an extracted layout. Each cell is the worst figure at that corner, over 20 fixed-seed mismatch samples where the row asks for them, and for trim_reach the larger magnitude of mean ± 3 sigma. The table was typed out from that run's spec folder by doc/results_table.py.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| ota_dc_gain | ≥ 78 | dB | 93.38 | 92.18 | 89.29 | met on the schematic |
+| gain_settling | ≤ 2 | us | 1.275 | 1.375 | 1.185 | met on the schematic |
+| loop_phase_margin | ≥ 55 | deg | 72.59 | 79.23 | 65.34 | met on the schematic |
+| wakeup_time | ≤ 12 | us | 10.25 | 10.25 | 10.25 | met on the schematic |
+| offset_after_cal | ≤ 10 | mV | 1.652 | 1.81 | 1.762 | met on the schematic |
+| active_current | ≤ 60 | uA | 30.5 |  |  | met on the schematic |
+| powerdown_current | ≤ 500 | nA |  |  | 52.7 | met on the schematic |
+| transfer_error_typical | ≤ 20 | mV | 2.251 |  |  | met on the schematic |
+| sample_error | ≤ 20 | mV | 0.2927 | 0.5565 | 2.193 | met on the schematic |
+| bias_startup | ≤ 2 | us | 0.3056 | 0.3126 | 0.3015 | met on the schematic |
+| model_settling_agreement | ≤ 15 | % |  |  |  | not measured |
+| logic_bench | ≤ 0 |  |  |  |  | not measured |
+| logic_reset | ≤ 0 |  |  |  |  | not measured |
+| logic_setup_slack | ≥ 0 | ns |  |  |  | not measured |
+| logic_hold_slack | ≥ 0 | ns |  |  |  | not measured |
+| logic_route_violations | ≤ 0 |  |  |  |  | not measured |
+| chain_noise | ≤ 300 | uV | 213.7 | 185.1 | 243.8 | met on the schematic (stretch) |
+| ota_dc_gain_typical | ≥ 90 | dB | 93.38 |  |  | met on the schematic (stretch) |
+| column_headroom | ≥ 0 | mV | 415.2 | 167.9 | 675.8 | met on the schematic |
+| trim_reach | ≥ -0.75 and ≤ 0.75 |  | 0.2417 | 0.2552 | 0.2293 | met on the schematic |
+| comparator_offset | ≤ 1 |  | 0.2278 | 0.2308 | 0.1902 | met on the schematic |
+| reference_drift | ≤ 1 | mV | 0.0219 | 0.0031 | 0.035 | met on the schematic |
+| image_lag | ≤ 1 | mV | 0 | 0 | 0 | met on the schematic |
+| reset_isolation | ≤ 0 | ns | 0 | 0 | 0 | met on the schematic |
+| ready_settled | ≤ 1 | mV | 0.04068 | 0.07116 | 0.02736 | met on the schematic |
+
+The rows marked not measured belong to parts that are not built yet (the Python model and the controller's logic bench, reset test and flow), and every one stands in signoff/pending with its reason, as do the drawn OTA and trim DAC, the planted faults and the datasheet. No binding row is unmet on the schematic. The OTA rows ask for the extracted OTA, and until the OTA and the trim DAC are drawn they are held on the schematic. The rows from column_headroom on are the project's own: sink saturation at full light (against the larger of BSIM's vdsat and 4 UT), the trim's reach and the comparator's offset in trim steps over mismatch, and the flushed reset's reference drift, lag and reset window, and the settling of OUT from READY on.
 
 ## 4 Use
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its `vlnggen` script, Verilator, Python 3.10 or later, and `signoff`, the sign-off tool that judges every bench against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, which `make test` prints.
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its `vlnggen` script, Verilator, Python 3.11 or later, and `signoff`, the sign-off tool that judges every bench against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, which `make test` prints.
 
 Set up the Python package and run the main job, the whole column's wake-up and full-light sample at the typical corner:
 
