@@ -30,8 +30,10 @@ XMT5    TAIL  IB1   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58
 * ----------------------------------------------------------------------------
 * Input pair, composite cascodes
 * ----------------------------------------------------------------------------
-* The lower device of each side runs in triode and the upper one, six times
-* its aspect ratio, saturated near weak inversion. TRIMA and TRIMB are the
+* Composite cascodes as in High Gain Low Power Operational Amplifier Design
+* and Compensation Techniques, sections 5.2 to 5.4. The lower device of each
+* side runs in triode and the upper one, six times its aspect ratio,
+* saturated near weak inversion. TRIMA and TRIMB are the
 * midpoints, where the trim currents enter a few tens of kOhm. TRIMA is on the
 * INN side, whose drain is the mirror diode, so current added there raises OUT.
 

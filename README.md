@@ -1,6 +1,6 @@
 # Hailux
 
-Hailux is a self-calibrating column readout channel for a duty-cycled, always-on vision sensor, on SKY130 at 1.8 V (1.62 to 1.98 V, −20 to 85 °C). A 3T pixel drives the column line against a current sink. A switched-capacitor stage amplifies the column against a dark reference column by four, so the 250 mV pixel swing becomes a 1 V step into the next stage's 1 pF. Its OTA is a two-stage Miller amplifier whose input pair and second stage are composite cascodes. At every wake-up a SAR loop trims the OTA offset through a 5-bit current DAC, using a preamp-latch comparator with output offset storage, and delivers a calibrated, settled sample within 12 µs of enable at a 5 MHz clock.
+Hailux is a self-calibrating column readout channel for a duty-cycled, always-on vision sensor, on SKY130 at 1.8 V (1.62 to 1.98 V, −20 to 85 °C). A 3T pixel drives the column line against a current sink. A switched-capacitor stage amplifies the column against a dark reference column by four, so the 250 mV pixel swing becomes a 1 V step into the next stage's 1 pF. Its OTA is a two-stage Miller amplifier whose input pair and second stage are composite cascodes, after the composite-cascode op amp of *High Gain Low Power Operational Amplifier Design and Compensation Techniques* (L. Li, Brigham Young University, 2007, sections 5.2 to 5.5). At every wake-up a SAR loop trims the OTA offset through a 5-bit current DAC, using a preamp-latch comparator with output offset storage, and delivers a calibrated, settled sample within 12 µs of enable at a 5 MHz clock.
 
 The circuits are hand-written ngspice netlists on the SKY130 PDK, the controller is synthesisable SystemVerilog cosimulated in ngspice through d_cosim and Verilator, and the measurements are Python.
 
