@@ -58,9 +58,7 @@ XLOAD  col ib_col en 0 column_load
 XPIXR  vbench 0 vbench rst sel pdr reftop pixel3t
 XPDR   0 pdr sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
 XLINER reftop vrefc vbench 0 column_line
-IHALF  hdiode 0 0.5u
-XMHD   hdiode hdiode vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMHO   ibref  hdiode vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIREFR ibref vbench bench_iref_half
 XLOADR vrefc ibref vbench 0 column_load
 
 * ----------------------------------------------------------------------------

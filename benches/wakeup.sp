@@ -8,81 +8,34 @@ wakeup: whole column from power-down to a calibrated full-light sample
 .include $ROOT/benches/lib/bench_sources.inc
 .include $ROOT/benches/lib/column_line.inc
 .include $ROOT/benches/hailux_ctrl_cosim.inc
+.include $ROOT/benches/lib/column_rig.inc
 
 .param iph   = 1n
 .param swing = 0.245
 
 * ----------------------------------------------------------------------------
-* Supplies
+* Enable and row timing
 * ----------------------------------------------------------------------------
-VDDA   vdda   0  {vdd}
-VBENCH vbench 0  {vdd}
-
-* ----------------------------------------------------------------------------
-* Clock, reset and enable
-* ----------------------------------------------------------------------------
-* 5 MHz clock with 2 ns edges through 100 Ohm. EN rises at 0.45 us, halfway
-* between clock edges.
-VCLK   clk_s  0  pulse(0 {dvdd} 100n 2n 2n 98n 200n)
-RCLK   clk_s  clk  100
-VRSTN  rstn_s 0  pwl(0 0 0.1u 0 0.102u {dvdd})
-RRSTN  rstn_s rst_n 1k
+* EN rises at 0.45 us, halfway between clock edges.
 VEN    en_s   0  pwl(0 0 0.45u 0 0.452u {dvdd})
-REN    en_s   en 1k
 
-* ----------------------------------------------------------------------------
-* Row drivers
-* ----------------------------------------------------------------------------
 * Both pixels share one flushed reset with one falling edge: VRST is low for
 * the first 0.3 us of the 1.3 us RST pulse. The reset falls inside the
 * controller's start window, where BIAS_EN is high, so both followers carry
 * their read current, and CS is on neither column.
 VRST   rst_s  0  pulse(0 {vdd} 1.0u 5n 5n 1.3u 100u)
-RRST   rst_s  rst 1k
-CRST   rst    0  20f                                    $ wire load estimate
 VDRN   drn_s  0  pulse({vdd} 0 1.0u 5n 5n 0.3u 100u)
-RDRN   drn_s  vrst 1k
-CDRN   vrst   0  20f                                    $ wire load estimate
 VSEL   sel_s  0  pwl(0 0 0.5u 0 0.505u {vdd})
-RSEL   sel_s  sel 1k
-CSEL   sel    0  20f                                    $ wire load estimate
 
 * ----------------------------------------------------------------------------
-* Active pixel and column
+* Light
 * ----------------------------------------------------------------------------
 * Light falls on the pixel from the end of reset until 8.5 us, ahead of the
 * sample. The bench's photocurrent fades out as the column reaches the swing
 * asked for, so full light is the same swing at every corner, whatever the
 * photodiode's capacitance and the follower's gain.
-XPIX   vdda 0 vrst rst sel pd pixtop pixel3t
-XPD    0 pd sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
 VLIGHT light 0 pwl(0 0 2.3u 0 2.31u 1 8.5u 1 8.51u 0)
 BPH    pd 0 I = {iph} * v(light) * 0.5 * (1 - tanh((v(vrefc) - v(col) - {swing}) / 2m))
-XLINE  pixtop col vdda 0 column_line
-
-* ----------------------------------------------------------------------------
-* Dark reference column
-* ----------------------------------------------------------------------------
-XPIXR  vbench 0 vrst rst sel pdr reftop pixel3t
-XPDR   0 pdr sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
-XLINER reftop vrefc vbench 0 column_line
-XIREFR ibref vbench bench_iref_half
-XLOADR vrefc ibref bias_en 0 column_load
-
-.subckt bench_iref_half OUT VBENCH
-IHALF  DIODE 0 0.5u
-XMD    DIODE DIODE VBENCH VBENCH sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO    OUT   DIODE VBENCH VBENCH sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends bench_iref_half
-
-* ----------------------------------------------------------------------------
-* Channel, controller and next stage
-* ----------------------------------------------------------------------------
-XIREF  iref vbench bench_iref
-XVCM   vcm bench_vcm
-XCH    vdda 0 iref bias_en col vrefc vcm out rstph amp cal az latch comp d0 d1 d2 d3 d4 hailux_channel
-XCTRL  clk rst_n en comp bias_en rstph amp cal az latch d0 d1 d2 d3 d4 ready hailux_ctrl_bench
-XNEXT  out vdda bench_next_stage
 
 .control
 set num_threads=1

@@ -11,14 +11,19 @@ import sys
 import tomllib
 from pathlib import Path
 
+from hailux.measure import worst
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
 def rows(config):
     """Every [[spec]] row of a configuration and its includes, in order."""
     data = tomllib.loads(config.read_text())
+    includes = data.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
     found = []
-    for include in [data.get("include", [])] if isinstance(data.get("include"), str) else data.get("include", []):
+    for include in includes:
         found += rows(Path(include))
     return found + data.get("spec", [])
 
@@ -32,12 +37,12 @@ def limit(row):
     return " and ".join(parts)
 
 
-def worst(row, values):
+def worst_for(row, values):
     if "max" in row and "min" not in row:
         return max(values)
     if "min" in row and "max" not in row:
         return min(values)
-    return max(values, key=abs)
+    return worst(values)
 
 
 def statuses(table_path):
@@ -66,7 +71,7 @@ def main(spec_folder, config_path):
         cells = []
         for corner in CORNERS:
             values = measured.get(corner)
-            cells.append(f"{worst(row, values):.4g}" if values else "")
+            cells.append(f"{worst_for(row, values):.4g}" if values else "")
         status = status_of.get(row["about"], "")
         print(f"| {name} | {limit(row)} | {row.get('unit', '')} | {' | '.join(cells)} | {status} |")
 

@@ -95,19 +95,16 @@ def wakeup_record(ready_at, error_start, error=0.0):
 
 def test_wakeup_reports_reset_overlap(tmp_path):
     record = wakeup_record(ready_at=10e-6, error_start=8e-6)
-    code, figures = run_post("post_wakeup.py", write_and_return(tmp_path, record))
+    write_table(tmp_path / "wakeup.txt", record)
+    code, figures = run_post("post_wakeup.py", tmp_path)
     assert code == 0
     assert figures["reset_overlap_ns"] == pytest.approx(0.0, abs=1e-6)
 
     record["v(rstph)"] = np.where(record["time"] >= 2.3e-6, VDD, 0.0)
-    code, figures = run_post("post_wakeup.py", write_and_return(tmp_path, record))
+    write_table(tmp_path / "wakeup.txt", record)
+    code, figures = run_post("post_wakeup.py", tmp_path)
     assert code == 0
     assert figures["reset_overlap_ns"] == pytest.approx(200.0, abs=2.0)
-
-
-def write_and_return(folder, record):
-    write_table(folder / "wakeup.txt", record)
-    return folder
 
 
 def test_wakeup_waits_for_the_later_of_ready_and_settling(tmp_path):

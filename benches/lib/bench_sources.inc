@@ -16,6 +16,14 @@ XMOUT    DRAIN DIODE VBENCH VBENCH  sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58
 RSOURCE  DRAIN IREF  10k
 .ends bench_iref
 
+* The reference column's sink takes 0.5 uA from its own bench mirror.
+
+.subckt bench_iref_half OUT VBENCH
+IHALF  DIODE 0 0.5u
+XMD    DIODE DIODE VBENCH VBENCH sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO    OUT   DIODE VBENCH VBENCH sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends bench_iref_half
+
 * ----------------------------------------------------------------------------
 * Common-mode reference
 * ----------------------------------------------------------------------------

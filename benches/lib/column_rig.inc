@@ -1,0 +1,57 @@
+* ============================================================================
+* column_rig.inc  Whole column, reference column, channel and controller
+* ============================================================================
+* The including deck drives en_s, rst_s, drn_s and sel_s, and the photodiode
+* node pd, and sets the run's timing.
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+VDDA   vdda   0  {vdd}
+VBENCH vbench 0  {vdd}
+
+* ----------------------------------------------------------------------------
+* Clock, reset and enable
+* ----------------------------------------------------------------------------
+* 5 MHz clock with 2 ns edges through 100 Ohm
+VCLK   clk_s  0  pulse(0 {dvdd} 100n 2n 2n 98n 200n)
+RCLK   clk_s  clk  100
+VRSTN  rstn_s 0  pwl(0 0 0.1u 0 0.102u {dvdd})
+RRSTN  rstn_s rst_n 1k
+REN    en_s   en 1k
+
+* ----------------------------------------------------------------------------
+* Row drivers
+* ----------------------------------------------------------------------------
+RRST   rst_s  rst 1k
+CRST   rst    0  20f                                    $ wire load estimate
+RDRN   drn_s  vrst 1k
+CDRN   vrst   0  20f                                    $ wire load estimate
+RSEL   sel_s  sel 1k
+CSEL   sel    0  20f                                    $ wire load estimate
+
+* ----------------------------------------------------------------------------
+* Active pixel and column
+* ----------------------------------------------------------------------------
+XPIX   vdda 0 vrst rst sel pd pixtop pixel3t
+XPD    0 pd sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
+XLINE  pixtop col vdda 0 column_line
+
+* ----------------------------------------------------------------------------
+* Dark reference column
+* ----------------------------------------------------------------------------
+XPIXR  vbench 0 vrst rst sel pdr reftop pixel3t
+XPDR   0 pdr sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
+XLINER reftop vrefc vbench 0 column_line
+XIREFR ibref vbench bench_iref_half
+XLOADR vrefc ibref bias_en 0 column_load
+
+* ----------------------------------------------------------------------------
+* Channel, controller and next stage
+* ----------------------------------------------------------------------------
+XIREF  iref vbench bench_iref
+XVCM   vcm bench_vcm
+XCH    vdda 0 iref bias_en col vrefc vcm out rstph amp cal az latch comp d0 d1 d2 d3 d4 hailux_channel
+XCTRL  clk rst_n en comp bias_en rstph amp cal az latch d0 d1 d2 d3 d4 ready hailux_ctrl_bench
+XNEXT  out vdda bench_next_stage
+
