@@ -57,6 +57,17 @@ RFB     FB      INN     1G
 CFB     INN     0       1
 
 * ----------------------------------------------------------------------------
+* Tail headroom reference
+* ----------------------------------------------------------------------------
+* A bench copy of one tail unit, at the OTA's IB1 and TAIL voltages, gives
+* the tail's Vdsat. A probe inside the OTA would void the run once the block
+* is extracted, because extraction renumbers its devices.
+
+ETAIL   TCOPY   0       xota.tail 0  1
+XMTCOPY TCOPY   IB1     VDDA    VDDA    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+BUT     UT      0       V = 8.617e-5 * (temper + 273.15)
+
+* ----------------------------------------------------------------------------
 * Amplify-phase load, the next stage's 1 pF and CF
 * ----------------------------------------------------------------------------
 
@@ -68,13 +79,14 @@ XCL5    OUT     0       sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 .control
 set num_threads=1
-save v(VDDA) v(OUT) v(INP) v(INN) v(xota.tail) @m.xota.xmt1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save v(VDDA) v(OUT) v(INP) v(INN) v(xota.tail) v(UT) @m.xmtcopy.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * offset and tail headroom at the reset-phase output level
 alter VSHIFT dc = 0
 op
 let offset_mv = 1000 * (v(INN) - v(INP))
-let headroom_mv = 1000 * (v(VDDA) - v(xota.tail) - abs(@m.xota.xmt1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let tail_vdsat = max(abs(@m.xmtcopy.msky130_fd_pr__pfet_01v8_lvt[vdsat]), 4 * v(UT))
+let headroom_mv = 1000 * (v(VDDA) - v(xota.tail) - tail_vdsat)
 echo "ota_offset_mv = $&offset_mv"
 echo "tail_headroom_mv = $&headroom_mv"
 

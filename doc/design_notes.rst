@@ -103,6 +103,48 @@ ff_hot). Every logic device in these blocks is now 0.5 um long, which
 brought the DAC to 4 nA, the network under 1 nA and the comparator to
 26 nA, and the whole column to 53 nA.
 
+2.4 Pair midpoints too low at fs_hot
+------------------------------------
+
+At fast n, slow p, 1.62 V and 85 C the OTA gave 67.0 dB (ota_ac). The lvt
+pfet threshold there falls to about 0.36 V with body effect, so the pair's
+midpoints sat only 0.31 V above VCM, while the load's diode (MIR, 0.595 V)
+and the second stage's gate (STG1, 0.546 V) stayed near an nfet threshold.
+The pair's upper devices were in triode (Vds 20 and 40 mV against a Vdsat
+of 80 mV) and the first stage gave 26 dB instead of 49 dB. The fix lowers
+MIR and STG1 and lifts the midpoints: the load's lower devices are
+w 4 l 2 (from w 2 l 4), the second stage's lower nfet is w 60 l 0.5 for a
+low STG1, and the pair's upper devices are w 32 l 2 (from w 48 l 0.5), which
+raises their Vsg and their output resistance. The upper devices were not
+made longer still, because a w 64 l 3 upper device added so much input
+capacitance that the amplify-phase feedback factor fell and settling took
+2.64 us at fs_hot. To win back the bandwidth the tail runs 4 uA (eight units)
+and the second stage 24 uA, with a 0.66 pF Miller capacitor and a 41 kOhm
+nulling resistor. The OTA now gives 80.9 dB at fs_hot and 88.9 dB at tt,
+the reset-phase margin is 63 degrees or more and settling 1.57 us or less
+at the four locked corners (ota_ac, gain_loop, gain_settle, schematic).
+The stretch row of 90 dB at tt is no longer met.
+
+2.5 Trim step halved by the faster tail
+---------------------------------------
+
+With the 4 uA tail the pair's gm rose, and the same trim unit moved the
+output by only 0.81 mV a step, so the reach fell to about 12 mV on each
+side. Twenty samples at tt then gave a pre-trim spread (sigma 3.2 mV) whose
+mean plus 3 sigma reached 0.92 of the reach, against 0.75 (trim_range, tt).
+The bias generator's IB_DAC output now carries two units (1 uA), which
+restores a step of 1.6 mV at tt and a reach of about 25 mV.
+
+2.6 OUT floating in power-down
+------------------------------
+
+In power-down OUT floated up to about 1.86 V at fs, 1.98 V and 85 C, held
+by the output pfets' leakage, and returned that current through the
+comparator's input switches. A 0.5 um nfet now pulls OUT to VSSA while EN
+is low. A pfet to VDDA was tried first and tripled the power-down current,
+because the wide lvt output nfets then leak with the full supply across
+them (supply, ff_hot: 328 nA against 65 nA with the pull-down).
+
 3 Comparator and controller
 ===========================
 
