@@ -195,9 +195,4 @@ XMSBQ2   SBQ1     NBIAS  SBQ2     VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 nf
 XMSBQ3   SBQ2     NBIAS  SBQ3     VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSBQ4   SBQ3     NBIAS  VSSA     VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire load estimate
-CWTRA    TRIMA    VSSA  10f
-CWTRB    TRIMB    VSSA  10f
-CWBIAS   NBIAS    VSSA  10f
-
 .ends trim_dac
