@@ -1,14 +1,19 @@
-bias_startup: bias generator start-up from power-down
+bias_startup: bias start-up from power-down, judged in the blocks
 * ============================================================================
-* bias_startup.sp  Bias generator start-up from power-down
+* bias_startup.sp  Bias start-up into the real blocks
 * ============================================================================
+
+.include $ROOT/circuits/gain_stage.spice
+.include $ROOT/benches/lib/bench_sources.inc
 
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
+* The blocks sit on their own supply, so i(VDD) is the generator's own
+* current.
 VDD   VDDA  0  {vdd}
 VBNCH VBNCH 0  {vdd}
-VLOAD VLOAD 0  {vdd}
+VBLK  VBLK  0  {vdd}
 
 * ----------------------------------------------------------------------------
 * Reference current from a bench PMOS mirror
@@ -27,7 +32,7 @@ XREN  ENS EN 0 sky130_fd_pr__res_high_po w=1 l=2.5         $ about 1.5 kOhm
 CEN   EN  0 5f                                             $ wire load estimate
 
 * ----------------------------------------------------------------------------
-* Device under test, ammeters on every output
+* Generator, ammeters at the blocks' IB ports
 * ----------------------------------------------------------------------------
 XDUT  VDDA 0 IREF EN BCOL BOTA1 BOTA2 BDAC BCMP bias_gen
 VACOL BCOL  LCOL  0
@@ -37,35 +42,58 @@ VADAC LDAC  BDAC  0
 VACMP LCMP  BCMP  0
 
 * ----------------------------------------------------------------------------
-* Loads
+* Blocks
 * ----------------------------------------------------------------------------
-* Column sink on a bench column line
+* The gain stage sits in reset with CS on VREFC at trim code 16, and the
+* comparator watches OUT against VCM, as in the start window.
 XCOL  COL LCOL EN 0 column_load
 XRCOL VCOLS COL 0 sky130_fd_pr__res_high_po w=0.35 l=5
 VCOLS VCOLS 0 0.6
 
-* PMOS diodes as in the blocks, with the gate area of their mirror outputs
-* The loads sit on their own supply, so i(VDD) is the generator's own current.
-* The output devices have drain tied to source, so they add gate
-* capacitance and draw no current.
-XLO1D LOTA1 LOTA1 VLOAD VLOAD sky130_fd_pr__pfet_01v8_lvt w=2  l=1 nf=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XLO1G VLOAD LOTA1 VLOAD VLOAD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9   as=2.9   pd=20.58  ps=20.58   $ tail of 2.5 uA
-XLO2D LOTA2 LOTA2 VLOAD VLOAD sky130_fd_pr__pfet_01v8_lvt w=4  l=1 nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
-XLO2G VLOAD LOTA2 VLOAD VLOAD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ second stage of 16 uA
-XLDCD LDAC  LDAC  VLOAD VLOAD sky130_fd_pr__pfet_01v8_lvt w=2  l=1 nf=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XLDCG VLOAD LDAC  VLOAD VLOAD sky130_fd_pr__pfet_01v8_lvt w=8  l=4 nf=1 ad=2.32  as=2.32  pd=16.58  ps=16.58   $ DAC units
-XLCMD LCMP  LCMP  VLOAD VLOAD sky130_fd_pr__pfet_01v8_lvt w=4  l=1 nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
-XLCMG VLOAD LCMP  VLOAD VLOAD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64  as=4.64  pd=32.58  ps=32.58   $ preamp and latch
-CLO1  LOTA1 0 10f   $ wire load estimate
-CLO2  LOTA2 0 10f   $ wire load estimate
-CLDAC LDAC  0 10f   $ wire load estimate
-CLCMP LCMP  0 10f   $ wire load estimate
-CLCOL LCOL  0 10f   $ wire load estimate
+XVCM  VCM bench_vcm
+VREFS REFS 0 0.6
+RREF  REFS VREFC 20k
+VHI   HI   0 {vdd}
+RRST  HI   RSTPH 1k
+RAMP  AMP  0 1k
+RCAL  CAL  0 1k
+RD0   D0   0 1k
+RD1   D1   0 1k
+RD2   D2   0 1k
+RD3   D3   0 1k
+RD4   HI   D4 1k
+RAZ   AZ    0 1k
+RLAT  LATCH 0 1k
+
+XSTG  VBLK 0 COL VREFC VCM OUT RSTPH AMP CAL EN LOTA1 LOTA2 LDAC D0 D1 D2 D3 D4 gain_stage
+XCMP  VBLK 0 OUT VCM LCMP EN AZ LATCH COMP comparator
+XNEXT OUT VBLK bench_next_stage
+
+* ----------------------------------------------------------------------------
+* Sense copies
+* ----------------------------------------------------------------------------
+* The generator's outputs are current sources, so a port current settles as
+* soon as the generator does, while the block's own diode is still charging
+* its mirror's gates. Each port therefore drives one bench copy of the
+* block's input unit, whose drain current is the current that the block's
+* mirror outputs see. The copies add one unit of gate area to each port.
+XSO1  SO1   LOTA1 VBLK VBLK sky130_fd_pr__pfet_01v8_lvt w=2   l=4 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58    $ OTA tail unit
+XSO2L SO2M  LOTA2 VBLK VBLK sky130_fd_pr__pfet_01v8_lvt w=4   l=1 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58    $ OTA second-stage lower
+XSO2U SO2   LOTA2 SO2M VBLK sky130_fd_pr__pfet_01v8_lvt w=16  l=2 nf=2 ad=4.64  as=4.64  pd=33.16 ps=33.16   $ OTA second-stage upper
+XSDAC SDAC  LDAC  VBLK VBLK sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58    $ DAC unit
+XSCMP SCMP  LCMP  VBLK VBLK sky130_fd_pr__pfet_01v8_lvt w=2   l=2 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58    $ comparator unit
+XSCOL SCOL  LCOL  0    0    sky130_fd_pr__nfet_01v8     w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58   $ column sink unit
+VSO1  SO1   0 0
+VSO2  SO2   0 0
+VSDAC SDAC  0 0
+VSCMP SCMP  0 0
+VSCOL VBLK  SCOL 0
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
 save i(vacol) i(vao1) i(vao2) i(vadac) i(vacmp) v(en) i(vdd) i(varef) i(vcols)
+save i(vscol) i(vso1) i(vso2) i(vsdac) i(vscmp)
 tran 2n 16u 0 5n
 
 * Power-down currents, before EN rises
@@ -90,21 +118,39 @@ meas tran idac  avg i(vadac) from=11u to=12u
 meas tran icmp  avg i(vacmp) from=11u to=12u
 meas tran isink avg i(vcols) from=11u to=12u
 
-* Worst relative error of the five outputs
-let ecol  = abs(i(vacol)/icol  - 1)
-let eota1 = abs(i(vao1)/iota1  - 1)
-let eota2 = abs(i(vao2)/iota2  - 1)
-let edac  = abs(i(vadac)/idac  - 1)
-let ecmp  = abs(i(vacmp)/icmp  - 1)
+* Final values in the blocks
+meas tran scol  avg i(vscol) from=11u to=12u
+meas tran sota1 avg i(vso1)  from=11u to=12u
+meas tran sota2 avg i(vso2)  from=11u to=12u
+meas tran sdac  avg i(vsdac) from=11u to=12u
+meas tran scmp  avg i(vscmp) from=11u to=12u
+
+* Start-up of each block
+let ecol  = abs(i(vscol)/scol  - 1)
+let eota1 = abs(i(vso1)/sota1  - 1)
+let eota2 = abs(i(vso2)/sota2  - 1)
+let edac  = abs(i(vsdac)/sdac  - 1)
+let ecmp  = abs(i(vscmp)/scmp  - 1)
+meas tran en_high find v(en) at=4u
+let en_half = 0.5*en_high
+meas tran ten    when v(en)=en_half rise=1
+meas tran tcol   when ecol=0.01  fall=last from=2u to=11.9u
+meas tran tota1  when eota1=0.01 fall=last from=2u to=11.9u
+meas tran tota2  when eota2=0.01 fall=last from=2u to=11.9u
+meas tran tdac   when edac=0.01  fall=last from=2u to=11.9u
+meas tran tcmp   when ecmp=0.01  fall=last from=2u to=11.9u
+let col_us  = (tcol  - ten)*1e6
+let ota1_us = (tota1 - ten)*1e6
+let ota2_us = (tota2 - ten)*1e6
+let dac_us  = (tdac  - ten)*1e6
+let cmp_us  = (tcmp  - ten)*1e6
+
+* Worst of the five
 let worst = ecol
 let worst = (worst + eota1 + abs(worst - eota1))/2
 let worst = (worst + eota2 + abs(worst - eota2))/2
 let worst = (worst + edac  + abs(worst - edac))/2
 let worst = (worst + ecmp  + abs(worst - ecmp))/2
-
-meas tran en_high find v(en) at=4u
-let en_half = 0.5*en_high
-meas tran ten    when v(en)=en_half rise=1
 meas tran tlast  when worst=0.01 fall=last from=2u to=11.9u
 let startup_us = (tlast - ten)*1e6
 
@@ -127,7 +173,8 @@ let end_vdda_na = -vdda_end*1e9
 let end_col_na  = -col_end*1e9
 let active_ua  = (iref_on - vdda_on)*1e6
 let col_sink_ua = -isink*1e6
-print startup_us ib_col_ua ib_ota1_ua ib_ota2_ua ib_dac_ua ib_cmp_ua active_ua col_sink_ua
+print startup_us col_us ota1_us ota2_us dac_us cmp_us
+print ib_col_ua ib_ota1_ua ib_ota2_ua ib_dac_ua ib_cmp_ua active_ua col_sink_ua
 print pd_iref_na pd_vdda_na pd_col_na end_iref_na end_vdda_na end_col_na
 .endc
 

@@ -17,13 +17,12 @@ VDDA    VDDA    0       {vdd}
 VEN     EN_SRC  0       {vdd}
 REN     EN_SRC  EN      1k
 
-* The bias generator from the bench reference, with bench diodes on the
-* outputs that this bench leaves unused
+* The bias generator from the bench reference. The column sink's output
+* ends in a bench diode, and the comparator is the real block below.
 VBENCH  VBENCH  0       {vdd}
 XIREF   IREF    VBENCH  bench_iref
 XBIAS   VDDA 0 IREF EN IBCOL IB1 IB2 IBU IBCMP                   bias_gen
 XDCOL   IBCOL   IBCOL   0       0       sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XDCMP   IBCMP   IBCMP   VDDA    VDDA    sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 * Phase clocks
@@ -73,6 +72,16 @@ CVCM    VCM     0       1p
 * ----------------------------------------------------------------------------
 
 Xstage  VDDA 0 COL VREFC VCM OUT RSTPH AMP CAL EN IB1 IB2 IBU D0 D1 D2 D3 D4    gain_stage
+
+* ----------------------------------------------------------------------------
+* Comparator on OUT, idle between decisions
+* ----------------------------------------------------------------------------
+* OUT carries the comparator's input as in the channel. AZ and LATCH are
+* low, so its input switch joins OUT to the preamp gate.
+
+RAZ     AZ      0       1k
+RLATCH  LATCH   0       1k
+Xcmp    VDDA 0 OUT VCM IBCMP EN AZ LATCH COMP                    comparator
 
 * ----------------------------------------------------------------------------
 * Next stage, sampling switch and 1 pF

@@ -5,8 +5,9 @@
 
 import sys
 
-from hailux.measure import crossing, mean_between, output_offset
+from hailux.measure import crossing, reference_slope
 from hailux.post import report, run_dir, supply
+from hailux.sample import sample_error, sampled_reference, trim_code
 from hailux.waveform import column, read_wrdata
 
 WINDOW = 0.2e-6      # sample averaged over the last 200 ns of the record
@@ -15,22 +16,22 @@ WINDOW = 0.2e-6      # sample averaged over the last 200 ns of the record
 def main():
     table = read_wrdata(run_dir() / "calibrate.txt")
     time = column(table, "time")
-    crossing(time, column(table, "v(ready)"), supply() / 2, "rise")
+    threshold = supply() / 2
+    ready = crossing(time, column(table, "v(ready)"), threshold, "rise")
 
     stop = time[-1]
     start = stop - WINDOW
-    level = {name: mean_between(time, column(table, f"v({name})"), start, stop)
-             for name in ("out", "vcm", "vrefc", "col")}
-    offset = output_offset(level["out"], level["vcm"], level["vrefc"], level["col"])
-
-    code = 0
-    for bit in range(5):
-        if mean_between(time, column(table, f"v(d{bit})"), start, stop) > supply() / 2:
-            code |= 1 << bit
+    vrefc = sampled_reference(table, threshold, ready)
+    offset, _ = sample_error(table, vrefc, start, stop)
+    limit = float(column(table, "v(trim_limit)")[-1] > threshold)
+    slope = reference_slope(time, column(table, "v(amp)"), column(table, "v(vrefc)"), threshold, ready)
 
     report("offset_mv", abs(offset) * 1e3)
     report("offset_signed_mv", offset * 1e3)
-    report("trim_code", code)
+    report("trim_code", trim_code(table, threshold, start, stop))
+    report("trim_limit", limit)
+    report("vrefc_v", vrefc)
+    report("vrefc_slope_mv_per_us", slope * 1e3 * 1e-6)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@
 
 import sys
 
-from hailux.measure import crossing, overlap_time, wakeup
+from hailux.measure import crossing, overlap_time, reset_placement, wakeup
 from hailux.post import report, run_dir, supply
 from hailux.sample import error_waveform, sample_error, sampled_reference
 from hailux.waveform import column, read_wrdata
@@ -31,6 +31,7 @@ def main():
     overlap = overlap_time(time, column(table, "v(rst)"),
                            [column(table, f"v({name})") for name in ("rstph", "amp", "cal")],
                            threshold)
+    lead, unbiased = reset_placement(time, column(table, "v(rst)"), column(table, "v(bias_en)"), threshold)
 
     report("wakeup_us", figures["wakeup_s"] * 1e6)
     report("ready_us", (figures["ready_s"] - figures["enable_s"]) * 1e6)
@@ -40,6 +41,8 @@ def main():
     report("sample_error_signed_mv", error * 1e3)
     report("vrefc_minus_col_mv", (vrefc - col) * 1e3)
     report("reset_overlap_ns", overlap * 1e9)
+    report("reset_lead_us", lead * 1e6)
+    report("reset_unbiased_ns", unbiased * 1e9)
 
 
 if __name__ == "__main__":

@@ -35,9 +35,13 @@ XMNU4    IB_OTA2 NDIO  NMID4  VSSA  sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58
 XMNL5    NMID5  NDIO  VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNU5    IB_OTA2 NDIO  NMID5  VSSA  sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* IB_DAC
+* IB_DAC, two units
+* The trim step scales with this current over the OTA pair's gm, and the
+* 4 uA tail needs twice the first cut's 0.5 uA for a 2 mV step.
 XMNL6    NMID6  NDIO  VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNU6    IB_DAC NDIO  NMID6  VSSA  sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNL10   NMID10 NDIO  VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNU10   IB_DAC NDIO  NMID10 VSSA  sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * IB_CMP
 XMNL7    NMID7  NDIO  VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -62,6 +66,22 @@ XMOFFP   PDIO   ENI   VDDA   VDDA  sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.2
 * IB_COL is held at VDDA in power-down, because column_load has no supply and
 * uses this level to pull its own mirror gate to VSSA.
 XMHOLD   IB_COL ENI   VDDA   VDDA  sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Start-up kick on IB_OTA2
+* The OTA's output mirror puts several pF on IB2, which 1 uA alone took
+* 2.2 us to settle at ss_cold. KICK = NOR(ENB, DLY) is high for about 0.3 us
+* after EN rises and turns on a long nfet that sinks a few uA more, and the
+* mirror alone makes the last approach. Six extra mirror units in its place
+* upset NDIO and with it every other output. DLY is emptied in power-down,
+* so the kick is armed again after a short EN low.
+XRDLY    ENI    DLY   VSSA  sky130_fd_pr__res_high_po_0p35 w=0.35 l=404   $ 450 kOhm
+XCDLY    DLY    VSSA  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                $ 1 pF
+XMDLYC   DLY    ENB   VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKN1    KICK   ENB   VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKN2    KICK   DLY   VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKP1    KMID   ENB   VDDA   VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMKP2    KICK   DLY   KMID   VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMKICK   IB_OTA2 KICK VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ long, so the kick is a few uA
 
 * wire load estimate
 CWCOL    IB_COL  VSSA  10f

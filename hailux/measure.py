@@ -164,3 +164,46 @@ def wakeup(time, enable, ready, signal, threshold, band, hold=0.2e-6):
         "wakeup_s": max(t_ready, t_settled) - t_enable,
         "drift_after_ready_v": drift,
     }
+
+
+def reference_slope(time, amp, vrefc, threshold, before, ahead=20e-9):
+    """Mean slope of VREFC (V/s) from the first to the last AMP rise before `before`.
+
+    VREFC is read `ahead` of each edge, before the switches kick the line.
+    """
+    edges = [when for when in crossings(time, amp, threshold, "rise") if when <= before]
+    if len(edges) < 2:
+        raise WaveformError(f"{len(edges)} AMP rises before {before:g} s, at least two are needed")
+    first = value_at(time, vrefc, edges[0] - ahead)
+    last = value_at(time, vrefc, edges[-1] - ahead)
+    return (last - first) / (edges[-1] - edges[0])
+
+
+def reset_placement(time, reset, bias, threshold):
+    """Placement of the pixel reset pulses against BIAS_EN.
+
+    Returns (lead, unbiased): the shortest time from a rise of `bias` to the
+    rise of `reset` that follows it (s), and the time during which `reset`
+    is high while `bias` is low (s). A reset that rises while `bias` is low
+    has a lead of zero.
+    """
+    time, reset = _check(time, reset)
+    _, bias = _check(time, bias)
+    starts = crossings(time, reset, threshold, "rise")
+    if not starts:
+        raise WaveformError("the reset never rises")
+
+    bias_rises = crossings(time, bias, threshold, "rise")
+    leads = []
+    for start in starts:
+        if value_at(time, bias, start) <= threshold:
+            leads.append(0.0)
+            continue
+        earlier = [when for when in bias_rises if when <= start]
+        if not earlier:
+            raise WaveformError(f"bias is high from the start of the record, so the reset at {start:g} s has no lead")
+        leads.append(start - earlier[-1])
+
+    alone = ((reset > threshold) & (bias <= threshold)).astype(float)
+    unbiased = float(np.sum(0.5 * (alone[:-1] + alone[1:]) * np.diff(time)))
+    return min(leads), unbiased

@@ -14,7 +14,8 @@ module hailux_ctrl (
     output logic       AZ,
     output logic       LATCH,
     output logic [4:0] TRIM,
-    output logic       READY
+    output logic       READY,
+    output logic       TRIM_LIMIT
 );
 
     // ------------------------------------------------------------------------
@@ -32,16 +33,16 @@ module hailux_ctrl (
     localparam int SAMPLE_CYCLES   = SAMPLE_RESET + SAMPLE_AMPLIFY;
 
     localparam logic [4:0] TRIM_MID = 5'b10000;
+    localparam logic [4:0] TRIM_LOW = 5'b00000;
+    localparam logic [4:0] TRIM_TOP = 5'b11111;
 
-    // OFF to START flips one state bit, because the state register is the
-    // second synchroniser stage of the EN rise.
     typedef enum logic [2:0] {
-        OFF      = 3'b000,
-        START    = 3'b001,
-        AUTOZERO = 3'b011,
-        SAR      = 3'b010,
-        SAMPLE   = 3'b110,
-        DONE     = 3'b100
+        OFF,
+        START,
+        AUTOZERO,
+        SAR,
+        SAMPLE,
+        DONE
     } phase_t;
 
     // ------------------------------------------------------------------------
@@ -49,15 +50,21 @@ module hailux_ctrl (
     // ------------------------------------------------------------------------
 
     // EN low clears every flip-flop at once, so the outputs fall without a
-    // clock. Only the rise of EN passes through the synchroniser.
+    // clock. The rise of EN passes en_meta and en_sync before any state or
+    // output flip-flop sees it, whatever encoding synthesis gives the state.
     logic clear_n;
     assign clear_n = RST_N & EN;
 
-    logic en_meta;
+    logic en_meta, en_sync;
 
     always_ff @(posedge CLK or negedge clear_n) begin
-        if (!clear_n) en_meta <= 1'b0;
-        else          en_meta <= 1'b1;
+        if (!clear_n) begin
+            en_meta <= 1'b0;
+            en_sync <= 1'b0;
+        end else begin
+            en_meta <= 1'b1;
+            en_sync <= en_meta;
+        end
     end
 
     // ------------------------------------------------------------------------
@@ -78,7 +85,7 @@ module hailux_ctrl (
         case (phase)
             OFF: begin
                 count_next = '0;
-                if (en_meta) begin
+                if (en_sync) begin
                     phase_next = START;
                     trim_next  = TRIM_MID;
                 end
@@ -155,7 +162,7 @@ module hailux_ctrl (
     // START leave CS on neither column, which is the window for the pixel
     // row's reset: the column sinks already run, but no column carries CS.
     logic in_reset, in_amplify;
-    logic bias_d, rstph_d, amp_d, cal_d, az_d, latch_d, ready_d;
+    logic bias_d, rstph_d, amp_d, cal_d, az_d, latch_d, ready_d, limit_d;
 
     always_comb begin
         in_reset   = (phase_next == SAR    && count_next <  4'(BIT_RESET))
@@ -169,30 +176,41 @@ module hailux_ctrl (
                || (phase_next == AUTOZERO) || in_reset;
         amp_d   = in_amplify;
         cal_d   = (phase_next == SAR) && in_amplify;
-        az_d    = (phase_next == AUTOZERO);
+
+        // AZ is held through START, where the OTA runs open loop and OUT may
+        // sit at a rail. With two cycles of autozero only, the preamp kept a
+        // trace of that, and a cold wake-up ended one trim code from a warm one.
+        az_d    = (phase_next == START) || (phase_next == AUTOZERO);
         latch_d = (phase_next == SAR) && (count_next == 4'(BIT_CYCLES - 1));
         ready_d = (phase_next == DONE);
+
+        // A search that ends on either end code had a stuck comparator or an
+        // offset beyond the trim's reach.
+        limit_d = (phase_next == SAMPLE || phase_next == DONE)
+               && (trim_next == TRIM_LOW || trim_next == TRIM_TOP);
     end
 
     always_ff @(posedge CLK or negedge clear_n) begin
         if (!clear_n) begin
-            BIAS_EN <= 1'b0;
-            RSTPH   <= 1'b0;
-            AMP     <= 1'b0;
-            CAL     <= 1'b0;
-            AZ      <= 1'b0;
-            LATCH   <= 1'b0;
-            TRIM    <= '0;
-            READY   <= 1'b0;
+            BIAS_EN    <= 1'b0;
+            RSTPH      <= 1'b0;
+            AMP        <= 1'b0;
+            CAL        <= 1'b0;
+            AZ         <= 1'b0;
+            LATCH      <= 1'b0;
+            TRIM       <= '0;
+            READY      <= 1'b0;
+            TRIM_LIMIT <= 1'b0;
         end else begin
-            BIAS_EN <= bias_d;
-            RSTPH   <= rstph_d;
-            AMP     <= amp_d;
-            CAL     <= cal_d;
-            AZ      <= az_d;
-            LATCH   <= latch_d;
-            TRIM    <= trim_next;
-            READY   <= ready_d;
+            BIAS_EN    <= bias_d;
+            RSTPH      <= rstph_d;
+            AMP        <= amp_d;
+            CAL        <= cal_d;
+            AZ         <= az_d;
+            LATCH      <= latch_d;
+            TRIM       <= trim_next;
+            READY      <= ready_d;
+            TRIM_LIMIT <= limit_d;
         end
     end
 

@@ -9,42 +9,44 @@
 // Bit order of the vectors:
 //
 //   bit   in       out
-//   11             BIAS_EN
-//   10             RSTPH
-//    9             AMP
-//    8             CAL
-//    7             AZ
-//    6             LATCH
-//    5             TRIM[4]
-//    4             TRIM[3]
-//    3    COMP     TRIM[2]
-//    2    EN       TRIM[1]
-//    1    RST_N    TRIM[0]
-//    0    CLK      READY
+//   12             BIAS_EN
+//   11             RSTPH
+//   10             AMP
+//    9             CAL
+//    8             AZ
+//    7             LATCH
+//    6             TRIM[4]
+//    5             TRIM[3]
+//    4             TRIM[2]
+//    3    COMP     TRIM[1]
+//    2    EN       TRIM[0]
+//    1    RST_N    READY
+//    0    CLK      TRIM_LIMIT
 
 module hailux_ctrl_cosim (
     input  logic [3:0]  in,
-    output logic [11:0] out
+    output logic [12:0] out
 );
 
-    logic       bias_en, rstph, amp, cal, az, latch, ready;
+    logic       bias_en, rstph, amp, cal, az, latch, ready, trim_limit;
     logic [4:0] trim;
 
     hailux_ctrl core (
-        .CLK     (in[0]),
-        .RST_N   (in[1]),
-        .EN      (in[2]),
-        .COMP    (in[3]),
-        .BIAS_EN (bias_en),
-        .RSTPH   (rstph),
-        .AMP     (amp),
-        .CAL     (cal),
-        .AZ      (az),
-        .LATCH   (latch),
-        .TRIM    (trim),
-        .READY   (ready)
+        .CLK        (in[0]),
+        .RST_N      (in[1]),
+        .EN         (in[2]),
+        .COMP       (in[3]),
+        .BIAS_EN    (bias_en),
+        .RSTPH      (rstph),
+        .AMP        (amp),
+        .CAL        (cal),
+        .AZ         (az),
+        .LATCH      (latch),
+        .TRIM       (trim),
+        .READY      (ready),
+        .TRIM_LIMIT (trim_limit)
     );
 
-    assign out = {bias_en, rstph, amp, cal, az, latch, trim, ready};
+    assign out = {bias_en, rstph, amp, cal, az, latch, trim, ready, trim_limit};
 
 endmodule

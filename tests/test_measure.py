@@ -254,3 +254,63 @@ def test_overlap_counts_only_common_time():
     assert overlap_time(time, first, [late], 0.9) == pytest.approx(0.0, abs=1e-9)
     with pytest.raises(ValueError):
         overlap_time(time, first, [], 0.9)
+
+
+# ----------------------------------------------------------------------------
+# reset placement
+# ----------------------------------------------------------------------------
+
+def reset_waveforms(bias_at, reset_at, reset_width=1.3e-6, bias_off=12e-6):
+    from hailux.measure import reset_placement
+    time = np.linspace(0.0, 14e-6, 14001)
+    bias = np.where((time >= bias_at) & (time < bias_off), 1.8, 0.0)
+    reset = np.where((time >= reset_at) & (time < reset_at + reset_width), 1.8, 0.0)
+    return reset_placement(time, reset, bias, 0.9)
+
+
+def test_reset_lead_is_measured_from_bias():
+    lead, unbiased = reset_waveforms(bias_at=1e-6, reset_at=1.35e-6)
+    assert lead == pytest.approx(0.35e-6, abs=2e-9)
+    assert unbiased == pytest.approx(0.0, abs=1e-12)
+
+
+def test_reset_before_bias_has_no_lead_and_counts_as_unbiased():
+    lead, unbiased = reset_waveforms(bias_at=1.5e-6, reset_at=1.0e-6)
+    assert lead == 0.0
+    assert unbiased == pytest.approx(0.5e-6, abs=2e-9)
+
+
+def test_reset_after_bias_falls_counts_as_unbiased():
+    lead, unbiased = reset_waveforms(bias_at=1e-6, reset_at=11.5e-6, bias_off=12e-6)
+    assert lead == pytest.approx(10.5e-6, abs=2e-9)
+    assert unbiased == pytest.approx(0.8e-6, abs=2e-9)
+
+
+def test_reset_placement_without_reset_fails():
+    from hailux.measure import reset_placement
+    time = np.linspace(0.0, 1e-6, 101)
+    with pytest.raises(WaveformError):
+        reset_placement(time, np.zeros_like(time), np.full_like(time, 1.8), 0.9)
+
+
+# ----------------------------------------------------------------------------
+# reference slope
+# ----------------------------------------------------------------------------
+
+def amplify_train(time):
+    return np.where((time % 1e-6) >= 0.6e-6, 1.8, 0.0)
+
+
+@pytest.mark.parametrize("slope", [-0.8e3, 0.3e3])
+def test_reference_slope_keeps_sign_and_size(slope):
+    from hailux.measure import reference_slope
+    time = np.linspace(0.0, 10e-6, 20001)
+    vrefc = 0.8 + slope * time
+    assert reference_slope(time, amplify_train(time), vrefc, 0.9, before=9e-6) == pytest.approx(slope, rel=1e-3)
+
+
+def test_reference_slope_needs_two_edges():
+    from hailux.measure import reference_slope
+    time = np.linspace(0.0, 10e-6, 20001)
+    with pytest.raises(WaveformError):
+        reference_slope(time, amplify_train(time), np.full_like(time, 0.8), 0.9, before=1e-6)

@@ -90,7 +90,7 @@ def wakeup_record(ready_at, error_start, error=0.0):
     return {"time": time, "v(en)": enable, "v(ready)": ready, "v(amp)": amp, "v(out)": out,
             "v(vcm)": np.full_like(time, 0.3), "v(vrefc)": vrefc, "v(col)": col,
             "v(rst)": reset, "v(rstph)": np.where((time >= 2.7e-6) & (time < 8e-6), VDD, 0.0),
-            "v(cal)": np.zeros_like(time)}
+            "v(cal)": np.zeros_like(time), "v(bias_en)": np.where(time >= 0.8e-6, VDD, 0.0)}
 
 
 def test_wakeup_reports_reset_overlap(tmp_path):
@@ -105,6 +105,30 @@ def test_wakeup_reports_reset_overlap(tmp_path):
     code, figures = run_post("post_wakeup.py", tmp_path)
     assert code == 0
     assert figures["reset_overlap_ns"] == pytest.approx(200.0, abs=2.0)
+
+
+def test_wakeup_reports_reset_lead_from_bias(tmp_path):
+    record = wakeup_record(ready_at=10e-6, error_start=8e-6)
+    write_table(tmp_path / "wakeup.txt", record)
+    code, figures = run_post("post_wakeup.py", tmp_path)
+    assert code == 0
+    assert figures["reset_lead_us"] == pytest.approx(0.4, abs=0.002)
+    assert figures["reset_unbiased_ns"] == pytest.approx(0.0, abs=1e-6)
+
+    record["v(bias_en)"] = np.where(record["time"] >= 1.4e-6, VDD, 0.0)
+    write_table(tmp_path / "wakeup.txt", record)
+    code, figures = run_post("post_wakeup.py", tmp_path)
+    assert code == 0
+    assert figures["reset_lead_us"] == 0.0
+    assert figures["reset_unbiased_ns"] == pytest.approx(200.0, abs=2.0)
+
+
+def test_wakeup_fails_without_bias_record(tmp_path):
+    record = wakeup_record(ready_at=10e-6, error_start=8e-6)
+    del record["v(bias_en)"]
+    write_table(tmp_path / "wakeup.txt", record)
+    code, _ = run_post("post_wakeup.py", tmp_path)
+    assert code != 0
 
 
 def test_wakeup_waits_for_the_later_of_ready_and_settling(tmp_path):
@@ -141,11 +165,15 @@ def test_wakeup_fails_without_ready(tmp_path):
 # calibration and transfer
 # ----------------------------------------------------------------------------
 
-def calibrate_record(offset, code):
-    time = np.linspace(0.0, 10e-6, 1001)
-    record = {"time": time, "v(ready)": np.where(time >= 9.5e-6, VDD, 0.0),
+def calibrate_record(offset, code, droop=0.0, limit=False):
+    time = np.linspace(0.0, 10e-6, 10001)
+    amp = np.where((((time % 1e-6) >= 0.4e-6) & (time < 8.8e-6)) | (time >= 9e-6), VDD, 0.0)
+    vrefc = 0.6 - droop * time
+    held = np.interp(9e-6 - 20e-9, time, vrefc)
+    record = {"time": time, "v(ready)": np.where(time >= 9.5e-6, VDD, 0.0), "v(amp)": amp,
               "v(out)": np.full_like(time, 0.3 + offset), "v(vcm)": np.full_like(time, 0.3),
-              "v(vrefc)": np.full_like(time, 0.6), "v(col)": np.full_like(time, 0.6)}
+              "v(vrefc)": vrefc, "v(col)": np.full_like(time, held),
+              "v(trim_limit)": np.full_like(time, VDD if limit else 0.0)}
     for bit in range(5):
         record[f"v(d{bit})"] = np.full_like(time, VDD if code >> bit & 1 else 0.0)
     return record
@@ -159,6 +187,17 @@ def test_calibrate_reports_absolute_offset_and_code(tmp_path, offset):
     assert figures["offset_mv"] == pytest.approx(3.0, abs=1e-3)
     assert figures["offset_signed_mv"] == pytest.approx(offset * 1e3, abs=1e-3)
     assert figures["trim_code"] == 22
+    assert figures["trim_limit"] == 0
+
+
+def test_calibrate_takes_the_reference_as_sampled(tmp_path):
+    write_table(tmp_path / "calibrate.txt", calibrate_record(0.0, 0b11111, droop=1e3, limit=True))
+    code, figures = run_post("post_calibrate.py", tmp_path)
+    assert code == 0
+    assert figures["offset_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["vrefc_slope_mv_per_us"] == pytest.approx(-1.0, rel=1e-3)
+    assert figures["trim_code"] == 31
+    assert figures["trim_limit"] == 1
 
 
 def test_calibrate_fails_on_garbled_record(tmp_path):
@@ -195,4 +234,51 @@ def test_transfer_takes_the_worst_level_in_any_order(tmp_path, errors):
 def test_transfer_fails_with_a_missing_level(tmp_path):
     write_table(tmp_path / "transfer.txt", transfer_record([1e-3, 2e-3, 3e-3]))
     code, _ = run_post("post_transfer.py", tmp_path)
+    assert code != 0
+
+
+# ----------------------------------------------------------------------------
+# repeated wake-up
+# ----------------------------------------------------------------------------
+
+def repeat_record(errors, codes, frame=12.5e-6, swing=0.245):
+    time = np.linspace(0.0, frame * len(errors), 12500 * len(errors), endpoint=False)
+    phase = time % frame
+    index = np.floor(time / frame).astype(int)
+    swings = np.full(len(errors), swing)
+    record = {"time": time,
+              "v(en)": np.where((phase >= 0.45e-6) & (phase < 11.4e-6), VDD, 0.0),
+              "v(amp)": np.where((phase >= 9e-6) & (phase < 11.4e-6), VDD, 0.0),
+              "v(ready)": np.where((phase >= 10.9e-6) & (phase < 11.4e-6), VDD, 0.0),
+              "v(out)": 0.3 + 4 * swings[index] + np.array(errors)[index],
+              "v(vcm)": np.full_like(time, 0.3), "v(vrefc)": np.full_like(time, 0.8),
+              "v(col)": 0.8 - swings[index]}
+    for bit in range(5):
+        record[f"v(d{bit})"] = np.where(np.array(codes)[index] >> bit & 1, VDD, 0.0)
+    return record
+
+
+@pytest.mark.parametrize("errors", [[-1.5e-3, 0.5e-3, -0.9, 2.5e-3], [0.5e-3, -1.5e-3, -0.9, -3.5e-3]])
+def test_repeat_compares_the_right_frames(tmp_path, errors):
+    write_table(tmp_path / "repeat.txt", repeat_record(errors, [14, 15, 3, 14]))
+    code, figures = run_post("post_repeat.py", tmp_path)
+    assert code == 0
+    assert figures["repeat_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["overrange_recovery_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["error_1_mv"] == pytest.approx(errors[0] * 1e3, abs=0.01)
+    assert figures["out_overrange_v"] == pytest.approx(0.3 + 0.98 - 0.9, abs=1e-4)
+    assert figures["ideal_overrange_v"] == pytest.approx(1.28, abs=1e-4)
+    assert figures["code_1"] == 14
+    assert figures["code_2"] == 15
+
+
+def test_repeat_fails_with_a_missing_wakeup(tmp_path):
+    write_table(tmp_path / "repeat.txt", repeat_record([1e-3, 1e-3, -0.9], [14, 14, 3]))
+    code, _ = run_post("post_repeat.py", tmp_path)
+    assert code != 0
+
+
+def test_repeat_fails_on_a_garbled_record(tmp_path):
+    (tmp_path / "repeat.txt").write_text((ROOT / "tests" / "cases" / "repeat_garbled.txt").read_text())
+    code, _ = run_post("post_repeat.py", tmp_path)
     assert code != 0

@@ -1,8 +1,8 @@
 * ============================================================================
 * column_rig.inc  Whole column, reference column, channel and controller
 * ============================================================================
-* The including deck drives en_s, rst_s, drn_s and sel_s, and the photodiode
-* node pd, and sets the run's timing.
+* The including deck drives en_s and sel_s and the photodiode node pd, and
+* sets the run's timing. The row reset follows BIAS_EN through row_driver.
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -23,6 +23,7 @@ REN    en_s   en 1k
 * ----------------------------------------------------------------------------
 * Row drivers
 * ----------------------------------------------------------------------------
+XROW   bias_en rst_s drn_s row_driver
 RRST   rst_s  rst 1k
 CRST   rst    0  20f                                    $ wire load estimate
 RDRN   drn_s  vrst 1k
@@ -40,11 +41,7 @@ XLINE  pixtop col vdda 0 column_line
 * ----------------------------------------------------------------------------
 * Dark reference column
 * ----------------------------------------------------------------------------
-XPIXR  vbench 0 vrst rst sel pdr reftop pixel3t
-XPDR   0 pdr sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
-XLINER reftop vrefc vbench 0 column_line
-XIREFR ibref vbench bench_iref_half
-XLOADR vrefc ibref bias_en 0 column_load
+XREF   vrefc vrst rst sel bias_en vbench reference_column
 
 * ----------------------------------------------------------------------------
 * Channel, controller and next stage
@@ -52,6 +49,6 @@ XLOADR vrefc ibref bias_en 0 column_load
 XIREF  iref vbench bench_iref
 XVCM   vcm bench_vcm
 XCH    vdda 0 iref bias_en col vrefc vcm out rstph amp cal az latch comp d0 d1 d2 d3 d4 hailux_channel
-XCTRL  clk rst_n en comp bias_en rstph amp cal az latch d0 d1 d2 d3 d4 ready hailux_ctrl_bench
+XCTRL  clk rst_n en comp bias_en rstph amp cal az latch d0 d1 d2 d3 d4 ready trim_limit hailux_ctrl_bench
 XNEXT  out vdda bench_next_stage
 
