@@ -2,17 +2,37 @@
 # Makefile  Build, test and sign-off of the Hailux channel
 # ============================================================================
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF   ?= signoff
+VENV      := build/venv
+PYTHON    := $(VENV)/bin/python
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_J ?= 4
 
-.PHONY: all build test pytest signoff wakeup pending clean
+# The benches' post scripts run as python3 from signoff, so the project's own
+# environment goes first on the path for every recipe.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all build venv test pytest signoff wakeup pending crossings clean
 
 all: build
 
 include mk/cosim.mk
+include mk/layout.mk
 
-build: cosim
+build: venv cosim layout
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -e ".[test,plot]"
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Main job and tests
@@ -21,20 +41,38 @@ build: cosim
 wakeup: build
 	$(SIGNOFF) sim signoff/hailux.toml wakeup --corner tt
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q
 
+# The configurations run side by side, each with its own log, which is
+# printed whole once all have ended.
 signoff: build
-	@set -e; for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    $(SIGNOFF) run $$config; \
-	done
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    jobs=2; [ $$name = hailux ] && jobs=$(SIGNOFF_J); \
+	    ( $(SIGNOFF) run $$config -j $$jobs > build/logs/$$name.log 2>&1; \
+	      echo $$? > build/logs/$$name.rc ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config (exit $$(cat build/logs/$$name.rc))"; \
+	    cat build/logs/$$name.log; \
+	    [ "$$(cat build/logs/$$name.rc)" = 0 ] || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 test: build pytest signoff pending
+
+# ----------------------------------------------------------------------------
+# Longer runs, outside CI
+# ----------------------------------------------------------------------------
+
+crossings: build
+	$(PYTHON) doc/crossings.py
 
 clean:
 	rm -rf build

@@ -221,3 +221,55 @@ A fixed photocurrent gave a full-light swing of 206 mV at ss_cold and 300 mV
 at ff_hot, where OUT then left its linear range. The bench photocurrent now
 fades out as the column reaches the swing asked for, so full light is the
 same 245 mV at every corner.
+
+4 Layout
+========
+
+4.1 Generator broken by a helper of the same name
+-------------------------------------------------
+
+The OTA script's first grid helper was named snap, which replaced Magic's
+own snap command, and the kit's MOS generator then stopped with "wrong # args".
+The helper is now on_grid.
+
+4.2 Stale cells loaded from an earlier run
+------------------------------------------
+
+The OTA script loaded the .mag files that an earlier run had saved in its
+working folder, so every new instance was stacked on the old one, which gave
+DRC errors everywhere and shorted VDDA to VSSA in LVS. The scripts now save
+no .mag file and write only the GDS.
+
+4.3 Metal1 spacing and area at generated devices
+------------------------------------------------
+
+In the OTA's upper pair row each cell's guard-ring metal1 stops 50 nm short
+of the side it shares with its neighbour (m1.2), so a metal1 strip now
+bridges the shared ring side. In the trim DAC a via1 pad moved out of a
+contact's metal1 was joined by a jog 0.23 um tall, which left a notch
+(856 m1.2 errors), and the jog is now as tall as the pad. The unused gate
+contact of a 0.15 um device holds only 0.067 um2 of metal1 (m1.6): the OTA's
+switches are drawn without it, and the DAC's is widened to 0.36 um by
+0.26 um, because without it the generator shifts the device in its cell.
+
+4.4 Latch-up spacing in the DAC arrays
+--------------------------------------
+
+Diffusion in the two l 8 um unit arrays, about 86 um wide, lay 15 um or more
+from a tap (Magic LU.2 and LU.3, 74 errors). Tap strips between the rows,
+joined to each ring, cleared them.
+
+4.5 Enable switches drawn as lvt
+--------------------------------
+
+The OTA's enable switches were first drawn as lvt devices, while the
+schematic has nfet_01v8 and pfet_01v8, and LVS reported the device classes.
+They are drawn to match.
+
+4.6 DAC array symmetric in order only
+-------------------------------------
+
+Each routing channel of the unit array first took the depth its own row
+needed, so the rows were unevenly spaced and the bits' centroids coincided
+in placement order but not in position. Every channel of a group now has the
+depth of the busiest one, which grew the DAC from 18.7k to 24.0k um2.

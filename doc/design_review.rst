@@ -225,3 +225,91 @@ current and coupling, the reset device's leakage or the power-down current.
 It rated the lit pixel's 14 mV lower reset level, from photocurrent during
 the soft reset, as minor, because it acts as about 1 us of extra exposure
 and no row of the specification covers it.
+
+6 Review of the layout, model and logic plan
+============================================
+
+The plan for the drawn blocks, the model and the logic was reviewed by
+reading it against the specification, the netlists, the testbenches and the
+controller, with one ngspice deck whose OTA devices were renamed and a Yosys
+and Icarus run of the controller. The findings, their fixes and the runs
+that cover them are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - ota_ac read the tail's vdsat from a device inside the OTA. Extraction
+       renumbers the devices, so on the drawn OTA ngspice reports a missing
+       vector and signoff voids the run at every corner.
+     - serious
+     - No testbench reads a device parameter inside a drawn block. The
+       tail's Vdsat comes from a bench copy of one tail unit at the OTA's
+       IB1 and TAIL voltages, and TAIL is labelled in the layout.
+     - ota_ac on the extracted OTA (signoff/ota.toml, four corners), and a
+       pytest that fails on any device probe inside the OTA or the DAC
+   * - 14
+     - A model whose time constant or slew rate is fitted to the transistor
+       step repeats that step, so the agreement row could not fail.
+     - serious
+     - The model takes its parameters from AC, operating-point and noise
+       runs and from the netlist, and the transistor step is only the
+       reference.
+     - the model's command bench and its pytest cases (not built yet, on
+       the pending list)
+   * - 15
+     - A one-row common centroid of the pair puts TRIMA against TRIMB at
+       shared diffusion, and an end dummy with its gate on VDDA stays in the
+       extraction as two extra devices, so LVS fails.
+     - serious
+     - Two diffusion islands, [dummy A B B A dummy] and [dummy B A A B
+       dummy], with each end dummy tied wholly to its island's midpoint, and
+       the upper pair in its own row.
+     - LVS in signoff/ota.toml, and the planted fault ota_pair_finger (one
+       lower finger wired to the other side), which LVS catches
+   * - 16
+     - Layout checks, the drawn blocks' own configurations and the larger
+       extracted netlists take the CI run past 30 minutes when run one after
+       another.
+     - minor
+     - The three configurations run side by side, and the planted faults
+       aim at short testbenches.
+     - the wall time that .ci/run prints
+
+7 Review of the first cut
+=========================
+
+The first cut of the circuits, testbenches, post scripts and controller was
+read and run at the locked corners and at crossings of the ranges. The
+findings and their outcome are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The case of finding 13, on the landed ota_ac.
+     - serious
+     - As finding 13.
+     - As finding 13.
+   * - 18
+     - bias_startup judged the generator's own output currents into bench
+       diodes of a fifth to a quarter of the real gate area, so it reported
+       0.31 us where the DAC's unit current took 1.26 to 1.33 us to come
+       within 1%.
+     - serious
+     - The testbench carries the real blocks on every bias output and
+       judges each block's current at its IB port within 1% of its final
+       value.
+     - bias_startup, every corner

@@ -13,19 +13,17 @@ from pathlib import Path
 
 from hailux.measure import worst
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
 
-
-def rows(config):
-    """Every [[spec]] row of a configuration and its includes, in order."""
+def entries(config, key):
+    """Every entry under key of a configuration and its includes, in order."""
     data = tomllib.loads(config.read_text())
     includes = data.get("include", [])
     if isinstance(includes, str):
         includes = [includes]
     found = []
     for include in includes:
-        found += rows(Path(include))
-    return found + data.get("spec", [])
+        found += entries(Path(include), key)
+    return found + data.get(key, [])
 
 
 def limit(row):
@@ -63,13 +61,14 @@ def main(spec_folder, config_path):
             corner = record["where"].split()[0].rstrip(",")
             figures.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
 
-    print("| Row | Limit | Unit | tt | ss_cold | ff_hot | Status |")
-    print("|---|---|---|---|---|---|---|")
-    for row in rows(Path(config_path)):
+    corners = [corner["name"] for corner in entries(Path(config_path), "corner")]
+    print("| Row | Limit | Unit | " + " | ".join(corners) + " | Status |")
+    print("|---|---|---|" + "---|" * len(corners) + "---|")
+    for row in entries(Path(config_path), "spec"):
         name = row["name"]
         measured = figures.get(name, {})
         cells = []
-        for corner in CORNERS:
+        for corner in corners:
             values = measured.get(corner)
             cells.append(f"{worst_for(row, values):.4g}" if values else "")
         status = status_of.get(row["about"], "")
