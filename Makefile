@@ -8,6 +8,9 @@ PYTHON    := $(VENV)/bin/python
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_J ?= 4
 
+# The machine image sets PDK_ROOT; this is its place there.
+export PDK_ROOT ?= /opt/pdk
+
 # The benches' post scripts run as python3 from signoff, so the project's own
 # environment goes first on the path for every recipe.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)

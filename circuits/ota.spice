@@ -79,12 +79,12 @@ XM10    OUT   IB2   PMO   VDDA  sky130_fd_pr__pfet_01v8_lvt w=384 l=2 nf=48 ad=1
 * ----------------------------------------------------------------------------
 * Miller compensation
 * ----------------------------------------------------------------------------
-* About 0.7 pF with the 4 uA tail. The 41 kOhm nulling resistor puts the
+* About 0.7 pF with the 4 uA tail. The 34 kOhm nulling resistor puts the
 * zero in the left half plane near the reset-phase second pole. A longer
 * resistor moves the zero below the reset crossover at ss_cold, where the
 * resistor corner is high, and the margin there falls below 50 degrees.
 
-XCC     OUT   CZ    sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-XRZ     CZ    STG1  VSSA  sky130_fd_pr__res_high_po_0p35 l=45
+XCC     OUT   CZ    sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+XRZ     CZ    STG1  VSSA  sky130_fd_pr__res_high_po_0p35 l=38
 
 .ends ota

@@ -145,6 +145,20 @@ is low. A pfet to VDDA was tried first and tripled the power-down current,
 because the wide lvt output nfets then leak with the full supply across
 them (supply, ff_hot: 328 nA against 65 nA with the pull-down).
 
+2.7 Reset-phase margin at cold, high-supply crossings
+-----------------------------------------------------
+
+With the OTA extracted and the comparator on OUT, the reset-phase phase
+margin fell to 54.5 degrees at slow n, fast p, 1.98 V and -20 C, and to 55.3
+and 55.9 degrees at ff, 1.98 V, -20 C and at ss_cold (crossings run, and
+gain_loop on the extracted OTA). The pair's gm is highest there, and the
+reset crossover reached 9 MHz. The Miller capacitor grew from 18 to 18.5 um
+square and the nulling resistor was cut from 45 to 38 um, which moves the
+zero closer to the second pole. The margin is now 61.4 degrees or more at
+the locked corners and 63.4 degrees at ss, 1.98 V, -20 C, kept as the own
+row loop_phase_margin_cold_high, while settling at fs_hot grew from 1.62 to
+1.68 us (gain_loop, gain_settle, extracted OTA).
+
 3 Comparator and controller
 ===========================
 
@@ -273,3 +287,60 @@ Each routing channel of the unit array first took the depth its own row
 needed, so the rows were unevenly spaced and the bits' centroids coincided
 in placement order but not in position. Every channel of a group now has the
 depth of the busiest one, which grew the DAC from 18.7k to 24.0k um2.
+
+5 Start-up, reference and sequencing
+====================================
+
+5.1 Start-up judged at the generator
+------------------------------------
+
+bias_startup judged the generator's own outputs, which settle as soon as its
+diode does, into bench diodes much smaller than the blocks' inputs, and read
+0.31 us. The testbench now carries the real gain stage, comparator and
+column sink, and each bias port also drives a one-unit bench copy of the
+block's input device, whose current is judged within 1% of its final value.
+It read 1.36 us at ss_cold with the first-cut OTA.
+
+5.2 Slow IB2 after the OTA's second stage grew
+----------------------------------------------
+
+With the 24 uA second stage (note 2.4) the output mirror's gates put several
+pF on IB2, and 1 uA took 2.25 us to settle them at ss_cold, against the 2 us
+row. Six extra mirror units in the generator pulled the shared reference
+node and did no better (2.24 us). The generator now has a start-up kick: for
+about 0.3 us after EN rises (450 kOhm and 1 pF) a long nfet (w 0.5, l 16)
+sinks a few uA more from IB2, and the mirror alone makes the last approach.
+The worst corner is now 1.34 us at fs_hot (bias_startup).
+
+5.3 Reference droop during the search
+-------------------------------------
+
+At ff_hot the dark reference column drooped 0.78 mV/us during the SAR, about
+1.25 mV at OUT per comparison. The cause was junction leakage on the dark
+pixel's storage node: 6.4 pA from the photodiode junction and 2.0 pA from
+the reset device's source, while the 63 idle pixels on the line added under
+1%. The dark reference pixel of the testbenches now stores its reset level
+on a MIM capacitor (1.3 um square, which matches the photodiode pixel's
+reset level within 1 mV at tt and ss_cold) in place of the junction, and the
+droop fell to 0.19 mV/us (calibrate, ff_hot). calibrate now takes VREFC from
+this column, so the offset row holds what the droop leaves in the sample.
+
+5.4 Cold and warm wake-ups ending on different codes
+----------------------------------------------------
+
+A cold wake-up ended on trim code 15 and one that followed another wake-up
+on code 14, 1.96 mV apart at tt (column_transfer). OUT at the last decision
+agreed within 1 uV, but the comparator decided differently, because in the
+open-loop start window OUT sits at a rail and two cycles of autozero did not
+erase what the preamp had seen. AZ is now high from the rise of BIAS_EN to
+the end of the autozero step. Two wake-ups now agree within 10 uV at tt and
+ss_cold, 3 uV at ff_hot and 57 uV at fs_hot (wakeup_repeat). A third
+synchroniser flop alone did not change the codes.
+
+5.5 Pixel reset against the phase of EN
+---------------------------------------
+
+With RST at a fixed bench time, an EN just after a clock edge moved BIAS_EN
+by 0.2 us against RST. The row reset is now timed from BIAS_EN as the
+channel's row driver would see it (0.35 us after it, 1.3 us long), and its
+lead is 0.355 us at both EN phases (wakeup, wakeup_late).

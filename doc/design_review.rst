@@ -313,3 +313,18 @@ findings and their outcome are given in the following table.
        judges each block's current at its IB port within 1% of its final
        value.
      - bias_startup, every corner
+
+The same review noted five cases that failed no row, and each was taken up.
+calibrate drove VREFC from an ideal 0.60 V, while the dark column sits
+between about 0.50 V (ss_cold) and 1.04 V (ff_hot) and drooped during the
+search; it now takes VREFC from the dark reference column (design note 5.3).
+gain_settle and gain_loop left the comparator's input off OUT; both now load
+OUT with a comparator instance. The wake-up bench put EN halfway between
+clock edges only; wakeup_late puts it just after an edge, and the pixel
+row's reset is timed from BIAS_EN (own rows reset_lead and reset_unbiased
+at both phases). A stuck comparator ended the search at code 0 or 31 with no
+flag; the controller now raises TRIM_LIMIT, held at zero over the mismatch
+samples by the own row trim_limit_clear. The pair's lower device ran
+saturated at ss_cold. With the OTA mend of design note 2.4 it runs in triode
+at every locked corner (Vds 36 to 45 mV against a Vdsat of 91 to 136 mV,
+with OUT at mid-range, schematic), as the composite cascode intends.

@@ -428,8 +428,8 @@ small ota_off5 nfet_01v8 0.5 VSSA OUT ENB VSSA
 # The top plate (OUT) leaves on metal4 to its trunk. The bottom plate (CZ)
 # meets the resistor in metal3 below the capacitor, clear of the trunks.
 
-set cap_side   18.0
-set res_length 45.0
+set cap_side   18.5
+set res_length 38.0
 
 load ota_cc
 box values 0 0 0 0

@@ -27,29 +27,39 @@ The output follows OUT = VCM + 4 (VREFC − COL) + offset, with VCM = 0.30 V. Th
 |---|---|---|
 | pixel3t | circuits/pixel3t.spice | lvt reset and follower, select switch, own reset drain for a flushed reset |
 | column_load | circuits/column_load.spice | weak-inversion 1.5 µA sink, switched off at its gate |
-| bias_gen | circuits/bias_gen.spice | composite-cascode mirror from IREF, IREF opened in power-down |
-| ota | circuits/ota.spice | composite-cascode lvt pair and second stage, Miller capacitor with nulling resistor |
-| trim_dac | circuits/trim_dac.spice | 5-bit binary current steering with half-unit cell and common-mode cancellation |
+| bias_gen | circuits/bias_gen.spice | composite-cascode mirror from IREF, start-up kick on IB_OTA2, IREF opened in power-down |
+| ota | circuits/ota.spice, layout/ota.tcl | composite-cascode lvt pair and second stage, Miller capacitor with nulling resistor, OUT pulled to VSSA in power-down; drawn |
+| trim_dac | circuits/trim_dac.spice, layout/trim_dac.tcl | 5-bit binary current steering with half-unit cell and common-mode cancellation; drawn |
 | sc_network | circuits/sc_network.spice | CS (4 × 250 fF) and CF on MIM, switches and their drivers |
 | comparator | circuits/comparator.spice | preamp with output offset storage, latch, hold stage |
 | gain_stage | circuits/gain_stage.spice | parent of ota, trim_dac and sc_network |
 | hailux_channel | circuits/hailux_channel.spice | parent of bias_gen, column_load, gain_stage and comparator |
-| hailux_ctrl | rtl/hailux_ctrl.sv | SAR and sequencer |
+| hailux_ctrl | rtl/hailux_ctrl.sv | SAR and sequencer, end-of-range flag TRIM_LIMIT |
 
 ## 2 Wake-up sequence
 
-The controller runs from a 5 MHz clock. EN low powers every block down at once, and the rise of EN is synchronised in two stages. The sequence, in cycles of 200 ns, is given in the following table.
+The controller runs from a 5 MHz clock. EN low powers every block down at once, without a clock, and the rise of EN passes two flip-flops before any state or output flip-flop sees it. The sequence, in cycles of 200 ns, is given in the following table.
 
 | Step | Cycles | Action |
 |---|---|---|
-| Synchronise | 2 | EN crosses into the clock domain |
-| Start | 11 | BIAS_EN high, TRIM at 10000; for 9 cycles CS is on neither column (pixel reset window), then 2 cycles of reset on VREFC |
-| Autozero | 2 | comparator inputs on VCM, preamp offset stored |
+| Synchronise | 3 | EN crosses two flip-flops, and the state leaves power-down on the third edge |
+| Start | 11 | BIAS_EN high, TRIM at 10000, AZ high; for 9 cycles CS is on neither column (pixel reset window), then 2 cycles of reset on VREFC |
+| Autozero | 2 | comparator inputs on VCM, preamp offset stored, AZ falls at the end |
 | SAR, 5 bits | 25 | each bit: trial code, 2 reset, 2 amplify with CS on VREFC, 1 latch and decide |
 | Sample | 12 | 2 reset on VREFC, then amplify on COL, READY after 10 cycles |
-| Total | 52 | 10.4 µs |
+| Total | 53 | 10.6 µs at most, 10.45 µs for EN halfway between clock edges |
 
-The pixel row, with its own reset drain VRST, is reset by a flush: VRST is held low for the first 0.3 µs of a 1.3 µs RST pulse, and the soft reset then runs for 1 µs. RST must be high only while BIAS_EN is high, at least 0.3 µs after BIAS_EN rises, and while RSTPH, AMP and CAL are low, which the start window provides. The trim code is not kept across power-down.
+AZ is held high through the start window, so the preamp forgets the rail that OUT sat at while the stage was open, and a wake-up does not depend on the one before it. TRIM_LIMIT rises with the sample phase when the search ended at code 0 or 31, which marks a stuck comparator or an offset beyond the trim's reach. The trim code is not kept across power-down.
+
+The pixel row, with its own reset drain VRST, is reset by a flush: VRST is held low for the first 0.3 µs of a 1.3 µs RST pulse, and the soft reset then runs for 1 µs. RST must be high only while BIAS_EN is high, at least 0.3 µs after BIAS_EN rises, and while RSTPH, AMP and CAL are low, which the start window provides. The testbenches' row driver starts RST 0.35 µs after BIAS_EN and ends it at once if BIAS_EN falls.
+
+The dark reference column that drives VREFC is part of the testbenches. Its pixel stores the reset level on a MIM capacitor in place of the photodiode junction, because the junction's dark current drooped VREFC by 0.78 mV/µs at ff_hot during the search.
+
+### 2.1 Power-down, over-range and mode changes
+
+In power-down (EN low) every bias gate sits at its off rail, the IREF input is open, the comparator's latch is reset and OUT is pulled to VSSA by the OTA. A floating OUT had risen to about 1.86 V on the output devices' leakage at fs, 1.98 V and 85 °C.
+
+A pixel brighter than full scale drives OUT to the supply rail, so the next stage reads a clipped full-scale value and never a folded one. The channel keeps no trace of it, because the flushed reset empties the photodiode and every wake-up autozeroes the comparator and searches the trim again from code 16. EN may fall at any point of the sequence. The sequence then restarts from the next rise of EN, and the 12 µs count from that rise.
 
 ## 3 Results
 
@@ -89,16 +99,15 @@ The rows marked not measured belong to parts that are not built yet (the Python 
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its `vlnggen` script, Verilator, Python 3.11 or later, and `signoff`, the sign-off tool that judges every bench against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, which `make test` prints.
 
-Set up the Python package and run the main job, the whole column's wake-up and full-light sample at the typical corner:
+Run the main job, the whole column's wake-up and full-light sample at the typical corner. The Makefile makes its own Python environment in build/venv and builds the cosimulated controller and the layouts first:
 
-    python3 -m pip install -e ".[test]"
     make wakeup
 
-Pass the tests (cosimulation build, pytest, and `signoff run` on every configuration in signoff/):
+Pass the tests (pytest, and `signoff run` on every configuration in signoff/, side by side):
 
     make test
 
-`.ci/run` installs what the tests need and runs `make test`.
+`.ci/run` installs the system packages that these need and runs `make test`. `make crossings` runs the shortest testbenches at the crossings of the ranges and writes doc/crossings.rst, outside CI.
 
 ## 5 Layout of the repository
 
@@ -108,6 +117,8 @@ Pass the tests (cosimulation build, pytest, and `signoff run` on every configura
 | rtl/ | controller and its d_cosim wrapper |
 | benches/ | ngspice testbenches, their shared pieces in benches/lib and their post scripts |
 | hailux/ | Python measurements of settling, offset and wake-up time |
-| tests/ | pytest tests of the measurements and of generated netlist lines |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| layout/ | Magic scripts of the drawn OTA and trim DAC |
+| mk/ | make rules of the cosimulation and the layouts |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest tests, and in tests/faults the planted faults |
+| doc/ | design review, design notes, crossings table, layout pictures and their generators |
