@@ -216,6 +216,25 @@ foreach row [lrange [lreverse $unit_map] 1 end] {
     lappend unit_map [lreverse $row]
 }
 
+# One array of l 8 um units, framed by dummy units. Every dummy is tied
+# wholly to the rail, so that LVS drops it.
+proc array_rows {map width nets model bias rail} {
+    global count
+    set frame [lrepeat $width X]
+    set rows {}
+    foreach tokens [concat [list $frame] $map [list $frame]] {
+        set devices {}
+        foreach token [concat X $tokens X] {
+            lassign [dict get $nets $token] prefix drain source
+            set gate [expr {$token eq "X" ? $rail : $bias}]
+            set name $prefix[incr count($prefix)]
+            lappend devices [list $name $model 0.5 8 $drain $gate $source]
+        }
+        lappend rows $devices
+    }
+    return $rows
+}
+
 set unit_nets {
     D {XMD   IBU   VDDA}
     R {XMR   NBIAS VDDA}
@@ -229,24 +248,7 @@ set unit_nets {
     X {DP    VDDA  VDDA}
 }
 
-# Dummies are tied wholly to VDDA, so that LVS drops them.
-proc unit_row {tokens} {
-    global unit_nets count
-    set devices {}
-    foreach token [concat X $tokens X] {
-        lassign [dict get $unit_nets $token] prefix drain source
-        set gate [expr {$token eq "X" ? "VDDA" : "IBU"}]
-        set name $prefix[incr count($prefix)]
-        lappend devices [list $name sky130_fd_pr__pfet_01v8_lvt 0.5 8 $drain $gate $source]
-    }
-    return $devices
-}
-
-set rows [list [unit_row {X X X X X X X}]]
-foreach tokens $unit_map {
-    lappend rows [unit_row $tokens]
-}
-lappend rows [unit_row {X X X X X X X}]
+set rows [array_rows $unit_map 7 $unit_nets sky130_fd_pr__pfet_01v8_lvt IBU VDDA]
 set top [draw_group 0 $rows VDDA $n_well]
 
 # ----------------------------------------------------------------------------
@@ -310,24 +312,7 @@ set sink_nets {
     X   {DN    VSSA  VSSA}
 }
 
-# Dummies are tied wholly to VSSA.
-proc sink_row {tokens} {
-    global sink_nets count
-    set devices {}
-    foreach token [concat X $tokens X] {
-        lassign [dict get $sink_nets $token] prefix drain source
-        set gate [expr {$token eq "X" ? "VSSA" : "NBIAS"}]
-        set name $prefix[incr count($prefix)]
-        lappend devices [list $name sky130_fd_pr__nfet_01v8_lvt 0.5 8 $drain $gate $source]
-    }
-    return $devices
-}
-
-set rows [list [sink_row {X X X X X X X X}]]
-foreach tokens $sink_map {
-    lappend rows [sink_row $tokens]
-}
-lappend rows [sink_row {X X X X X X X X}]
+set rows [array_rows $sink_map 8 $sink_nets sky130_fd_pr__nfet_01v8_lvt NBIAS VSSA]
 draw_group $top $rows VSSA $p_tap
 
 # ----------------------------------------------------------------------------
