@@ -6,7 +6,7 @@ SIGNOFF   ?= signoff
 VENV      := build/venv
 PYTHON    := $(VENV)/bin/python
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SIGNOFF_J ?= 4
+CORES     := $(shell nproc)
 
 # The machine image sets PDK_ROOT; this is its place there.
 export PDK_ROOT ?= /opt/pdk
@@ -48,13 +48,13 @@ pytest: venv
 	$(PYTHON) -m pytest -q
 
 # The configurations run side by side, each with its own log, which is
-# printed whole once all have ended.
+# printed whole once all have ended. Each may use every core, because the
+# drawn blocks' runs end early and would otherwise leave cores idle.
 signoff: build
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    jobs=2; [ $$name = hailux ] && jobs=$(SIGNOFF_J); \
-	    ( $(SIGNOFF) run $$config -j $$jobs > build/logs/$$name.log 2>&1; \
+	    ( $(SIGNOFF) run $$config -j $(CORES) > build/logs/$$name.log 2>&1; \
 	      echo $$? > build/logs/$$name.rc ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
