@@ -126,9 +126,9 @@ def cell(figure, figures, rows, names):
     return value + (" (missed)" if "missed" in verdicts else "")
 
 
-def write_table(results, commit):
+def write_table(results, commit, finished):
     names, stretch = row_figures()
-    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    stamp = finished.strftime("%Y-%m-%d %H:%M UTC")
     lines = [
         "Crossings of the ranges",
         "=======================",
@@ -145,13 +145,15 @@ def write_table(results, commit):
     header = ["Case", "Process", "VDD", "Temp"] + [f"{title} ({unit})" for _, title, unit in COLUMNS]
     body = []
     notes = []
+    stretch_misses = set()
     for name, process, vdd, temp, passives, reason in CASES:
         returncode, figures, rows, problems = results[name]
         label = process + (f", R and C {passives}" if passives else "")
         body.append([name, label, f"{vdd:.2f}", f"{temp}"] +
                     [cell(figure, figures, rows, names) for figure, _, _ in COLUMNS])
-        missed = sorted(row + (" (stretch)" if row in stretch else "")
-                        for row, verdict in rows.items() if verdict == "missed")
+        missed = sorted(row for row, verdict in rows.items()
+                        if verdict == "missed" and row not in stretch)
+        stretch_misses |= {row for row, verdict in rows.items() if verdict == "missed" and row in stretch}
         if problems or not figures:
             notes.append(f"- {name}: the run failed (signoff exited {returncode}); " + "; ".join(problems[:3]))
         if missed:
@@ -163,7 +165,11 @@ def write_table(results, commit):
     lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)) for row in body]
     lines += [rule, ""]
     lines += ["Misses and failed runs", "----------------------", ""]
-    lines += notes or ["No row was missed and every run completed."]
+    lines += notes or ["No binding or own row was missed and every run completed."]
+    if stretch_misses:
+        plural = "s" if len(stretch_misses) > 1 else ""
+        lines += ["", f"The stretch row{plural} {', '.join(sorted(stretch_misses))} missed in at least one "
+                  "case. A stretch row gates nothing."]
     lines.append("")
     TABLE.write_text("\n".join(lines))
 
@@ -183,7 +189,9 @@ def main():
                 sys.exit(f"no log of case {name}")
             figures, rows, problems = parse(log.read_text())
             results[name] = (0 if figures else 1, figures, rows, problems)
-        write_table(results, args.from_logs)
+        finished = max(datetime.fromtimestamp((WORK / f"{name}.log").stat().st_mtime, timezone.utc)
+                       for name, *_ in CASES)
+        write_table(results, args.from_logs, finished)
         return 0
 
     write_config()
@@ -201,7 +209,7 @@ def main():
             results[name] = (returncode, figures, rows, problems)
             print(f"{name}: exit {returncode}, {len(figures)} figures, "
                   f"{sum(1 for verdict in rows.values() if verdict == 'missed')} rows missed", flush=True)
-    write_table(results, commit)
+    write_table(results, commit, datetime.now(timezone.utc))
     print(f"wrote {TABLE.relative_to(ROOT)}")
     failed = [name for name, result in results.items() if result[0] != 0 and not result[1]]
     return 1 if failed else 0

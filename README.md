@@ -63,37 +63,66 @@ A pixel brighter than full scale drives OUT to the supply rail, so the next stag
 
 ## 3 Results
 
-Every figure below comes from one run, `signoff run signoff/hailux.toml` in the CI run of commit a9e94db on a clean clone, whose verdict was SIGNOFF OPEN. All figures are simulations of the schematic netlists with estimated wire loads, none of a model or an extracted layout. Each cell is the worst figure at that corner, over 20 fixed-seed mismatch samples where the row asks for them, and for trim_reach the larger magnitude of mean ± 3 sigma. The table was typed out from that run's spec folder by doc/results_table.py.
+Every figure below comes from one run, the CI run of commit 9852895 on a clean clone (`.ci/run`, which runs `signoff run` on each configuration in signoff/). signoff/hailux.toml ended in SIGNOFF OPEN, with 34 of 40 specification items passed and the other six on the pending list, and signoff/ota.toml and signoff/trim_dac.toml ended in SIGNOFF PASS. In signoff/hailux.toml the OTA and the trim DAC are simulated as extracted from their layouts (capacitance only) and every other block as its schematic with estimated wire loads, which signoff reports as met on the schematic. No figure comes from a model. Each cell is the worst figure at that corner, over 20 fixed-seed mismatch samples where the row asks for them, for trim_reach the larger magnitude of mean ± 3 sigma, and for the pre-trim rows the mean or the sigma of the 20 samples. The table was typed out from that run's spec folder by doc/results_table.py.
 
-| Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| ota_dc_gain | ≥ 78 | dB | 93.38 | 92.18 | 89.29 | met on the schematic |
-| gain_settling | ≤ 2 | us | 1.275 | 1.375 | 1.185 | met on the schematic |
-| loop_phase_margin | ≥ 55 | deg | 72.59 | 79.23 | 65.34 | met on the schematic |
-| wakeup_time | ≤ 12 | us | 10.25 | 10.25 | 10.25 | met on the schematic |
-| offset_after_cal | ≤ 10 | mV | 1.652 | 1.81 | 1.762 | met on the schematic |
-| active_current | ≤ 60 | uA | 30.5 |  |  | met on the schematic |
-| powerdown_current | ≤ 500 | nA |  |  | 52.7 | met on the schematic |
-| transfer_error_typical | ≤ 20 | mV | 2.251 |  |  | met on the schematic |
-| sample_error | ≤ 20 | mV | 0.2927 | 0.5565 | 2.193 | met on the schematic |
-| bias_startup | ≤ 2 | us | 0.3056 | 0.3126 | 0.3015 | met on the schematic |
-| model_settling_agreement | ≤ 15 | % |  |  |  | not measured |
-| logic_bench | ≤ 0 |  |  |  |  | not measured |
-| logic_reset | ≤ 0 |  |  |  |  | not measured |
-| logic_setup_slack | ≥ 0 | ns |  |  |  | not measured |
-| logic_hold_slack | ≥ 0 | ns |  |  |  | not measured |
-| logic_route_violations | ≤ 0 |  |  |  |  | not measured |
-| chain_noise | ≤ 300 | uV | 213.7 | 185.1 | 243.8 | met on the schematic (stretch) |
-| ota_dc_gain_typical | ≥ 90 | dB | 93.38 |  |  | met on the schematic (stretch) |
-| column_headroom | ≥ 0 | mV | 415.2 | 167.9 | 675.8 | met on the schematic |
-| trim_reach | ≥ -0.75 and ≤ 0.75 |  | 0.2417 | 0.2552 | 0.2293 | met on the schematic |
-| comparator_offset | ≤ 1 |  | 0.2278 | 0.2308 | 0.1902 | met on the schematic |
-| reference_drift | ≤ 1 | mV | 0.0219 | 0.0031 | 0.035 | met on the schematic |
-| image_lag | ≤ 1 | mV | 0 | 0 | 0 | met on the schematic |
-| reset_isolation | ≤ 0 | ns | 0 | 0 | 0 | met on the schematic |
-| ready_settled | ≤ 1 | mV | 0.04068 | 0.07116 | 0.02736 | met on the schematic |
+| Row | Limit | Unit | tt | ss_cold | ff_hot | fs_hot | Status |
+|---|---|---|---|---|---|---|---|
+| ota_dc_gain | ≥ 78 | dB | 88.96 | 89.96 | 87.3 | 80.71 | met on the schematic |
+| gain_settling | ≤ 2 | us | 1.295 | 1.384 | 1.204 | 1.678 | met on the schematic |
+| loop_phase_margin | ≥ 55 | deg | 66.12 | 67.68 | 61.41 | 69.66 | met on the schematic |
+| wakeup_time | ≤ 12 | us | 10.45 | 10.45 | 10.45 | 10.45 | met on the schematic |
+| offset_after_cal | ≤ 10 | mV | 1.45 | 3.943 | 2.908 | 3.468 | met on the schematic |
+| active_current | ≤ 60 | uA | 41.36 |  |  |  | met on the schematic |
+| powerdown_current | ≤ 500 | nA |  |  | 66.08 |  | met on the schematic |
+| transfer_error_typical | ≤ 20 | mV | 1.777 |  |  |  | met on the schematic |
+| sample_error | ≤ 20 | mV | 1.775 | 1.934 | 1.709 | 3.548 | met on the schematic |
+| bias_startup | ≤ 2 | us | 1.431 | 1.499 | 1.365 | 1.406 | met on the schematic |
+| model_settling_agreement | ≤ 15 | % |  |  |  |  | not measured |
+| logic_bench | ≤ 0 |  |  |  |  |  | not measured |
+| logic_reset | ≤ 0 |  |  |  |  |  | not measured |
+| logic_setup_slack | ≥ 0 | ns |  |  |  |  | not measured |
+| logic_hold_slack | ≥ 0 | ns |  |  |  |  | not measured |
+| logic_route_violations | ≤ 0 |  |  |  |  |  | not measured |
+| chain_noise | ≤ 300 | uV | 224.4 | 198.9 | 250.8 | 236.7 | met on the schematic (stretch) |
+| ota_dc_gain_typical | ≥ 90 | dB | 88.96 |  |  |  | missed on the schematic (stretch) |
+| column_headroom | ≥ 0 | mV | 415.2 | 168 | 675.8 | 274.8 | met on the schematic |
+| trim_reach | ≥ -0.75 and ≤ 0.75 |  | 0.3591 | 0.3827 | 0.3349 |  | met on the schematic |
+| comparator_offset | ≤ 1 |  | 0.1991 | 0.2916 | 0.1793 |  | met on the schematic |
+| reference_drift | ≤ 1 | mV | 0.0219 | 0.0031 | 0.035 | 0.0005 | met on the schematic |
+| image_lag | ≤ 1 | mV | 0 | 0 | 0 | 0 | met on the schematic |
+| reset_isolation | ≤ 0 | ns | 0 | 0 | 0 | 0 | met on the schematic |
+| ready_settled | ≤ 1 | mV | 0.05505 | 0.1061 | 0.01067 | 0.5634 | met on the schematic |
+| wakeup_time_late | ≤ 12 | us | 10.6 | 10.6 | 10.6 | 10.6 | met on the schematic |
+| sample_error_late | ≤ 20 | mV | 1.776 | 1.935 | 1.709 | 3.549 | met on the schematic |
+| reset_isolation_late | ≤ 0 | ns | 0 | 0 | 0 | 0 | met on the schematic |
+| ready_settled_late | ≤ 1 | mV | 0.05487 | 0.1062 | 0.01019 | 0.5647 | met on the schematic |
+| reset_lead | ≥ 0.3 | us | 0.3546 | 0.3546 | 0.3545 | 0.3545 | met on the schematic |
+| reset_lead_late | ≥ 0.3 | us | 0.3546 | 0.3545 | 0.3545 | 0.3546 | met on the schematic |
+| reset_unbiased | ≤ 0 | ns | 0 | 0 | 0 | 0 | met on the schematic |
+| reset_unbiased_late | ≤ 0 | ns | 0 | 0 | 0 | 0 | met on the schematic |
+| wakeup_repeat | ≤ 1 | mV | 0.008105 | 0.0161 | 0.00135 | 0.08742 | met on the schematic |
+| overrange_clip | ≥ 1.3 | V | 1.8 | 1.62 | 1.979 | 1.618 | met on the schematic |
+| overrange_recovery | ≤ 1 | mV | 8.019e-05 | 3.579e-05 | 0.002275 | 0.0002358 | met on the schematic |
+| mode_change_error | ≤ 1 | mV | 0.001275 | 0.0022 | 0.003035 | 0.00369 | met on the schematic |
+| mode_change_ready | ≤ 12 | us | 10.5 | 10.5 | 10.5 | 10.5 | met on the schematic |
+| powerdown_delay | ≤ 20 | ns | 3.956 | 3.953 | 3.96 | 3.957 | met on the schematic |
+| trim_limit_clear | ≤ 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
+| pretrim_offset_mean | ≥ -10 and ≤ 10 | mV | 1.455 | 1.023 | 1.954 | 0.7252 | met on the schematic |
+| pretrim_offset_sigma | ≤ 2.7 | mV | 2.589 | 2.634 | 2.522 | 2.668 | met on the schematic (stretch) |
+| loop_phase_margin_cold_high | ≥ 55 | deg |  | 63.4 |  |  | met on the schematic |
 
-The rows marked not measured belong to parts that are not built yet (the Python model and the controller's logic bench, reset test and flow), and every one stands in signoff/pending with its reason, as do the drawn OTA and trim DAC, the planted faults and the datasheet. No binding row is unmet on the schematic. The OTA rows ask for the extracted OTA, and until the OTA and the trim DAC are drawn they are held on the schematic. The rows from column_headroom on are the project's own: sink saturation at full light (against the larger of BSIM's vdsat and 4 UT), the trim's reach and the comparator's offset in trim steps over mismatch, and the flushed reset's reference drift, lag and reset window, and the settling of OUT from READY on.
+The rows marked not measured belong to parts that are not built yet (the Python model and the controller's logic bench, reset test and flow), and every one stands in signoff/pending with its reason, as do the planted faults that are not built yet and the datasheet. No binding row is unmet. The stretch row ota_dc_gain_typical is missed at 88.96 dB, because the OTA was resized to meet the binding gain row at fs_hot (doc/design_notes.rst, note 2.4). The rows from column_headroom on are the project's own: sink saturation at full light (against the larger of BSIM's vdsat and 4 UT), the trim's reach and the comparator's offset in trim steps over mismatch, the flushed reset's reference drift, lag and reset window, the settling of OUT from READY on, the same wake-up with EN just after a clock edge, two wake-ups against each other, over-range clipping and recovery, EN falling in each phase, the end-of-range flag, the pre-trim offset's mean and spread, and the phase margin at ss, 1.98 V and -20 C, the weakest crossing of doc/crossings.rst.
+
+### 3.1 Drawn blocks
+
+The OTA and the trim DAC are drawn by one Magic script each (layout/ota.tcl, layout/trim_dac.tcl) from the kit's device generators. `make layout` writes build/layout/ota.gds and build/layout/trim_dac.gds, which are never committed. The figures of the same CI run are given in the following table.
+
+| Block | Area | Wiring | DRC | LVS | Row on the extraction |
+|---|---|---|---|---|---|
+| ota | 18,508 µm² | 970 fF | no error | match | ota_dc_gain, 80.71 dB worst (fs_hot) |
+| trim_dac | 24,024 µm² | 2,255 fF | no error | match | trim_reach, 0.383 worst (ss_cold) |
+
+The input pair is a common centroid in two diffusion islands with dummies tied to their own midpoints, and the DAC's unit array places each bit symmetrically about its centre inside a ring of dummies. doc/ota_layout.png and doc/trim_dac_layout.png are pictures of the two layouts, made by doc/layout_png.py. A planted layout fault (tests/faults/ota_pair_finger.patch, one lower pair finger wired to the other side) fails LVS in signoff/ota.toml, and a planted circuit fault (tests/faults/bias_ota2_unit.patch, one mirror unit of IB_OTA2 left out) fails loop_phase_margin in signoff/hailux.toml. Both were caught in that run.
 
 ## 4 Use
 
