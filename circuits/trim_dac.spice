@@ -20,9 +20,9 @@ XMOFFN   NBIAS    ENB    VSSA     VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf
 * Unit reference
 * ----------------------------------------------------------------------------
 * Every current device is the same long, narrow unit in moderate inversion,
-* so units match well and add little noise at the OTA midpoints. The 0.5 uA
-* from IBU over 22 diode units gives a 22.7 nA unit, which is a 2 mV step
-* at 25 C with the OTA's composite pair.
+* so units match well and add little noise at the OTA midpoints. The 1 uA
+* from IBU over 22 diode units gives a 45 nA unit, which moves OUT by about
+* 1.6 mV a step at tt with the OTA's composite pair.
 
 * pfet diode, 22 units
 XMD1     IBU      IBU    VDDA     VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
