@@ -1,33 +1,14 @@
 * ============================================================================
-* column_rig.inc  Whole column, reference column, channel and controller
+* column_rig.inc  Whole column and dark reference column
 * ============================================================================
 * The including deck drives en_s and sel_s and the photodiode node pd, and
 * sets the run's timing. The row reset follows BIAS_EN through row_driver.
 
-* ----------------------------------------------------------------------------
-* Supplies
-* ----------------------------------------------------------------------------
-VDDA   vdda   0  {vdd}
-VBENCH vbench 0  {vdd}
+.include $ROOT/benches/lib/channel_rig.inc
 
 * ----------------------------------------------------------------------------
-* Clock, reset and enable
+* Select line
 * ----------------------------------------------------------------------------
-* 5 MHz clock with 2 ns edges through 100 Ohm
-VCLK   clk_s  0  pulse(0 {dvdd} 100n 2n 2n 98n 200n)
-RCLK   clk_s  clk  100
-VRSTN  rstn_s 0  pwl(0 0 0.1u 0 0.102u {dvdd})
-RRSTN  rstn_s rst_n 1k
-REN    en_s   en 1k
-
-* ----------------------------------------------------------------------------
-* Row drivers
-* ----------------------------------------------------------------------------
-XROW   bias_en rst_s drn_s row_driver
-RRST   rst_s  rst 1k
-CRST   rst    0  20f                                    $ wire load estimate
-RDRN   drn_s  vrst 1k
-CDRN   vrst   0  20f                                    $ wire load estimate
 RSEL   sel_s  sel 1k
 CSEL   sel    0  20f                                    $ wire load estimate
 
@@ -42,13 +23,3 @@ XLINE  pixtop col vdda 0 column_line
 * Dark reference column
 * ----------------------------------------------------------------------------
 XREF   vrefc vrst rst sel bias_en vbench reference_column
-
-* ----------------------------------------------------------------------------
-* Channel, controller and next stage
-* ----------------------------------------------------------------------------
-XIREF  iref vbench bench_iref
-XVCM   vcm bench_vcm
-XCH    vdda 0 iref bias_en col vrefc vcm out rstph amp cal az latch comp d0 d1 d2 d3 d4 hailux_channel
-XCTRL  clk rst_n en comp bias_en rstph amp cal az latch d0 d1 d2 d3 d4 ready trim_limit hailux_ctrl_bench
-XNEXT  out vdda bench_next_stage
-
