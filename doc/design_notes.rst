@@ -236,17 +236,17 @@ at ff_hot, where OUT then left its linear range. The bench photocurrent now
 fades out as the column reaches the swing asked for, so full light is the
 same 245 mV at every corner.
 
-4 Layout
+5 Layout
 ========
 
-4.1 Generator broken by a helper of the same name
+5.1 Generator broken by a helper of the same name
 -------------------------------------------------
 
 The OTA script's first grid helper was named snap, which replaced Magic's
 own snap command, and the kit's MOS generator then stopped with "wrong # args".
 The helper is now on_grid.
 
-4.2 Stale cells loaded from an earlier run
+5.2 Stale cells loaded from an earlier run
 ------------------------------------------
 
 The OTA script loaded the .mag files that an earlier run had saved in its
@@ -254,7 +254,7 @@ working folder, so every new instance was stacked on the old one, which gave
 DRC errors everywhere and shorted VDDA to VSSA in LVS. The scripts now save
 no .mag file and write only the GDS.
 
-4.3 Metal1 spacing and area at generated devices
+5.3 Metal1 spacing and area at generated devices
 ------------------------------------------------
 
 In the OTA's upper pair row each cell's guard-ring metal1 stops 50 nm short
@@ -266,21 +266,21 @@ contact of a 0.15 um device holds only 0.067 um2 of metal1 (m1.6): the OTA's
 switches are drawn without it, and the DAC's is widened to 0.36 um by
 0.26 um, because without it the generator shifts the device in its cell.
 
-4.4 Latch-up spacing in the DAC arrays
+5.4 Latch-up spacing in the DAC arrays
 --------------------------------------
 
 Diffusion in the two l 8 um unit arrays, about 86 um wide, lay 15 um or more
 from a tap (Magic LU.2 and LU.3, 74 errors). Tap strips between the rows,
 joined to each ring, cleared them.
 
-4.5 Enable switches drawn as lvt
+5.5 Enable switches drawn as lvt
 --------------------------------
 
 The OTA's enable switches were first drawn as lvt devices, while the
 schematic has nfet_01v8 and pfet_01v8, and LVS reported the device classes.
 They are drawn to match.
 
-4.6 DAC array symmetric in order only
+5.6 DAC array symmetric in order only
 -------------------------------------
 
 Each routing channel of the unit array first took the depth its own row
@@ -288,10 +288,10 @@ needed, so the rows were unevenly spaced and the bits' centroids coincided
 in placement order but not in position. Every channel of a group now has the
 depth of the busiest one, which grew the DAC from 18.7k to 24.0k um2.
 
-5 Start-up, reference and sequencing
+6 Start-up, reference and sequencing
 ====================================
 
-5.1 Start-up judged at the generator
+6.1 Start-up judged at the generator
 ------------------------------------
 
 bias_startup judged the generator's own outputs, which settle as soon as its
@@ -301,7 +301,7 @@ column sink, and each bias port also drives a one-unit bench copy of the
 block's input device, whose current is judged within 1% of its final value.
 It read 1.36 us at ss_cold with the first-cut OTA.
 
-5.2 Slow IB2 after the OTA's second stage grew
+6.2 Slow IB2 after the OTA's second stage grew
 ----------------------------------------------
 
 With the 24 uA second stage (note 2.4) the output mirror's gates put several
@@ -312,7 +312,7 @@ about 0.3 us after EN rises (450 kOhm and 1 pF) a long nfet (w 0.5, l 16)
 sinks a few uA more from IB2, and the mirror alone makes the last approach.
 The worst corner is now 1.34 us at fs_hot (bias_startup).
 
-5.3 Reference droop during the search
+6.3 Reference droop during the search
 -------------------------------------
 
 At ff_hot the dark reference column drooped 0.78 mV/us during the SAR, about
@@ -325,7 +325,7 @@ reset level within 1 mV at tt and ss_cold) in place of the junction, and the
 droop fell to 0.19 mV/us (calibrate, ff_hot). calibrate now takes VREFC from
 this column, so the offset row holds what the droop leaves in the sample.
 
-5.4 Cold and warm wake-ups ending on different codes
+6.4 Cold and warm wake-ups ending on different codes
 ----------------------------------------------------
 
 A cold wake-up ended on trim code 15 and one that followed another wake-up
@@ -337,7 +337,7 @@ the end of the autozero step. Two wake-ups now agree within 10 uV at tt and
 ss_cold, 3 uV at ff_hot and 57 uV at fs_hot (wakeup_repeat). A third
 synchroniser flop alone did not change the codes.
 
-5.5 Pixel reset against the phase of EN
+6.5 Pixel reset against the phase of EN
 ---------------------------------------
 
 With RST at a fixed bench time, an EN just after a clock edge moved BIAS_EN

@@ -317,7 +317,7 @@ findings and their outcome are given in the following table.
 The same review noted five cases that failed no row, and each was taken up.
 calibrate drove VREFC from an ideal 0.60 V, while the dark column sits
 between about 0.50 V (ss_cold) and 1.04 V (ff_hot) and drooped during the
-search; it now takes VREFC from the dark reference column (design note 5.3).
+search; it now takes VREFC from the dark reference column (design note 6.3).
 gain_settle and gain_loop left the comparator's input off OUT; both now load
 OUT with a comparator instance. The wake-up bench put EN halfway between
 clock edges only; wakeup_late puts it just after an edge, and the pixel
