@@ -7,10 +7,8 @@ import sys
 
 from hailux.measure import crossing, reference_slope
 from hailux.post import report, run_dir, supply
-from hailux.sample import sample_error, sampled_reference, trim_code
+from hailux.sample import WINDOW, sample_error, sampled_reference, trim_code
 from hailux.waveform import column, read_wrdata
-
-WINDOW = 0.2e-6      # sample averaged over the last 200 ns of the record
 
 
 def main():
@@ -20,7 +18,7 @@ def main():
     ready = crossing(time, column(table, "v(ready)"), threshold, "rise")
 
     stop = time[-1]
-    start = stop - WINDOW
+    start = stop - WINDOW           # the sample, over the last window of the record
     vrefc = sampled_reference(table, threshold, ready)
     offset, _ = sample_error(table, vrefc, start, stop)
     limit = float(column(table, "v(trim_limit)")[-1] > threshold)

@@ -29,12 +29,12 @@ def main():
     shifts, waits = [], []
     for cut, sample in zip(CUTS, samples[1:]):
         rise = last_crossing(time, enable, threshold, "rise", before=sample["ready"])
-        shift = sample["error"] - clean["error"]
-        shifts.append(shift)
-        waits.append(sample["ready"] - rise)
+        wait = sample["ready"] - rise
+        shifts.append(sample["error"] - clean["error"])
+        waits.append(wait)
         report(f"error_{cut}_mv", sample["error"] * 1e3)
         report(f"code_{cut}", sample["code"])
-        report(f"ready_{cut}_us", (sample["ready"] - rise) * 1e6)
+        report(f"ready_{cut}_us", wait * 1e6)
 
     # BIAS_EN must follow every fall of EN without a clock.
     falls = crossings(time, enable, threshold, "fall")

@@ -7,12 +7,10 @@ import sys
 
 from hailux.measure import crossing, crossings, worst
 from hailux.post import report, run_dir, supply
-from hailux.sample import sample_error, sampled_reference
+from hailux.sample import MARGIN, WINDOW, sample_error, sampled_reference
 from hailux.waveform import WaveformError, column, read_wrdata
 
 LEVELS = 4
-WINDOW = 0.2e-6      # sample averaged over 200 ns ahead of the frame's end
-MARGIN = 0.1e-6      # window ends this long before EN falls
 
 
 def main():

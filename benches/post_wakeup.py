@@ -7,11 +7,10 @@ import sys
 
 from hailux.measure import crossing, overlap_time, reset_placement, wakeup
 from hailux.post import report, run_dir, supply
-from hailux.sample import error_waveform, sample_error, sampled_reference
+from hailux.sample import WINDOW, error_waveform, sample_error, sampled_reference
 from hailux.waveform import column, read_wrdata
 
 BAND = 1e-3          # 0.1% of the 1 V full-light step
-WINDOW = 0.2e-6      # sample averaged over the last 200 ns of the record
 
 
 def main():
