@@ -15,6 +15,8 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
+from hailux.config import entries
+
 ROOT = Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "crossings"
 CONFIG = WORK / "hailux.toml"
@@ -107,14 +109,12 @@ def parse(stdout):
 
 def row_figures():
     """Row names by bench figure, and the stretch rows, from the configuration."""
-    import tomllib
     names, stretch = {}, set()
-    for path in (ROOT / "signoff" / "hailux.limits.toml", ROOT / "signoff" / "hailux.toml"):
-        for spec in tomllib.loads(path.read_text()).get("spec", []):
-            if spec.get("stretch"):
-                stretch.add(spec["name"])
-            else:
-                names.setdefault(spec["figure"], []).append(spec["name"])
+    for spec in entries(ROOT / "signoff" / "hailux.toml", "spec", ROOT):
+        if spec.get("stretch"):
+            stretch.add(spec["name"])
+        else:
+            names.setdefault(spec["figure"], []).append(spec["name"])
     return names, stretch
 
 

@@ -8,22 +8,10 @@
 
 import csv
 import sys
-import tomllib
 from pathlib import Path
 
+from hailux.config import entries
 from hailux.measure import worst
-
-
-def entries(config, key):
-    """Every entry under key of a configuration and its includes, in order."""
-    data = tomllib.loads(config.read_text())
-    includes = data.get("include", [])
-    if isinstance(includes, str):
-        includes = [includes]
-    found = []
-    for include in includes:
-        found += entries(Path(include), key)
-    return found + data.get(key, [])
 
 
 def limit(row):

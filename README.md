@@ -145,7 +145,7 @@ Pass the tests (pytest, and `signoff run` on every configuration in signoff/, si
 | circuits/ | one SPICE subcircuit a block |
 | rtl/ | controller and its d_cosim wrapper |
 | benches/ | ngspice testbenches, their shared pieces in benches/lib and their post scripts |
-| hailux/ | Python measurements of settling, offset and wake-up time |
+| hailux/ | Python measurements of settling, offset and wake-up time, and the reader of the sign-off configurations that doc/'s generators use |
 | layout/ | Magic scripts of the drawn OTA and trim DAC |
 | mk/ | make rules of the cosimulation and the layouts |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
