@@ -7,8 +7,10 @@ import math
 import numpy as np
 import pytest
 
-from hailux.measure import (crossing, mean_between, output_offset, settling_time,
+from hailux.measure import (crossing, mean_between, output_offset, overlap_time,
+                            reference_slope, reset_placement, settling_time,
                             value_at, wakeup, worst)
+from hailux.sample import sampled_reference
 from hailux.waveform import WaveformError, column, read_wrdata
 
 TAU = 0.2e-6
@@ -222,7 +224,6 @@ def test_missing_column_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_sampled_reference_is_read_ahead_of_the_kick():
-    from hailux.sample import sampled_reference
     time = np.linspace(0.0, 10e-6, 10001)
     amp = np.where(((time >= 2e-6) & (time < 3e-6)) | (time >= 6e-6), 1.8, 0.0)
     droop = 1e3 * time
@@ -233,7 +234,6 @@ def test_sampled_reference_is_read_ahead_of_the_kick():
 
 
 def test_sampled_reference_needs_an_amplify_edge():
-    from hailux.sample import sampled_reference
     time = np.linspace(0.0, 10e-6, 101)
     table = {"time": time, "v(amp)": np.zeros_like(time), "v(vrefc)": np.full_like(time, 0.8)}
     with pytest.raises(WaveformError):
@@ -245,7 +245,6 @@ def test_sampled_reference_needs_an_amplify_edge():
 # ----------------------------------------------------------------------------
 
 def test_overlap_counts_only_common_time():
-    from hailux.measure import overlap_time
     time = np.linspace(0.0, 10.0, 10001)
     first = np.where((time >= 2) & (time < 5), 1.8, 0.0)
     early = np.where((time >= 4) & (time < 6), 1.8, 0.0)
@@ -261,7 +260,6 @@ def test_overlap_counts_only_common_time():
 # ----------------------------------------------------------------------------
 
 def reset_waveforms(bias_at, reset_at, reset_width=1.3e-6, bias_off=12e-6):
-    from hailux.measure import reset_placement
     time = np.linspace(0.0, 14e-6, 14001)
     bias = np.where((time >= bias_at) & (time < bias_off), 1.8, 0.0)
     reset = np.where((time >= reset_at) & (time < reset_at + reset_width), 1.8, 0.0)
@@ -287,7 +285,6 @@ def test_reset_after_bias_falls_counts_as_unbiased():
 
 
 def test_reset_placement_without_reset_fails():
-    from hailux.measure import reset_placement
     time = np.linspace(0.0, 1e-6, 101)
     with pytest.raises(WaveformError):
         reset_placement(time, np.zeros_like(time), np.full_like(time, 1.8), 0.9)
@@ -303,14 +300,12 @@ def amplify_train(time):
 
 @pytest.mark.parametrize("slope", [-0.8e3, 0.3e3])
 def test_reference_slope_keeps_sign_and_size(slope):
-    from hailux.measure import reference_slope
     time = np.linspace(0.0, 10e-6, 20001)
     vrefc = 0.8 + slope * time
     assert reference_slope(time, amplify_train(time), vrefc, 0.9, before=9e-6) == pytest.approx(slope, rel=1e-3)
 
 
 def test_reference_slope_needs_two_edges():
-    from hailux.measure import reference_slope
     time = np.linspace(0.0, 10e-6, 20001)
     with pytest.raises(WaveformError):
         reference_slope(time, amplify_train(time), np.full_like(time, 0.8), 0.9, before=1e-6)
