@@ -111,7 +111,7 @@ Every figure below comes from one run, the CI run of commit bbc7bef on a clean c
 | pretrim_offset_sigma | ≤ 2.7 | mV | 2.589 | 2.634 | 2.522 | 2.668 | met on the schematic (stretch) |
 | loop_phase_margin_cold_high | ≥ 55 | deg |  | 63.4 |  |  | met on the schematic |
 
-The rows marked not measured belong to parts that are not built yet (the Python model and the controller's logic bench, reset test and flow), and every one stands in signoff/pending with its reason, as do the planted faults that are not built yet and the datasheet. No binding row is unmet. The stretch row ota_dc_gain_typical is missed at 88.96 dB, because the OTA was resized to meet the binding gain row at fs_hot (doc/design_notes.rst, note 2.4); it gates nothing, and it stands in signoff/pending as a figure not yet met. The rows from column_headroom on are the project's own: sink saturation at full light (against the larger of BSIM's vdsat and 4 UT), the trim's reach and the comparator's offset in trim steps over mismatch, the flushed reset's reference drift, lag and reset window, the settling of OUT from READY on, the same wake-up with EN just after a clock edge, two wake-ups against each other, over-range clipping and recovery, EN falling in each phase, the end-of-range flag, the pre-trim offset's mean and spread, and the phase margin at ss, 1.98 V and -20 C, the weakest crossing of doc/crossings.rst.
+The rows marked not measured belong to parts that are not built yet (the Python model and the controller's logic bench, reset test and flow), and every one stands in signoff/pending with its reason, as do the planted faults that are not built yet and the datasheet. No binding row is unmet. The stretch row ota_dc_gain_typical is missed at 88.96 dB, because the OTA was resized to meet the binding gain row at fs_hot (doc/design_notes.rst, note 2.4); it gates nothing, and it stands in signoff/pending as a figure not yet met. The rows from column_headroom on are the project's own: sink saturation at full light (against the larger of BSIM's vdsat and 4 UT), the trim's reach and the comparator's offset in trim steps over mismatch, the flushed reset's reference drift, lag and reset window, the settling of OUT from READY on, the same wake-up with EN just after a clock edge, two wake-ups against each other, over-range clipping and recovery, EN falling in each phase, the end-of-range flag, the pre-trim offset's mean and spread, and the phase margin at ss, 1.98 V and -20 C, kept as a row for the cold, high-supply crossings, where the margin was weakest (54.5 degrees at sf, 1.98 V and -20 C) before the compensation was mended (doc/design_notes.rst, note 2.7). The weakest margin in doc/crossings.rst is now 61.1 degrees, at ss with low resistors and capacitors.
 
 ### 3.1 Drawn blocks
 
