@@ -53,11 +53,11 @@ AZ is held high through the start window, so the preamp forgets the rail that OU
 
 The pixel row, with its own reset drain VRST, is reset by a flush: VRST is held low for the first 0.3 µs of a 1.3 µs RST pulse, and the soft reset then runs for 1 µs. RST must be high only while BIAS_EN is high, at least 0.3 µs after BIAS_EN rises, and while RSTPH, AMP and CAL are low, which the start window provides. The testbenches' row driver starts RST 0.35 µs after BIAS_EN and ends it at once if BIAS_EN falls.
 
-The dark reference column that drives VREFC is part of the testbenches. Its pixel stores the reset level on a MIM capacitor in place of the photodiode junction, because the junction's dark current drooped VREFC by 0.78 mV/µs at ff_hot during the search.
+The dark reference column that drives VREFC is part of the testbenches. Its pixel stores the reset level on a MIM capacitor in place of the photodiode junction, because the junction's dark current drooped VREFC by 0.78 mV/µs at ff_hot during the search (calibrate testbench at ff_hot with the reference pixel's schematic, before the change; doc/design_notes.rst, note 6.3).
 
 ### 2.1 Power-down, over-range and mode changes
 
-In power-down (EN low) every bias gate sits at its off rail, the IREF input is open, the comparator's latch is reset and OUT is pulled to VSSA by the OTA. A floating OUT had risen to about 1.86 V on the output devices' leakage at fs, 1.98 V and 85 °C.
+In power-down (EN low) every bias gate sits at its off rail, the IREF input is open, the comparator's latch is reset and OUT is pulled to VSSA by the OTA. A floating OUT had risen to about 1.86 V on the output devices' leakage at fs, 1.98 V and 85 °C (the power-down run of the review of the first cut, on the schematic; doc/design_notes.rst, note 2.6).
 
 A pixel brighter than full scale drives OUT to the supply rail, so the next stage reads a clipped full-scale value and never a folded one. The channel keeps no trace of it, because the flushed reset empties the photodiode and every wake-up autozeroes the comparator and searches the trim again from code 16. EN may fall at any point of the sequence. The sequence then restarts from the next rise of EN, and the 12 µs count from that rise.
 
