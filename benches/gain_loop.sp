@@ -105,6 +105,8 @@ XCL4    LOAD    0       sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(OUT) v(OTA_OUT) v(X) i(VI)
 set margin_0 = -1
 set margin_1 = -1
@@ -138,6 +140,11 @@ foreach phase 0 1
   let loop = (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
   let loop_db = db(loop)
   let loop_phase = 180 / pi * cph(loop)
+  if $phase = 1
+    wrdata loop_reset.txt loop_db loop_phase
+  else
+    wrdata loop_amplify.txt loop_db loop_phase
+  end
   let crossover = -1
   let phase_at = -180
   meas ac crossover when loop_db=0 fall=1
