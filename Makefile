@@ -15,7 +15,7 @@ export PDK_ROOT ?= /opt/pdk
 # environment goes first on the path for every recipe.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv test pytest signoff wakeup pending crossings clean
+.PHONY: all build venv test pytest signoff wakeup pending crossings plots clean
 
 all: build
 
@@ -76,6 +76,13 @@ test: build pytest signoff pending
 
 crossings: build
 	$(PYTHON) doc/crossings.py
+
+# Datasheet plots from the spec folder of a run, by default the last
+# signoff run of signoff/hailux.toml
+RUN ?= build/signoff/hailux/spec
+
+plots: venv
+	$(PYTHON) doc/plots.py $(RUN)
 
 clean:
 	rm -rf build

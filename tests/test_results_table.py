@@ -1,0 +1,184 @@
+# ============================================================================
+# test_results_table.py  Datasheet form of the results table
+# ============================================================================
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+CONFIG = """\
+[[corner]]
+name = "tt"
+vdd = 1.8
+
+[[corner]]
+name = "ss_cold"
+vdd = 1.62
+
+[[corner]]
+name = "ff_hot"
+vdd = 1.98
+
+[library]
+cells = ["ota", "comparator"]
+
+[[cell]]
+name   = "ota"
+layout = "build/layout/ota.gds"
+
+[[cell]]
+name = "comparator"
+
+[[spec]]
+name   = "gain"
+figure = "ota_ac.dc_gain_db"
+min    = 78
+unit   = "dB"
+about  = "open-loop gain"
+
+[[spec]]
+name    = "offset"
+figure  = "calibrate.offset_mv"
+max     = 10
+unit    = "mV"
+samples = 2
+about   = "offset after calibration"
+
+[[spec]]
+name   = "agreement"
+figure = "model.settle_error_pct"
+max    = 15
+unit   = "%"
+about  = "model against transistors"
+"""
+
+TABLE = """\
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| open-loop gain | at least 78 | 80 | dB | ss_cold | 80 | 90 | met on the schematic |
+| offset after calibration | at most 10 | 4 | mV | ff_hot sample 2 | 0.5 | 4 | met on the schematic |
+| model against transistors | at most 15 |  | % |  |  |  | not measured |
+"""
+
+# Corner figures differ, so least and greatest are told apart from typical
+# and from each other. The samples come in both orders.
+VALUES = """\
+row,where,value,unit,netlist
+gain,tt,85,dB,schematic
+gain,ss_cold,80,dB,schematic
+gain,ff_hot,90,dB,schematic
+offset,tt sample 1,3,mV,schematic
+offset,tt sample 2,-1,mV,schematic
+offset,ss_cold sample 1,0.5,mV,schematic
+offset,ss_cold sample 2,2,mV,schematic
+offset,ff_hot sample 1,1,mV,schematic
+offset,ff_hot sample 2,4,mV,schematic
+"""
+
+
+def load_script():
+    spec = importlib.util.spec_from_file_location("results_table", ROOT / "doc" / "results_table.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+results_table = load_script()
+
+
+def make_run(tmp_path, values=VALUES, cells=("ota", "comparator")):
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG)
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    (spec / "table.md").write_text(TABLE)
+    (spec / "values.csv").write_text(values)
+    for bench in ("ota_ac", "calibrate"):
+        folder = spec / bench / "tt"
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text("".join(f".subckt {cell} A B\n.ends\n" for cell in cells))
+    return spec, config
+
+
+def rows_of(output):
+    lines = output.strip().splitlines()[2:]
+    return {cells[0]: cells for cells in ([cell.strip() for cell in line.strip("|").split("|")] for line in lines)}
+
+
+# ----------------------------------------------------------------------------
+# Least, typical and greatest
+# ----------------------------------------------------------------------------
+
+def test_least_typical_greatest_of_the_corner_figures(tmp_path, capsys):
+    spec, config = make_run(tmp_path)
+    results_table.main(spec, config, datasheet=True)
+    rows = rows_of(capsys.readouterr().out)
+
+    assert rows["gain"][3:6] == ["80", "85", "90"]
+    assert rows["offset"][3:6] == ["2", "3", "4"]
+    assert rows["agreement"][3:6] == ["", "", ""]
+    assert rows["agreement"][-1] == "not measured"
+
+
+def test_spread_in_both_orders():
+    for order in (("tt", "ss_cold", "ff_hot"), ("ff_hot", "ss_cold", "tt")):
+        figures = {"tt": 5.0, "ss_cold": 2.0, "ff_hot": 7.0}
+        by_corner = {corner: figures[corner] for corner in order}
+        assert results_table.spread(by_corner) == (2.0, 5.0, 7.0)
+    assert results_table.spread({"tt": None, "ff_hot": 3.0}) == (3.0, None, 3.0)
+
+
+# ----------------------------------------------------------------------------
+# Source mark
+# ----------------------------------------------------------------------------
+
+def test_source_mark_from_the_run(tmp_path, capsys):
+    spec, config = make_run(tmp_path)
+    drawn = results_table.drawn_cells(config)
+    assert drawn == {"ota"}
+    assert results_table.source_mark("ota_ac", spec, drawn, {"schematic"}) == "S+X"
+    assert results_table.source_mark("ota_ac", spec, set(), {"schematic"}) == "S"
+    assert results_table.source_mark("ota_ac", spec, {"ota", "comparator"}, {"schematic"}) == "X"
+    assert results_table.source_mark("ota_ac", spec, set(), {"layout"}) == "X"
+    assert results_table.source_mark("model", spec, drawn, {"schematic"}) == "M"
+
+
+def test_readme_form_keeps_the_worst_at_each_corner(tmp_path, capsys):
+    spec, config = make_run(tmp_path)
+    results_table.main(spec, config)
+    rows = rows_of(capsys.readouterr().out)
+    assert rows["gain"][3:6] == ["85", "80", "90"]
+    assert rows["offset"][3:6] == ["3", "2", "4"]
+
+
+# ----------------------------------------------------------------------------
+# Missing and garbled inputs
+# ----------------------------------------------------------------------------
+
+def test_missing_values_fail(tmp_path):
+    spec, config = make_run(tmp_path)
+    (spec / "values.csv").unlink()
+    with pytest.raises(results_table.TableError):
+        results_table.main(spec, config, datasheet=True)
+
+
+def test_garbled_value_fails(tmp_path):
+    spec, config = make_run(tmp_path, values=VALUES.replace("80,dB", "eighty,dB"))
+    with pytest.raises(results_table.TableError):
+        results_table.main(spec, config, datasheet=True)
+
+
+def test_short_record_fails(tmp_path):
+    spec, config = make_run(tmp_path, values=VALUES + "gain,tt\n")
+    with pytest.raises(results_table.TableError):
+        results_table.main(spec, config, datasheet=True)
+
+
+def test_missing_cells_of_a_measured_bench_fail(tmp_path):
+    spec, config = make_run(tmp_path)
+    (spec / "calibrate" / "tt" / "cells.spice").unlink()
+    with pytest.raises(results_table.TableError):
+        results_table.main(spec, config, datasheet=True)
