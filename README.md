@@ -138,6 +138,8 @@ Pass the tests (pytest, and `signoff run` on every configuration in signoff/, si
 
 `.ci/run` installs the system packages that these need and runs `make test`. `make crossings` runs the shortest testbenches at the crossings of the ranges and writes doc/crossings.rst, outside CI.
 
+The datasheet, doc/datasheet.md, gives the pins, operating conditions, results over the corners and plots of the channel. `make plots RUN=SPEC_FOLDER` draws its plots from a run's spec folder.
+
 ## 5 Layout of the repository
 
 | Folder | Content |
