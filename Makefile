@@ -15,7 +15,7 @@ export PDK_ROOT ?= /opt/pdk
 # environment goes first on the path for every recipe.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv test pytest signoff wakeup pending crossings clean
+.PHONY: all build venv test pytest signoff wakeup pending crossings population clean
 
 all: build
 
@@ -76,6 +76,15 @@ test: build pytest signoff pending
 
 crossings: build
 	$(PYTHON) doc/crossings.py
+
+# Column population from the model, with the offset spread of a finished
+# signoff run's mismatch samples. RUN is its spec folder and RUN_NAME how
+# doc/population.rst names it.
+RUN      ?= build/signoff/hailux/spec
+RUN_NAME ?= the signoff run in build/signoff/hailux
+
+population: venv
+	$(PYTHON) -m hailux.population --run "$(RUN)" --run-name "$(RUN_NAME)"
 
 clean:
 	rm -rf build

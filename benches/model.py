@@ -43,7 +43,7 @@ def subcircuit(text, name):
     lines = []
     inside = False
     for raw in text.splitlines():
-        line = raw.strip()
+        line = raw.split(" $")[0].strip()
         if not line or line.startswith("*"):
             continue
         fields = line.split()

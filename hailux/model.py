@@ -229,6 +229,8 @@ def fit_loop(frequency, loop, dc_gain, crossover_hz, span=3.0):
 
 
 def _state_space(loop):
+    if loop.zero_hz is not None and loop.pole2_hz is None:
+        raise ValueError("a loop with a zero needs its second pole, so that it stays strictly proper")
     omega_unity = 2 * np.pi * loop.unity_hz
     omega_pole1 = omega_unity / loop.dc_gain
     numerator = np.array([loop.dc_gain])

@@ -66,6 +66,23 @@ def read_sample(log):
     return values
 
 
+def read_calibrated(spec, corner, samples):
+    """Signed offsets after calibration of every calibrate sample of a corner."""
+    values = []
+    for index in range(1, samples + 1):
+        log = Path(spec) / "calibrate" / f"{corner}_sample_{index}" / "post.log"
+        if not log.is_file():
+            raise RunError(f"{log}: missing")
+        found = re.findall(r"^offset_signed_mv\s*=\s*(\S+)\s*$", log.read_text(), re.MULTILINE)
+        if len(found) != 1:
+            raise RunError(f"{log}: {len(found)} lines of offset_signed_mv, expected one")
+        try:
+            values.append(float(found[0]))
+        except ValueError:
+            raise RunError(f"{log}: offset_signed_mv is not a number: {found[0]!r}") from None
+    return np.array(values)
+
+
 def read_corner(spec, corner, samples):
     """Arrays of the trim figures over every sample of a corner."""
     rows = [read_sample(Path(spec) / "trim_range" / f"{corner}_sample_{index}" / "run.log")
@@ -102,13 +119,14 @@ class CornerPopulation:
     before: np.ndarray
     after: np.ndarray
     beyond: np.ndarray
+    calibrated: Spread | None = None
 
     @property
     def beyond_share(self):
         return float(np.mean(self.beyond))
 
 
-def populate(corner, measured, columns=COLUMNS, rng=None):
+def populate(corner, measured, columns=COLUMNS, rng=None, calibrated=None):
     """Columns drawn from a corner's mismatch samples and calibrated.
 
     The pre-trim offset and the comparator's offset are normal, with the mean
@@ -124,7 +142,8 @@ def populate(corner, measured, columns=COLUMNS, rng=None):
     threshold = rng.normal(comparator.mean, comparator.sigma, columns)
     code, after = model.sar_search(before, step, threshold)
     beyond = model.beyond_reach(code, after, step, threshold)
-    return CornerPopulation(corner, samples, step, comparator, before, after, beyond)
+    return CornerPopulation(corner, samples, step, comparator, before, after, beyond,
+                            None if calibrated is None else spread(calibrated))
 
 
 # ----------------------------------------------------------------------------
@@ -198,9 +217,29 @@ def record(populations, run_name, samples):
         "",
     ]
     lines += rst_table(["Corner", "Pre-trim mean", "sigma", "Step", "Comparator mean", "sigma"], inputs)
+    checked = [population for population in populations if population.calibrated is not None]
+    if checked:
+        lines += [
+            "",
+            "3 Against the transistor calibration",
+            "------------------------------------",
+            "",
+            f"The following table sets the model's offset after calibration beside that of the {samples} "
+            f"calibrate samples of each corner in {run_name}, which run the search on transistors, "
+            "in mV. The model's only errors are the trim step and the comparator's threshold, so "
+            "whatever else the transistor runs carry into the sample is missing from it, and its "
+            "worst is taken over many more columns.",
+            "",
+        ]
+        lines += rst_table(["Corner", "Model mean", "sigma", "worst", "Transistors mean", "sigma", "worst"],
+                           [[population.corner] + [f"{value:.3f}" for value in (
+                               np.mean(population.after), np.std(population.after, ddof=1),
+                               spread(population.after).worst, population.calibrated.mean,
+                               population.calibrated.sigma, population.calibrated.worst)]
+                            for population in checked])
     lines += [
         "",
-        "3 Histograms",
+        f"{4 if checked else 3} Histograms",
         "------------",
         "",
         "The histograms of the offset before trim and after calibration at each corner "
@@ -247,7 +286,8 @@ def main(argv=None):
         raise RunError(f"{spec}: no such spec folder")
     corners, samples = mismatch_plan(arguments.config)
     rng = np.random.default_rng(POPULATION_SEED)
-    populations = [populate(corner, read_corner(spec, corner, samples), rng=rng) for corner in corners]
+    populations = [populate(corner, read_corner(spec, corner, samples), rng=rng,
+                            calibrated=read_calibrated(spec, corner, samples)) for corner in corners]
 
     Path(arguments.record).write_text(record(populations, arguments.run_name, samples))
     histogram(populations, arguments.figure, arguments.run_name)
