@@ -258,22 +258,21 @@ def step_response(loop, step, duration, imbalance=0.0, points=None):
     nothing, which cuts the slew current towards it by twice the trim
     current on that side.
 
-    Returns (time, out) with out starting at 0.
+    Returns (time, out) with out starting at 0 and ending near
+    step T0 / (1 + T0).
     """
-    a, b, c, d = _state_space(loop)
+    a, b, c, _ = _state_space(loop)
     b = b[:, 0]
     c = c[0]
     omega_unity = 2 * np.pi * loop.unity_hz
     linear = loop.feedback * loop.slew_v_per_s / omega_unity
     scale = linear / loop.feedback
-    # target output of the loop, with the finite DC gain
-    target = step * (1.0 + 1.0 / loop.dc_gain)
     rest = math.atanh(-imbalance)
     top = 1.0 + min(imbalance, 0.0)
     bottom = -1.0 + max(imbalance, 0.0)
 
     def drive(out):
-        error = loop.feedback * (target - out) / linear
+        error = loop.feedback * (step - out) / linear
         return min(max(math.tanh(error + rest) + imbalance, bottom), top)
 
     def slope(_time, state):
