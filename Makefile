@@ -15,7 +15,7 @@ export PDK_ROOT ?= /opt/pdk
 # environment goes first on the path for every recipe.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv test pytest signoff wakeup pending crossings plots clean
+.PHONY: all build venv test pytest signoff wakeup pending crossings population plots clean
 
 all: build
 
@@ -77,10 +77,17 @@ test: build pytest signoff pending
 crossings: build
 	$(PYTHON) doc/crossings.py
 
-# Datasheet plots from the spec folder of a run, by default the last
-# signoff run of signoff/hailux.toml
-RUN ?= build/signoff/hailux/spec
+# Both read the spec folder of a finished signoff run of signoff/hailux.toml.
+# RUN is that folder and RUN_NAME how doc/population.rst names the run.
+RUN      ?= build/signoff/hailux/spec
+RUN_NAME ?= the signoff run in build/signoff/hailux
 
+# Column population from the model, with the offset spread of the run's
+# mismatch samples
+population: venv
+	$(PYTHON) -m hailux.population --run "$(RUN)" --run-name "$(RUN_NAME)"
+
+# Datasheet plots
 plots: venv
 	$(PYTHON) doc/plots.py $(RUN)
 
