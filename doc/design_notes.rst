@@ -344,3 +344,46 @@ With RST at a fixed bench time, an EN just after a clock edge moved BIAS_EN
 by 0.2 us against RST. The row reset is now timed from BIAS_EN as the
 channel's row driver would see it (0.35 us after it, 1.3 us long), and its
 lead is 0.355 us at both EN phases (wakeup, wakeup_late).
+
+7 Model
+=======
+
+7.1 Loop fitted over too wide a band
+------------------------------------
+
+The model's two-pole loop with the nulling resistor's zero was first fitted
+to the amplify phase's measured loop gain from a twentieth of the crossover
+to twenty times it. The loop departs from that form above about 5 MHz, where
+the OTA's own gain has a notch near 6 MHz, so the fit left 1.4 dB and 16
+degrees rms error and placed the zero at 2.1 MHz and the second pole at
+3.6 MHz, which slowed the model's step. The model read 15.6% off the
+transistor step at tt (doc/model_attempts/01_fit_band_20.txt). The fit now
+runs from a third of the crossover to three times it, where it leaves
+0.04 dB and 0.4 degrees, and tt reads 8.1%. The band was changed after the
+comparison with the step was seen, so the first attempt's printout is kept.
+
+7.2 Phase loop of the model's deck repeated one phase
+-----------------------------------------------------
+
+The deck's loop over the two phases compared a string variable with
+`if $phase = reset`, which ngspice evaluates as false with only a warning
+("vector ... not available"), so the reset phase's AC run repeated the
+amplify phase. The loop now uses numeric indices, and the bench fails on any
+"not available" line in its log.
+
+7.3 Model reloads between the phases
+------------------------------------
+
+`alterparam` followed by `reset` reloaded the kit's models for each phase,
+about 19 of the deck's 24 s. The phases are now switched by altering the
+phase sources, and the deck takes about 10 s.
+
+7.4 Second-stage slewing is outside the model
+---------------------------------------------
+
+The model's slew rate is the tail current over the Miller capacitor. The
+second stage's own limit, 24 uA over the load on OUT, is about 20 V/us with
+the next stage's 1 pF and is left out. With 15 pF more on OUT (the planted
+fault tests/faults/out_route_load_unit.patch) the transistor step at tt took
+1.82 us and the model gave 0.83 us, 54.6% off. The model holds only while
+the second stage slews well above the first.
