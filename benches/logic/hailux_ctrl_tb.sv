@@ -1,0 +1,331 @@
+// ============================================================================
+// hailux_ctrl_tb.sv  Self-checking bench of the controller
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module hailux_ctrl_tb;
+
+    // ------------------------------------------------------------------------
+    // Sequence, in clock edges after the rise of EN
+    // ------------------------------------------------------------------------
+
+    localparam real PERIOD = 200.0;
+    localparam int  SEED   = 53211;
+
+    localparam int START_EDGE      = 3;
+    localparam int START_CYCLES    = 11;
+    localparam int START_IDLE      = 9;
+    localparam int AUTOZERO_CYCLES = 2;
+    localparam int BIT_CYCLES      = 5;
+    localparam int BIT_RESET       = 2;
+    localparam int SAR_BITS        = 5;
+    localparam int SAMPLE_CYCLES   = 12;
+    localparam int SAMPLE_RESET    = 2;
+    localparam int READY_EDGE      = 53;
+
+    localparam int AUTOZERO_EDGE = START_EDGE + START_CYCLES;
+    localparam int SAR_EDGE      = AUTOZERO_EDGE + AUTOZERO_CYCLES;
+    localparam int SAMPLE_EDGE   = SAR_EDGE + SAR_BITS * BIT_CYCLES;
+    localparam int DONE_EDGE     = SAMPLE_EDGE + SAMPLE_CYCLES;
+
+    // ------------------------------------------------------------------------
+    // Controller
+    // ------------------------------------------------------------------------
+
+    logic       CLK = 1'b0;
+    logic       RST_N, EN, COMP;
+    logic       BIAS_EN, RSTPH, AMP, CAL, AZ, LATCH, READY, TRIM_LIMIT;
+    logic [4:0] TRIM;
+
+    hailux_ctrl dut (.*);
+
+    always #(PERIOD / 2) CLK = ~CLK;
+
+    // ------------------------------------------------------------------------
+    // Failure count
+    // ------------------------------------------------------------------------
+
+    int    failures = 0;
+    string test_name = "";
+
+    task automatic fail(input string reason);
+        failures++;
+        $display("FAIL %0d ns, %s: %s", $time, test_name, reason);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Analog model
+    // ------------------------------------------------------------------------
+
+    // OUT sits at VCM + offset + step (code - 15.75): Dk steers 2^k units to
+    // TRIMA and the rest with the fixed half unit to TRIMB, and current into
+    // TRIMA raises OUT. The step is 1.6 mV at 25 C, proportional to absolute
+    // temperature.
+    typedef enum {COMPARE, STUCK_HIGH, STUCK_LOW} comparator_t;
+
+    real         offset_mv = 0.0;
+    real         step_mv   = 1.6;
+    comparator_t comparator = COMPARE;
+
+    function automatic real step_at(input real celsius);
+        return 1.6 * (celsius + 273.15) / 298.15;
+    endfunction
+
+    function automatic logic decide(input logic [4:0] code);
+        case (comparator)
+            STUCK_HIGH: return 1'b1;
+            STUCK_LOW:  return 1'b0;
+            default:    return offset_mv + step_mv * (real'(code) - 15.75) > 0.0;
+        endcase
+    endfunction
+
+    // Last code at or below VCM, found without the search
+    function automatic int settled_code(input real offset);
+        real code;
+        code = $floor(15.75 - offset / step_mv);
+        if (code < 0.0)  return 0;
+        if (code > 31.0) return 31;
+        return int'(code);
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Comparator
+    // ------------------------------------------------------------------------
+
+    // COMP carries a decision only from 30 ns after LATCH rises to the next
+    // clock edge. Outside that window it is random, so the controller must
+    // read it at the decision edge and nowhere else.
+    int   noise_seed = SEED + 1;
+    logic noise, decision, decided;
+
+    initial begin
+        noise   = 1'b0;
+        decided = 1'b0;
+    end
+
+    always @(negedge CLK) noise = $random(noise_seed);
+
+    always @(posedge LATCH) begin
+        #30;
+        if (LATCH) begin
+            decision = decide(TRIM);
+            decided  = 1'b1;
+        end
+    end
+
+    always @(negedge LATCH) decided = 1'b0;
+
+    assign COMP = decided ? decision : noise;
+
+    // ------------------------------------------------------------------------
+    // Expected outputs after edge n
+    // ------------------------------------------------------------------------
+
+    typedef struct packed {
+        logic bias_en, rstph, amp, cal, az, latch, ready;
+    } phases_t;
+
+    // The stage stays in amplify through each bit's latch cycle, so OUT holds
+    // while the comparator decides.
+    function automatic phases_t schedule(input int n);
+        int k;
+        phases_t p = '0;
+        if (n < START_EDGE) return p;
+        p.bias_en = 1'b1;
+        if (n < AUTOZERO_EDGE) begin
+            p.az    = 1'b1;
+            p.rstph = (n - START_EDGE) >= START_IDLE;
+        end else if (n < SAR_EDGE) begin
+            p.az    = 1'b1;
+            p.rstph = 1'b1;
+        end else if (n < SAMPLE_EDGE) begin
+            k       = (n - SAR_EDGE) % BIT_CYCLES;
+            p.rstph = k < BIT_RESET;
+            p.amp   = k >= BIT_RESET;
+            p.cal   = p.amp;
+            p.latch = k == BIT_CYCLES - 1;
+        end else if (n < DONE_EDGE) begin
+            p.rstph = (n - SAMPLE_EDGE) < SAMPLE_RESET;
+            p.amp   = !p.rstph;
+        end else begin
+            p.amp   = 1'b1;
+            p.ready = 1'b1;
+        end
+        return p;
+    endfunction
+
+    function automatic string show(input phases_t p);
+        return $sformatf("BIAS_EN %b RSTPH %b AMP %b CAL %b AZ %b LATCH %b READY %b",
+                         p.bias_en, p.rstph, p.amp, p.cal, p.az, p.latch, p.ready);
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Monitor
+    // ------------------------------------------------------------------------
+
+    // edge_count counts clock edges since EN rose, and reference_code follows
+    // the search with the model's own decisions.
+    int         edge_count = 0;
+    int         final_code = 0;
+    int         last_edge  = 0;
+    logic [4:0] reference_code = '0;
+    logic [4:0] previous_trim  = '0;
+    int         bit_index, n;
+    phases_t    seen, want;
+    logic       limit;
+
+    always @(negedge EN) begin
+        edge_count     = 0;
+        reference_code = '0;
+        previous_trim  = '0;
+    end
+
+    always @(posedge CLK) if (EN) begin
+        edge_count++;
+        last_edge = edge_count;
+        if (edge_count == START_EDGE) reference_code = 5'b10000;
+        if (edge_count > SAR_EDGE && edge_count <= SAMPLE_EDGE
+                && (edge_count - SAR_EDGE) % BIT_CYCLES == 0) begin
+            bit_index = SAR_BITS - (edge_count - SAR_EDGE) / BIT_CYCLES;
+            if (decide(reference_code)) reference_code[bit_index] = 1'b0;
+            if (bit_index > 0) reference_code[bit_index - 1] = 1'b1;
+        end
+    end
+
+    always @(negedge CLK) begin
+        n    = EN ? edge_count : 0;
+        seen = '{BIAS_EN, RSTPH, AMP, CAL, AZ, LATCH, READY};
+        want = schedule(n);
+        if (seen !== want)
+            fail($sformatf("edge %0d: %s, expected %s", n, show(seen), show(want)));
+        if (TRIM !== reference_code)
+            fail($sformatf("edge %0d: TRIM %b, expected %b", n, TRIM, reference_code));
+        limit = n >= SAMPLE_EDGE && (reference_code == 5'd0 || reference_code == 5'd31);
+        if (TRIM_LIMIT !== limit)
+            fail($sformatf("edge %0d: TRIM_LIMIT %b, expected %b", n, TRIM_LIMIT, limit));
+        if (n == SAMPLE_EDGE && TRIM !== 5'(final_code))
+            fail($sformatf("final code %0d, expected %0d", TRIM, final_code));
+
+        // invariants
+        if (RSTPH && AMP)            fail("RSTPH and AMP high together");
+        if (CAL && !AMP)             fail("CAL high outside amplify");
+        if (LATCH && !CAL)           fail("LATCH high outside the search's amplify");
+        if (READY && !AMP)           fail("READY high outside amplify");
+        if ((RSTPH || AMP || AZ || LATCH || READY || TRIM_LIMIT || TRIM != 0) && !BIAS_EN)
+            fail("an output high while BIAS_EN is low");
+        if (TRIM !== previous_trim && n != START_EDGE && n != 0
+                && !(n > SAR_EDGE && n <= SAMPLE_EDGE && (n - SAR_EDGE) % BIT_CYCLES == 0))
+            fail($sformatf("edge %0d: TRIM moved outside a decision edge", n));
+        previous_trim = TRIM;
+    end
+
+    // ------------------------------------------------------------------------
+    // Stimulus
+    // ------------------------------------------------------------------------
+
+    int seed = SEED;
+    int wakeups = 0;
+
+    function automatic real uniform(input real low, input real high);
+        return low + (high - low) * real'($random(seed) & 32'h7fff_ffff) / 2147483647.0;
+    endfunction
+
+    // The run stops once DONE has held for two cycles, and EN then falls at
+    // a random point of the cycle.
+    task automatic run_to_done(input string name, input real offset, input comparator_t kind,
+                               input int expected);
+        test_name  = name;
+        offset_mv  = offset;
+        comparator = kind;
+        final_code = expected;
+        wakeups++;
+
+        repeat (DONE_EDGE + 2) @(posedge CLK);
+        #(uniform(1.0, PERIOD - 2.0));
+        if (last_edge != DONE_EDGE + 2) fail($sformatf("run ended at edge %0d", last_edge));
+        EN = 1'b0;
+        #1 check_cleared();
+        repeat (2) @(posedge CLK);
+    endtask
+
+    task automatic wake(input string name, input real offset, input comparator_t kind,
+                        input int expected);
+        @(posedge CLK);
+        #(uniform(1.0, PERIOD - 2.0)) EN = 1'b1;
+        run_to_done(name, offset, kind, expected);
+    endtask
+
+    task automatic check_cleared();
+        if ({BIAS_EN, RSTPH, AMP, CAL, AZ, LATCH, TRIM, READY, TRIM_LIMIT} !== '0)
+            fail($sformatf("outputs not cleared 1 ns after EN fell: %s TRIM %b TRIM_LIMIT %b",
+                           show('{BIAS_EN, RSTPH, AMP, CAL, AZ, LATCH, READY}),
+                           TRIM, TRIM_LIMIT));
+    endtask
+
+    // EN falls fall_ns after edge fall_edge, stays low for low_ns and rises
+    // again for a clean run. A low time shorter than the cycle sees no edge.
+    task automatic interrupt(input int fall_edge, input real fall_ns, input real low_ns);
+        real offset;
+
+        test_name  = $sformatf("EN falling after edge %0d", fall_edge);
+        offset_mv  = uniform(-20.0, 20.0);
+        comparator = COMPARE;
+        final_code = settled_code(offset_mv);
+
+        @(posedge CLK);
+        #(uniform(1.0, PERIOD - 2.0)) EN = 1'b1;
+        repeat (fall_edge) @(posedge CLK);
+        #(fall_ns) EN = 1'b0;
+        #1 check_cleared();
+        #(low_ns - 1.0) EN = 1'b1;
+
+        offset = uniform(-20.0, 20.0);
+        run_to_done($sformatf("clean run after EN fell after edge %0d", fall_edge),
+                    offset, COMPARE, settled_code(offset));
+    endtask
+
+    real offset, celsius;
+
+    initial begin
+        RST_N = 1'b1;
+        EN    = 1'b0;
+        repeat (3) @(posedge CLK);
+
+        // every final code, cold, warm and hot
+        for (int t = 0; t < 3; t++) begin
+            celsius = (t == 0) ? -20.0 : (t == 1) ? 25.0 : 85.0;
+            step_mv = step_at(celsius);
+            for (int code = 0; code < 32; code++)
+                wake($sformatf("code %0d at %0.0f C", code, celsius),
+                     step_mv * (15.25 - code), COMPARE, code);
+        end
+
+        // random offsets, some beyond the trim's reach
+        step_mv = step_at(25.0);
+        for (int i = 0; i < 200; i++) begin
+            offset = uniform(-32.0, 32.0);
+            wake($sformatf("random offset %0.3f mV", offset), offset, COMPARE,
+                 settled_code(offset));
+        end
+
+        // beyond both ends, 25.2 mV and -24.4 mV at 25 C
+        wake("offset 26 mV", 26.0, COMPARE, 0);
+        wake("offset 200 mV", 200.0, COMPARE, 0);
+        wake("offset -25 mV", -25.0, COMPARE, 31);
+        wake("offset -200 mV", -200.0, COMPARE, 31);
+
+        // stuck comparator
+        wake("comparator stuck high", 0.0, STUCK_HIGH, 0);
+        wake("comparator stuck low", 0.0, STUCK_LOW, 31);
+
+        // EN falling after every edge of the sequence
+        for (int n = 1; n <= DONE_EDGE + 2; n++)
+            interrupt(n, uniform(1.0, PERIOD - 2.0), (n % 4 == 0) ? 0.3 * PERIOD : 3.0 * PERIOD);
+
+        $display("wake-ups run: %0d", wakeups);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
