@@ -14,9 +14,8 @@ work=build/flow
 rm -rf "$work"
 mkdir -p "$work"
 
-# stock flow
-# Every output folder of the flow goes under build/, so FLOW_HOME stays as
-# installed. The flow's log goes to a file, so stdout keeps only the figures.
+# Every output folder of the stock flow goes under build/, so FLOW_HOME stays
+# as installed. The flow's log goes to a file, and stdout keeps the figures.
 start=$(date +%s)
 make -f "$FLOW_HOME/Makefile" FLOW_HOME="$FLOW_HOME" \
     DESIGN_CONFIG=flow/config.mk WORK_HOME="$work" \
