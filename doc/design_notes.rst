@@ -159,6 +159,24 @@ the locked corners and 63.4 degrees at ss, 1.98 V, -20 C, kept as the own
 row loop_phase_margin_cold_high, while settling at fs_hot grew from 1.62 to
 1.68 us (gain_loop, gain_settle, extracted OTA).
 
+2.8 Half-unit cell does not centre the residual
+-----------------------------------------------
+
+The trim DAC's fixed half unit into TRIMB was meant to centre the residual
+of the five decisions. The cell is on during the search as well as after
+it, so it only shifts the trim's range by a quarter step, and the search
+still ends on the highest code whose output lies below the comparator's
+threshold. The residual is therefore one-sided, up to one step below the
+threshold. The column population gives a mean of -0.87 mV after
+calibration at tt and a worst of -2.58 mV at fs_hot over 10,000 columns
+(doc/population.rst), and the 20 calibrate samples of the CI run of commit
+2ab6cf3 a mean of -1.08 mV at tt and a worst of -3.53 mV at fs_hot, against
+the 10 mV of offset_after_cal. The logic bench's reference search ends in
+the same place. The DAC was left as drawn, because residual and comparator
+together stay below 4 mV at every corner. A centred residual needs half a
+step added after the search only, for example one more unit that the
+controller switches to TRIMA in the sample phase.
+
 3 Comparator and controller
 ===========================
 

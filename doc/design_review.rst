@@ -328,3 +328,54 @@ samples by the own row trim_limit_clear. The pair's lower device ran
 saturated at ss_cold. With the OTA mend of design note 2.4 it runs in triode
 at every locked corner (Vds 36 to 45 mV against a Vdsat of 91 to 136 mV,
 with OUT at mid-range, schematic), as the composite cascode intends.
+
+8 Findings while the model and logic were built
+===============================================
+
+The model's column population, the logic bench and the flow showed the
+cases in the following table. None fails a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The fixed half-unit cell of finding 8 is on during the search too, so
+       it shifts the trim's range by a quarter step and the residual stays
+       one-sided, up to one step below the comparator's threshold.
+     - minor
+     - None. The worst offset after calibration is 3.53 mV against 10 mV
+       (design note 2.8).
+     - population record, calibrate (20 samples, every corner), logic_bench
+   * - 20
+     - TRIM_LIMIT rises for any search that ends on code 0 or 31, which
+       includes offsets within a step of either end of the reach as well as
+       a stuck comparator and offsets beyond it.
+     - minor
+     - None. The flag is documented as the end of the range rather than as
+       an error.
+     - logic_bench (all 32 final codes, both ends beyond reach, stuck
+       comparator)
+   * - 21
+     - The kit's fastest sky130_fd_sc_hd library is ff_n40C_1v95, below the
+       1.98 V maximum, and its slowest ss_100C_1v60 lies beyond the 1.62 V
+       and 85 C corner.
+     - minor
+     - None. The slow corner is pessimistic. Hold at 1.98 V is not timed,
+       and the fast corner's 0.11 ns of hold slack is the figure nearest to
+       it.
+     - logic_flow
+   * - 22
+     - The model's slew rate is the first stage's. With 15 pF more on OUT the
+       second stage slews slower than the first, and the model read 54.6%
+       off the transistor step at tt.
+     - minor
+     - None. With the specified 1 pF the second stage slews about four
+       times faster (design note 7.4).
+     - model_settling_agreement (every corner), the planted fault
+       out_route_load_unit

@@ -45,11 +45,13 @@ The controller runs from a 5 MHz clock. EN low powers every block down at once, 
 | Synchronise | 3 | EN crosses two flip-flops, and the state leaves power-down on the third edge |
 | Start | 11 | BIAS_EN high, TRIM at 10000, AZ high; for 9 cycles CS is on neither column (pixel reset window), then 2 cycles of reset on VREFC |
 | Autozero | 2 | comparator inputs on VCM, preamp offset stored, AZ falls at the end |
-| SAR, 5 bits | 25 | each bit: trial code, 2 reset, 2 amplify with CS on VREFC, 1 latch and decide |
+| SAR, 5 bits | 25 | each bit: trial code, 2 reset, 2 amplify with CS on VREFC, then 1 cycle to latch and decide, still in amplify |
 | Sample | 12 | 2 reset on VREFC, then amplify on COL, READY after 10 cycles |
 | Total | 53 | 10.6 µs at most, 10.45 µs for EN halfway between clock edges |
 
-AZ is held high through the start window, so the preamp forgets the rail that OUT sat at while the stage was open, and a wake-up does not depend on the one before it. TRIM_LIMIT rises with the sample phase when the search ended at code 0 or 31, which marks a stuck comparator or an offset beyond the trim's reach. The trim code is not kept across power-down.
+AZ is held high through the start window, so the preamp forgets the rail that OUT sat at while the stage was open, and a wake-up does not depend on the one before it. TRIM_LIMIT rises with the sample phase when the search ended at code 0 or 31, which marks a stuck comparator, an offset beyond the trim's reach, or one within a step of either end of it. The trim code is not kept across power-down.
+
+The search ends on the highest code whose output lies below the comparator's threshold, so the residual is one-sided, up to one trim step (1.5 to 1.9 mV over the corners) below it. The DAC's fixed half unit shifts the trim's range by a quarter step and does not centre the residual (doc/design_notes.rst, note 2.8).
 
 The pixel row, with its own reset drain VRST, is reset by a flush: VRST is held low for the first 0.3 µs of a 1.3 µs RST pulse, and the soft reset then runs for 1 µs. RST must be high only while BIAS_EN is high, at least 0.3 µs after BIAS_EN rises, and while RSTPH, AMP and CAL are low, which the start window provides. The testbenches' row driver starts RST 0.35 µs after BIAS_EN and ends it at once if BIAS_EN falls.
 
@@ -126,7 +128,7 @@ The input pair is a common centroid in two diffusion islands with dummies tied t
 
 ## 4 Use
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its `vlnggen` script, Verilator, Python 3.11 or later, and `signoff`, the sign-off tool that judges every bench against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, which `make test` prints.
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its `vlnggen` script, Verilator, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3.11 or later, and `signoff`, the sign-off tool that judges every bench against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, which `make test` prints.
 
 Run the main job, the whole column's wake-up and full-light sample at the typical corner. The Makefile makes its own Python environment in build/venv and builds the cosimulated controller and the layouts first:
 
@@ -138,7 +140,7 @@ Pass the tests (pytest, and `signoff run` on every configuration in signoff/, si
 
 `.ci/run` installs the system packages that these need and runs `make test`. `make crossings` runs the shortest testbenches at the crossings of the ranges and writes doc/crossings.rst, outside CI.
 
-The datasheet, doc/datasheet.md, gives the pins, operating conditions, results over the corners and plots of the channel. `make plots RUN=SPEC_FOLDER` draws its plots from a run's spec folder.
+The datasheet, doc/datasheet.md, gives the pins, operating conditions, results over the corners and plots of the channel. `make plots RUN=SPEC_FOLDER` draws its plots from a run's spec folder, and `make population RUN=SPEC_FOLDER RUN_NAME=...` draws 10,000 columns a corner from the model with the offset spread of that run's mismatch samples and writes doc/population.rst and doc/offset_population.png. Both read the spec folder of a finished `make test` by default.
 
 ## 5 Layout of the repository
 
@@ -146,10 +148,11 @@ The datasheet, doc/datasheet.md, gives the pins, operating conditions, results o
 |---|---|
 | circuits/ | one SPICE subcircuit a block |
 | rtl/ | controller and its d_cosim wrapper |
-| benches/ | ngspice testbenches, their shared pieces in benches/lib and their post scripts |
-| hailux/ | Python measurements of settling, offset and wake-up time, and the reader of the sign-off configurations that doc/'s generators use |
+| benches/ | ngspice testbenches, their shared pieces in benches/lib and their post scripts, the model's command bench, and the controller's testbenches in benches/logic |
+| hailux/ | Python measurements of settling, offset and wake-up time, the channel's model and its column population, and the reader of the sign-off configurations that doc/'s generators use |
 | layout/ | Magic scripts of the drawn OTA and trim DAC |
 | mk/ | make rules of the cosimulation and the layouts |
+| flow/ | the OpenROAD flow's settings, constraints and script for the controller |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, and in tests/faults the planted faults |
 | doc/ | design review, design notes, crossings table, layout pictures and their generators |
