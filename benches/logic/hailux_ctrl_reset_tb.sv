@@ -6,16 +6,7 @@
 
 module hailux_ctrl_reset_tb;
 
-    localparam real PERIOD = 200.0;
-
-    logic       CLK = 1'b0;
-    logic       RST_N, EN, COMP;
-    logic       BIAS_EN, RSTPH, AMP, CAL, AZ, LATCH, READY, TRIM_LIMIT;
-    logic [4:0] TRIM;
-
-    hailux_ctrl dut (.*);
-
-    always #(PERIOD / 2) CLK = ~CLK;
+`include "controller.svh"
 
     // ------------------------------------------------------------------------
     // Comparator
@@ -56,6 +47,15 @@ module hailux_ctrl_reset_tb;
         if (READY === 1'b1) ready_seen++;
     end
 
+    // A release whose sequence never reached READY left the outputs unchecked
+    task automatic expect_ready(input string how);
+        if (ready_seen == 0) begin
+            unknown++;
+            $display("UNKNOWN %0d ns: READY never rose after the release with %s, so the sequence went unchecked", $time, how);
+        end
+        ready_seen = 0;
+    endtask
+
     // ------------------------------------------------------------------------
     // Stimulus
     // ------------------------------------------------------------------------
@@ -78,13 +78,9 @@ module hailux_ctrl_reset_tb;
         // release with EN high, between edges, and run a whole sequence
         #83 RST_N = 1'b1;
         repeat (60) @(posedge CLK);
-        if (ready_seen == 0) begin
-            unknown++;
-            $display("UNKNOWN %0d ns: READY never rose after the release with EN high, so the sequence went unchecked", $time);
-        end
+        expect_ready("EN high");
 
         // reset in the middle of the search, released with EN low
-        ready_seen = 0;
         #20 EN = 1'b0;
         repeat (2) @(posedge CLK);
         #10 EN = 1'b1;
@@ -98,10 +94,7 @@ module hailux_ctrl_reset_tb;
         repeat (4) @(posedge CLK);
         #30 EN = 1'b1;
         repeat (60) @(posedge CLK);
-        if (ready_seen == 0) begin
-            unknown++;
-            $display("UNKNOWN %0d ns: READY never rose after the release with EN low, so the sequence went unchecked", $time);
-        end
+        expect_ready("EN low");
 
         $display("checks made: %0d", checks);
         $display("unknown_outputs = %0d", unknown);

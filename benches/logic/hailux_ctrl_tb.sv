@@ -10,7 +10,6 @@ module hailux_ctrl_tb;
     // Sequence, in clock edges after the rise of EN
     // ------------------------------------------------------------------------
 
-    localparam real PERIOD = 200.0;
     localparam int  SEED   = 53211;
 
     localparam int START_EDGE      = 3;
@@ -33,14 +32,7 @@ module hailux_ctrl_tb;
     // Controller
     // ------------------------------------------------------------------------
 
-    logic       CLK = 1'b0;
-    logic       RST_N, EN, COMP;
-    logic       BIAS_EN, RSTPH, AMP, CAL, AZ, LATCH, READY, TRIM_LIMIT;
-    logic [4:0] TRIM;
-
-    hailux_ctrl dut (.*);
-
-    always #(PERIOD / 2) CLK = ~CLK;
+`include "controller.svh"
 
     // ------------------------------------------------------------------------
     // Failure count

@@ -16,7 +16,7 @@ else
 fi
 
 # The bench goes first, so its timescale covers the controller as well
-iverilog -g2012 -Wall -Wno-timescale -o "$work/$bench.vvp" \
+iverilog -g2012 -Wall -Wno-timescale -I "$root/benches/logic" -o "$work/$bench.vvp" \
     "$root/benches/logic/$bench.sv" "$root/rtl/hailux_ctrl.sv"
 vvp -n "$work/$bench.vvp" | tee "$work/$bench.log"
 
