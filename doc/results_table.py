@@ -5,7 +5,8 @@
 # Reads spec/values.csv and spec/table.md of a signoff run and the rows of
 # the configuration. The README form prints the worst figure at each corner
 # and the run's own status of the row. The datasheet form prints the least,
-# typical and greatest of those figures and the source of each row.
+# typical and greatest of those figures and the source of each row. The model
+# form prints the model bench's settling times and loop at each corner.
 
 import argparse
 import csv
@@ -167,14 +168,58 @@ def datasheet_table(rows, figures, netlists, status_of, corners, spec_folder, dr
     return lines
 
 
-def main(spec_folder, config_path, datasheet=False):
+# Model bench figures of the model form, as (printed name, heading)
+MODEL_FIGURES = (
+    ("t_tran_code16_us",   "t_tran 16 (us)"),
+    ("t_model_code16_us",  "t_model 16 (us)"),
+    ("t_tran_code6_us",    "t_tran 6 (us)"),
+    ("t_model_code6_us",   "t_model 6 (us)"),
+    ("t_tran_code26_us",   "t_tran 26 (us)"),
+    ("t_model_code26_us",  "t_model 26 (us)"),
+    ("settle_error_pct",   "error (%)"),
+    ("crossover_mhz",      "crossover (MHz)"),
+    ("pole2_mhz",          "pole 2 (MHz)"),
+    ("zero_mhz",           "zero (MHz)"),
+    ("feedback",           "feedback"),
+    ("slew_v_per_us",      "slew (V/us)"),
+)
+
+
+def model_printout(log_path):
+    """The figures that the model bench printed at one corner."""
+    if not log_path.is_file():
+        raise TableError(f"{log_path}: missing")
+    found = {}
+    for name, _ in MODEL_FIGURES:
+        values = re.findall(rf"^{name} = (\S+)$", log_path.read_text(), re.MULTILINE)
+        if len(values) != 1:
+            raise TableError(f"{log_path}: {len(values)} lines of {name}, expected one")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise TableError(f"{log_path}: {name} is not a number: {values[0]!r}") from None
+    return found
+
+
+def model_table(spec_folder, corners):
+    lines = ["| Corner | " + " | ".join(heading for _, heading in MODEL_FIGURES) + " |",
+             "|---|" + "---|" * len(MODEL_FIGURES)]
+    for corner in corners:
+        found = model_printout(spec_folder / "model" / corner / "command.log")
+        lines.append(f"| {corner} | " + " | ".join(number(found[name]) for name, _ in MODEL_FIGURES) + " |")
+    return lines
+
+
+def main(spec_folder, config_path, datasheet=False, model=False):
     spec_folder = Path(spec_folder)
     config_path = Path(config_path)
     status_of = statuses(spec_folder / "table.md")
     figures, netlists = read_values(spec_folder / "values.csv")
     corners = [corner["name"] for corner in entries(config_path, "corner", ROOT)]
     rows = entries(config_path, "spec", ROOT)
-    if datasheet:
+    if model:
+        lines = model_table(spec_folder, corners)
+    elif datasheet:
         lines = datasheet_table(rows, figures, netlists, status_of, corners, spec_folder, drawn_cells(config_path))
     else:
         lines = readme_table(rows, figures, status_of, corners)
@@ -186,8 +231,9 @@ if __name__ == "__main__":
     parser.add_argument("spec_folder")
     parser.add_argument("config")
     parser.add_argument("--datasheet", action="store_true", help="least, typical and greatest, with the source")
+    parser.add_argument("--model", action="store_true", help="the model bench's settling times and loop")
     arguments = parser.parse_args()
     try:
-        main(arguments.spec_folder, arguments.config, arguments.datasheet)
+        main(arguments.spec_folder, arguments.config, arguments.datasheet, arguments.model)
     except TableError as error:
         sys.exit(f"results_table.py: {error}")

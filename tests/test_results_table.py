@@ -182,3 +182,50 @@ def test_missing_cells_of_a_measured_bench_fail(tmp_path):
     (spec / "calibrate" / "tt" / "cells.spice").unlink()
     with pytest.raises(results_table.TableError):
         results_table.main(spec, config, datasheet=True)
+
+
+# ----------------------------------------------------------------------------
+# Model form
+# ----------------------------------------------------------------------------
+
+def model_printout(error_pct):
+    figures = {name: 1.0 for name, _ in results_table.MODEL_FIGURES}
+    figures["t_tran_code16_us"] = 1.25
+    figures["t_model_code16_us"] = 1.3
+    figures["settle_error_pct"] = error_pct
+    return "".join(f"{name} = {value}\n" for name, value in figures.items()) + "noise_model_uv = 217.7\n"
+
+
+def add_model_logs(spec, errors):
+    for corner, error in errors.items():
+        folder = spec / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(model_printout(error))
+
+
+def test_model_form_reads_each_corner(tmp_path, capsys):
+    spec, config = make_run(tmp_path)
+    add_model_logs(spec, {"tt": 8.1, "ss_cold": 5.7, "ff_hot": 11.4})
+    results_table.main(spec, config, model=True)
+    rows = rows_of(capsys.readouterr().out)
+
+    assert list(rows) == ["tt", "ss_cold", "ff_hot"]
+    assert rows["tt"][1:3] == ["1.25", "1.3"]
+    assert rows["ff_hot"][7] == "11.4"
+    assert rows["ss_cold"][7] == "5.7"
+
+
+def test_model_form_fails_on_a_missing_corner(tmp_path):
+    spec, config = make_run(tmp_path)
+    add_model_logs(spec, {"tt": 8.1, "ss_cold": 5.7})
+    with pytest.raises(results_table.TableError):
+        results_table.main(spec, config, model=True)
+
+
+def test_model_form_fails_on_a_garbled_figure(tmp_path):
+    spec, config = make_run(tmp_path)
+    add_model_logs(spec, {"tt": 8.1, "ss_cold": 5.7, "ff_hot": 11.4})
+    log = spec / "model" / "ff_hot" / "command.log"
+    log.write_text(log.read_text().replace("settle_error_pct = 11.4", "settle_error_pct = nan%"))
+    with pytest.raises(results_table.TableError):
+        results_table.main(spec, config, model=True)
