@@ -65,7 +65,7 @@ A pixel brighter than full scale drives OUT to the supply rail, so the next stag
 
 ## 3 Results
 
-Every figure below comes from one run, the CI run of commit bbc7bef on a clean clone (`.ci/run`, which runs `signoff run` on each configuration in signoff/). signoff/hailux.toml ended in SIGNOFF OPEN, with 34 of 40 specification items passed and the other six on the pending list, and signoff/ota.toml and signoff/trim_dac.toml ended in SIGNOFF PASS. In signoff/hailux.toml the OTA and the trim DAC are simulated as extracted from their layouts (capacitance only) and every other block as its schematic with estimated wire loads, which signoff reports as met on the schematic. No figure comes from a model. Each cell is the worst figure at that corner, over 20 fixed-seed mismatch samples where the row asks for them, for trim_reach the larger magnitude of mean ± 3 sigma, and for the pre-trim rows the mean or the sigma of the 20 samples. The table was typed out from that run's spec folder by doc/results_table.py. The worst offset_after_cal of each corner differs from an earlier run of commit 9852895 (1.45, 3.943, 2.908 and 3.468 mV), because the testbenches' shared channel rig (commit 859067c) put the channel's instances ahead of the dark reference column's in the netlist, and changed nothing else (the elements of the old and new testbench files agree line by line once sorted). That the samples' mismatch draws follow the order of the instances, so that each seed now lands on other devices, is the explanation taken here and was not tested further. The other rows agree with that run to the fourth digit.
+Every figure below comes from one run, the CI run of commit c93606a on a clean clone (`.ci/run`, which runs `signoff run` on each configuration in signoff/), which took 2322 s. All three configurations ended in SIGNOFF PASS, signoff/hailux.toml with 40 of 40 specification items and its three planted faults caught. In signoff/hailux.toml the OTA and the trim DAC are simulated as extracted from their layouts (capacitance only) and every other block as its schematic with estimated wire loads, which signoff reports as met on the schematic. The row model_settling_agreement sets the Python model against that netlist, and the logic rows come from the controller's testbenches and its OpenROAD flow. Each cell is the worst figure at that corner, over 20 fixed-seed mismatch samples where the row asks for them, for trim_reach the larger magnitude of mean ± 3 sigma, and for the pre-trim rows the mean or the sigma of the 20 samples. The table was typed out from that run's spec folder by doc/results_table.py. Every row that the earlier CI runs of commits bbc7bef and 2ab6cf3 measured has the same figure here. The worst offset_after_cal of each corner differs from a run of commit 9852895 (1.45, 3.943, 2.908 and 3.468 mV), because the testbenches' shared channel rig (commit 859067c) put the channel's instances ahead of the dark reference column's in the netlist, and changed nothing else (the elements of the old and new testbench files agree line by line once sorted). That the samples' mismatch draws follow the order of the instances, so that each seed now lands on other devices, is the explanation taken here and was not tested further.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -79,12 +79,12 @@ Every figure below comes from one run, the CI run of commit bbc7bef on a clean c
 | transfer_error_typical | ≤ 20 | mV | 1.777 |  |  |  | met on the schematic |
 | sample_error | ≤ 20 | mV | 1.775 | 1.934 | 1.709 | 3.548 | met on the schematic |
 | bias_startup | ≤ 2 | us | 1.431 | 1.499 | 1.365 | 1.406 | met on the schematic |
-| model_settling_agreement | ≤ 15 | % |  |  |  |  | not measured |
-| logic_bench | ≤ 0 |  |  |  |  |  | not measured |
-| logic_reset | ≤ 0 |  |  |  |  |  | not measured |
-| logic_setup_slack | ≥ 0 | ns |  |  |  |  | not measured |
-| logic_hold_slack | ≥ 0 | ns |  |  |  |  | not measured |
-| logic_route_violations | ≤ 0 |  |  |  |  |  | not measured |
+| model_settling_agreement | ≤ 15 | % | 8.088 | 5.743 | 11.36 | 4.478 | met on the schematic |
+| logic_bench | ≤ 0 |  | 0 |  |  |  | met |
+| logic_reset | ≤ 0 |  | 0 |  |  |  | met |
+| logic_setup_slack | ≥ 0 | ns | 17.5 |  |  |  | met |
+| logic_hold_slack | ≥ 0 | ns | 0.1128 |  |  |  | met |
+| logic_route_violations | ≤ 0 |  | 0 |  |  |  | met |
 | chain_noise | ≤ 300 | uV | 224.4 | 198.9 | 250.8 | 236.7 | met on the schematic (stretch) |
 | ota_dc_gain_typical | ≥ 90 | dB | 88.96 |  |  |  | missed on the schematic (stretch) |
 | column_headroom | ≥ 0 | mV | 415.2 | 168 | 675.8 | 274.8 | met on the schematic |
@@ -113,7 +113,7 @@ Every figure below comes from one run, the CI run of commit bbc7bef on a clean c
 | pretrim_offset_sigma | ≤ 2.7 | mV | 2.589 | 2.634 | 2.522 | 2.668 | met on the schematic (stretch) |
 | loop_phase_margin_cold_high | ≥ 55 | deg |  | 63.4 |  |  | met on the schematic |
 
-The rows marked not measured belong to parts that are not built yet (the Python model and the controller's logic bench, reset test and flow), and every one stands in signoff/pending with its reason, as do the planted faults that are not built yet and the datasheet. No binding row is unmet. The stretch row ota_dc_gain_typical is missed at 88.96 dB, because the OTA was resized to meet the binding gain row at fs_hot (doc/design_notes.rst, note 2.4); it gates nothing, and it stands in signoff/pending as a figure not yet met. The rows from column_headroom on are the project's own: sink saturation at full light (against the larger of BSIM's vdsat and 4 UT), the trim's reach and the comparator's offset in trim steps over mismatch, the flushed reset's reference drift, lag and reset window, the settling of OUT from READY on, the same wake-up with EN just after a clock edge, two wake-ups against each other, over-range clipping and recovery, EN falling in each phase, the end-of-range flag, the pre-trim offset's mean and spread, and the phase margin at ss, 1.98 V and -20 C, kept as a row for the cold, high-supply crossings, where the margin was weakest (54.5 degrees at sf, 1.98 V and -20 C) before the compensation was mended (doc/design_notes.rst, note 2.7). The weakest margin in doc/crossings.rst is now 61.1 degrees, at ss with low resistors and capacitors.
+No row is unmet and no part is pending. The stretch row ota_dc_gain_typical is missed at 88.96 dB, because the OTA was resized to meet the binding gain row at fs_hot (doc/design_notes.rst, note 2.4). It gates nothing, and it is the one entry of signoff/pending, as a figure not yet met. The rows from column_headroom on are the project's own: sink saturation at full light (against the larger of BSIM's vdsat and 4 UT), the trim's reach and the comparator's offset in trim steps over mismatch, the flushed reset's reference drift, lag and reset window, the settling of OUT from READY on, the same wake-up with EN just after a clock edge, two wake-ups against each other, over-range clipping and recovery, EN falling in each phase, the end-of-range flag, the pre-trim offset's mean and spread, and the phase margin at ss, 1.98 V and -20 C, kept as a row for the cold, high-supply crossings, where the margin was weakest (54.5 degrees at sf, 1.98 V and -20 C) before the compensation was mended (doc/design_notes.rst, note 2.7). The weakest margin in doc/crossings.rst is now 61.1 degrees, at ss with low resistors and capacitors.
 
 ### 3.1 Drawn blocks
 
@@ -124,7 +124,46 @@ The OTA and the trim DAC are drawn by one Magic script each (layout/ota.tcl, lay
 | ota | 18,508 µm² | 970 fF | no error | match | ota_dc_gain, 80.71 dB worst (fs_hot) |
 | trim_dac | 24,024 µm² | 2,255 fF | no error | match | trim_reach, 0.383 worst (ss_cold) |
 
-The input pair is a common centroid in two diffusion islands with dummies tied to their own midpoints, and the DAC's unit array places each bit symmetrically about its centre inside a ring of dummies. doc/ota_layout.png and doc/trim_dac_layout.png are pictures of the two layouts, made by doc/layout_png.py. A planted layout fault (tests/faults/ota_pair_finger.patch, one lower pair finger wired to the other side) fails LVS in signoff/ota.toml, and a planted circuit fault (tests/faults/bias_ota2_unit.patch, one mirror unit of IB_OTA2 left out) fails loop_phase_margin in signoff/hailux.toml. Both were caught in that run.
+The input pair is a common centroid in two diffusion islands with dummies tied to their own midpoints, and the DAC's unit array places each bit symmetrically about its centre inside a ring of dummies. doc/ota_layout.png and doc/trim_dac_layout.png are pictures of the two layouts, made by doc/layout_png.py.
+
+### 3.2 Model and column population
+
+The Python model (hailux/model.py) holds the channel's equations: the pre-trim offset, the trim step proportional to absolute temperature and the 5-bit search, the static gain error of the finite loop gain, two-pole settling with slewing and the nulling resistor's zero, and a noise estimate of both phases. The command bench `model` takes its parameters at each corner from an operating-point, AC and noise deck of the gain stage, with the extracted OTA and DAC, and from the netlist (the loop's DC gain, crossover, second pole and zero fitted to the AC loop gain near the crossover, the feedback factor, and the slew rate from a bench copy of the tail unit and the Miller capacitor). It then runs the transistor step at codes 16, 6 and 26 as the reference, which no parameter is taken from. The model's settling against that step in the same run is given in the following table, typed out by `doc/results_table.py SPEC signoff/hailux.toml --model`.
+
+| Corner | t_tran 16 (us) | t_model 16 (us) | t_tran 6 (us) | t_model 6 (us) | t_tran 26 (us) | t_model 26 (us) | error (%) | crossover (MHz) | pole 2 (MHz) | zero (MHz) | feedback | slew (V/us) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.252 | 1.299 | 1.294 | 1.398 | 1.24 | 1.329 | 8.088 | 0.9248 | 6.115 | 4.198 | 0.1653 | 5.831 |
+| ss_cold | 1.338 | 1.354 | 1.381 | 1.46 | 1.328 | 1.381 | 5.743 | 0.9311 | 12.65 | 4.705 | 0.1686 | 5.034 |
+| ff_hot | 1.165 | 1.247 | 1.205 | 1.341 | 1.152 | 1.28 | 11.36 | 0.9061 | 3.415 | 3.244 | 0.1611 | 6.775 |
+| fs_hot | 1.617 | 1.633 | 1.66 | 1.735 | 1.604 | 1.668 | 4.478 | 0.7228 | 6.921 | 4.067 | 0.1669 | 5.219 |
+
+The model is slower than the transistors at every corner and code, by 1.0% to 11.4%. Its slew rate is the first stage's, so it holds only while the second stage slews well above it, as it does with the specified 1 pF (doc/design_notes.rst, notes 7.1 to 7.4).
+
+`make population` draws 10,000 columns a corner from the model, with the pre-trim offset, the comparator's offset and the trim step of the 20 mismatch samples of the same corner. From this run, the pre-trim output offset has a sigma of 2.52 to 2.69 mV over the corners in the model, and after calibration the mean is -0.81 to -1.01 mV and the worst -2.58 mV (fs_hot), with no column beyond the trim's reach. doc/population.rst holds the record, with the transistor calibration beside it, and doc/offset_population.png the histograms.
+
+### 3.3 Controller logic
+
+The controller's self-checking testbench (benches/logic/hailux_ctrl_tb.sv) runs 357 wake-ups against a behavioural comparator that decides on the sign of the offset less the trim's correction. They cover every final code at -20, 25 and 85 °C, 200 random offsets, offsets beyond both ends of the reach, a stuck comparator, and EN falling after each clock edge of the sequence, and it reported no failure. The Icarus reset test made 350 checks of every output through and after RST_N low and found no unknown value. The OpenROAD flow (flow/run_flow.sh, the stock flow on sky130hd with the slow and fast libraries, a 5% derate and the 5 MHz clock) placed and routed 220 cells (1,755 µm²) in 84 s with two cores. Its figures are given in the following table.
+
+| Corner | Library | Setup slack | Hold slack |
+|---|---|---|---|
+| slow | ss_100C_1v60 | 17.497 ns | 0.595 ns |
+| fast | ff_n40C_1v95 | 18.804 ns | 0.113 ns |
+
+Detailed routing ended with no violation. The kit's fastest library stops at 1.95 V, so hold at 1.98 V is not timed (doc/design_review.rst, finding 21).
+
+### 3.4 Planted faults
+
+Each planted fault is a patch in tests/faults that signoff applies to a copy of the project, and every one was caught in that run, as listed in the following table.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| ota_pair_finger.patch | one lower pair finger of the OTA layout wired to the other side | lvs in signoff/ota.toml |
+| bias_ota2_unit.patch | one mirror unit of IB_OTA2 left out | loop_phase_margin, 48.1 degrees at ff_hot |
+| out_route_load_unit.patch | the wire load estimate on OUT typed as 15 pF for 15 fF | loop_phase_margin, 20.7 degrees at ff_hot |
+| sar_decision_level.patch | the search clears the trial bit on the wrong comparator level | logic_bench, 17651 failures |
+
+The wire-load slip moves the model's figures as well. With it, the model bench at tt (`signoff sim signoff/hailux.toml model --corner tt` on a patched copy of commit 8fa77b7) measured a crossover of 0.882 MHz and a second pole of 3.54 MHz against 0.925 and 6.12 MHz, the model gave 0.83 µs at code 16 against 1.30 µs, and it read 54.6% off the transistor step, which took 1.82 µs.
 
 ## 4 Use
 
@@ -155,4 +194,4 @@ The datasheet, doc/datasheet.md, gives the pins, operating conditions, results o
 | flow/ | the OpenROAD flow's settings, constraints and script for the controller |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, and in tests/faults the planted faults |
-| doc/ | design review, design notes, crossings table, layout pictures and their generators |
+| doc/ | datasheet, design review, design notes, crossings table, column population record, plots and layout pictures, and their generators |

@@ -96,13 +96,13 @@ The sensor's row driver must reset the pixel row by a flush inside the start win
 
 ![Wake-up at tt](wakeup.png)
 
-*Figure 4.1. Wake-up of the whole column at tt with a full-light pixel. The dashed line is 12 µs after the rise of EN. Schematic with the extracted OTA and trim DAC (S+X), wakeup.txt of the wakeup testbench in the CI run of commit 2ab6cf3 (`.ci/run` on a clean clone), drawn by `doc/plots.py` with `--only settling wakeup`.*
+*Figure 4.1. Wake-up of the whole column at tt with a full-light pixel. The dashed line is 12 µs after the rise of EN. Schematic with the extracted OTA and trim DAC (S+X), wakeup.txt of the wakeup testbench in the CI run of commit c93606a (`.ci/run` on a clean clone), drawn by `make plots`.*
 
 ## 5 Electrical characteristics
 
 ### 5.1 Results
 
-The rows of the specification and the project's own rows are given in the following table. Each corner's figure is the worst of the row at that corner, over 20 fixed-seed mismatch samples where the row asks for them. For trim_reach it is the larger magnitude of mean ± 3 sigma, and for the pre-trim rows it is the mean or the sigma of the 20 samples. Least and Greatest are the least and the greatest of the four corners' figures, and Typical is the figure at tt. A row held at fewer corners has no Typical figure where tt is not among them. The table was typed out by `doc/results_table.py build/signoff/hailux/spec signoff/hailux.toml --datasheet` from the spec folder of the CI run of commit 2ab6cf3 (`.ci/run` on a clean clone), which ended in SIGNOFF OPEN.
+The rows of the specification and the project's own rows are given in the following table. Each corner's figure is the worst of the row at that corner, over 20 fixed-seed mismatch samples where the row asks for them. For trim_reach it is the larger magnitude of mean ± 3 sigma, and for the pre-trim rows it is the mean or the sigma of the 20 samples. Least and Greatest are the least and the greatest of the four corners' figures, and Typical is the figure at tt. A row held at fewer corners has no Typical figure where tt is not among them. The table was typed out by `doc/results_table.py build/signoff/hailux/spec signoff/hailux.toml --datasheet` from the spec folder of the CI run of commit c93606a (`.ci/run` on a clean clone), in which all three configurations ended in SIGNOFF PASS.
 
 The Source column gives the netlist behind each figure, as listed below.
 
@@ -126,12 +126,12 @@ The Status column is the run's own. A configuration of kind models reports every
 | transfer_error_typical | worst output error against 4 x (reference - column) over four light levels, whole column | ≤ 20 | 1.777 | 1.777 | 1.777 | mV | S+X | met on the schematic |
 | sample_error | error of the first sample after wake-up against 4 x (reference - column), whole column | ≤ 20 | 1.709 | 1.775 | 3.548 | mV | S+X | met on the schematic |
 | bias_startup | enable to every bias current within 1% of its final value | ≤ 2 | 1.365 | 1.431 | 1.499 | us | S+X | met on the schematic |
-| model_settling_agreement | model 0.1% settling time against the extracted transistors | ≤ 15 |  |  |  | % |  | not measured |
-| logic_bench | self-checking logic bench failures | ≤ 0 |  |  |  |  |  | not measured |
-| logic_reset | outputs unknown after reset | ≤ 0 |  |  |  |  |  | not measured |
-| logic_setup_slack | worst setup slack, slow and fast corners | ≥ 0 |  |  |  | ns |  | not measured |
-| logic_hold_slack | worst hold slack, slow and fast corners | ≥ 0 |  |  |  | ns |  | not measured |
-| logic_route_violations | detailed-route violations | ≤ 0 |  |  |  |  |  | not measured |
+| model_settling_agreement | model 0.1% settling time against the extracted transistors | ≤ 15 | 4.478 | 8.088 | 11.36 | % | M | met on the schematic |
+| logic_bench | self-checking logic bench failures | ≤ 0 | 0 | 0 | 0 |  | L | met |
+| logic_reset | outputs unknown after reset | ≤ 0 | 0 | 0 | 0 |  | L | met |
+| logic_setup_slack | worst setup slack, slow and fast corners | ≥ 0 | 17.5 | 17.5 | 17.5 | ns | L | met |
+| logic_hold_slack | worst hold slack, slow and fast corners | ≥ 0 | 0.1128 | 0.1128 | 0.1128 | ns | L | met |
+| logic_route_violations | detailed-route violations | ≤ 0 | 0 | 0 | 0 |  | L | met |
 | chain_noise | readout-chain noise referred to the column input, without pixel reset noise, estimate from .noise | ≤ 300 | 198.9 | 224.4 | 250.8 | uV | S+X | met on the schematic (stretch) |
 | ota_dc_gain_typical | OTA open-loop DC gain at the typical corner | ≥ 90 | 88.96 | 88.96 | 88.96 | dB | S+X | missed on the schematic (stretch) |
 | column_headroom | column sink Vds - Vdsat at full light, Vdsat at least 4 UT | ≥ 0 | 168 | 415.2 | 675.8 | mV | S | met on the schematic |
@@ -162,7 +162,7 @@ The Status column is the run's own. A configuration of kind models reports every
 
 No binding row is unmet. The stretch row ota_dc_gain_typical is missed, because the OTA was sized to meet the binding gain row at fs_hot, and it gates nothing. The noise figure is an estimate from .noise runs of the reset and amplify phases, because ngspice has no periodic noise analysis and its devices are silent in transient. The active current is specified at tt alone and the power-down current at ff_hot alone.
 
-The rows marked not measured belong to the Python model and to the controller's logic bench, reset test and OpenROAD flow, which were not built at the commit of that run. They stand on the pending list until a run measures them.
+The row model_settling_agreement is the model's 0.1% settling time against the transistor step of the same run (section 5.5). The logic rows come from the controller's testbenches and its OpenROAD flow (section 5.4), which are run once, at no analog corner, and are listed under tt.
 
 ### 5.2 Gain-stage settling
 
@@ -170,7 +170,7 @@ Figure 5.1 shows the settling of the 1 V output step at every corner. Settling i
 
 ![Gain-stage settling](gain_settling.png)
 
-*Figure 5.1. OUT at code 16 (top) and OUT less its final value at three trim codes (bottom, ±1 mV band shaded) against the time from the 50% rise of AMP, at every corner. Schematic with the extracted OTA and trim DAC (S+X), settle_mid.txt, settle_plus20.txt and settle_minus20.txt of the gain_settle testbench in the CI run of commit 2ab6cf3, drawn by `doc/plots.py` with `--only settling wakeup`.*
+*Figure 5.1. OUT at code 16 (top) and OUT less its final value at three trim codes (bottom, ±1 mV band shaded) against the time from the 50% rise of AMP, at every corner. Schematic with the extracted OTA and trim DAC (S+X), settle_mid.txt, settle_plus20.txt and settle_minus20.txt of the gain_settle testbench in the CI run of commit c93606a (`.ci/run` on a clean clone), drawn by `make plots`.*
 
 ### 5.3 Loop gain
 
@@ -178,21 +178,50 @@ Figure 5.2 shows the loop gain of the gain stage's own feedback loop in both pha
 
 ![Loop gain](gain_loop.png)
 
-*Figure 5.2. Loop gain and phase of the amplify and the reset phase at tt, trim code 16. Schematic with the extracted OTA and trim DAC (S+X), loop_amplify.txt and loop_reset.txt of `signoff sim signoff/hailux.toml gain_loop --corner tt` at commit 893267c, drawn by `doc/plots.py` with `--only loop`.*
+*Figure 5.2. Loop gain and phase of the amplify and the reset phase at tt, trim code 16. Schematic with the extracted OTA and trim DAC (S+X), loop_amplify.txt and loop_reset.txt of the gain_loop testbench in the CI run of commit c93606a (`.ci/run` on a clean clone), drawn by `make plots`.*
 
 ### 5.4 Controller logic
 
-The controller's self-checking bench walks every trim code, random offsets and EN falling in every phase against a behavioural model of the analog channel. An Icarus run holds RST_N low and fails on any unknown output, and the kit's stock OpenROAD flow on sky130hd gives the setup and hold slack at slow and fast corners with a 5% derate and the detailed-route violations. Their figures are the rows logic_bench, logic_reset, logic_setup_slack, logic_hold_slack and logic_route_violations in section 5.1.
+The controller's self-checking testbench runs 357 wake-ups against a behavioural comparator that decides on the sign of the offset less the trim's correction, with a step of 1.6 mV at 25 °C proportional to absolute temperature. They cover every final code at −20, 25 and 85 °C, 200 random offsets from a fixed seed, offsets beyond both ends of the reach, a comparator stuck high and stuck low, and EN falling after each clock edge of the sequence and rising again. Every cycle is compared with the sequence of section 4. The Icarus reset test checks every output after each clock edge while RST_N is held low with EN high and low, and after its release. The kit's stock OpenROAD flow places and routes the controller on sky130hd with both libraries in the following table, a derate of 0.95 and 1.05 on cells and nets and the 200 ns clock. The figures of the CI run of commit c93606a are given in that table.
+
+| Corner | Library | Setup slack | Hold slack |
+|---|---|---|---|
+| slow | sky130_fd_sc_hd ss_100C_1v60 | 17.497 ns | 0.595 ns |
+| fast | sky130_fd_sc_hd ff_n40C_1v95 | 18.804 ns | 0.113 ns |
+
+The testbench reported no failure, the reset test found no unknown output in 350 checks, and detailed routing ended with no violation. The routed controller has 220 cells (1,755 µm² of standard cells, of which 28 are flip-flops) and the flow took 84 s on two cores. The slow library lies beyond the 1.62 V and 85 °C corner, so its setup slack is pessimistic. The kit's fastest library stops at 1.95 V, so hold at 1.98 V is not timed.
+
+### 5.5 Model agreement
+
+The Python model gives the 0.1% settling time of the gain stage from parameters that its command bench takes at each corner from an operating-point, AC and noise deck of the gain stage and from the netlist. The loop's DC gain, crossover, second pole and zero come from a fit to the AC loop gain between a third of the crossover and three times it, the feedback factor from the AC run, and the slew rate from a bench copy of the tail unit at the labelled TAIL net and the Miller capacitor. The bench then runs the transistor step at codes 16, 6 and 26 as the reference, and no parameter is taken from it. Both times run from the 50% rise of AMP to the last exit from ±1 mV of the run's own final value. The figures are given in the following table, typed out by `doc/results_table.py SPEC signoff/hailux.toml --model` from the spec folder of the CI run of commit c93606a. The error column is the worst of the three codes, which is the row model_settling_agreement.
+
+| Corner | t_tran 16 (us) | t_model 16 (us) | t_tran 6 (us) | t_model 6 (us) | t_tran 26 (us) | t_model 26 (us) | error (%) | crossover (MHz) | pole 2 (MHz) | zero (MHz) | feedback | slew (V/us) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.252 | 1.299 | 1.294 | 1.398 | 1.24 | 1.329 | 8.088 | 0.9248 | 6.115 | 4.198 | 0.1653 | 5.831 |
+| ss_cold | 1.338 | 1.354 | 1.381 | 1.46 | 1.328 | 1.381 | 5.743 | 0.9311 | 12.65 | 4.705 | 0.1686 | 5.034 |
+| ff_hot | 1.165 | 1.247 | 1.205 | 1.341 | 1.152 | 1.28 | 11.36 | 0.9061 | 3.415 | 3.244 | 0.1611 | 6.775 |
+| fs_hot | 1.617 | 1.633 | 1.66 | 1.735 | 1.604 | 1.668 | 4.478 | 0.7228 | 6.921 | 4.067 | 0.1669 | 5.219 |
+
+The model is slower than the transistors at every corner and code, by 1.0% to 11.4%. Its slew rate is the first stage's, so the model holds only while the second stage, with 24 µA, slews well above it, as it does with the specified 1 pF on OUT.
 
 ## 6 Offset before and after calibration
 
 The pre-trim offset is measured over 20 fixed-seed mismatch samples at each corner on the channel's transistors. Its systematic part is the row pretrim_offset_mean and its spread the row pretrim_offset_sigma. The trim's reach covers mean ± 3 sigma of that spread with margin, as the row trim_reach shows, and no mismatch sample ended the search at either end of the range (row trim_limit_clear). After calibration the worst of the 20 samples at each corner is the row offset_after_cal.
 
-The column population is given by the Python model, which takes its offset spread from the mismatch run and its trim step, gain and settling from block simulations at the same corner. `make population` draws 10,000 columns at each corner and records the offset before trim and after calibration in doc/population.rst, with the run that made them. Figure 6.1 shows the histogram of that record.
+The column population is given by the Python model. `make population` draws 10,000 columns at each corner, with the mean and sigma of the pre-trim offset and of the comparator's offset, and the trim step, taken from the 20 mismatch samples of the same corner, and runs the controller's search on each column. Its figures from the CI run of commit c93606a are given in the following table (doc/population.rst), output-referred, in mV.
+
+| Corner | Step | Before trim mean | Sigma | Worst | After calibration mean | Sigma | Worst | Beyond reach |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.638 | 1.420 | 2.580 | 11.711 | −0.868 | 0.504 | −2.219 | 0% |
+| ss_cold | 1.497 | 1.004 | 2.651 | 10.584 | −0.808 | 0.467 | −2.040 | 0% |
+| ff_hot | 1.802 | 1.960 | 2.518 | 11.875 | −0.913 | 0.539 | −2.233 | 0% |
+| fs_hot | 1.884 | 0.705 | 2.687 | 10.142 | −1.007 | 0.578 | −2.577 | 0% |
+
+The search ends on the highest code whose output lies below the comparator's threshold, so the offset after calibration is one-sided, up to one step below that threshold, with a mean near minus half a step. The DAC's fixed half unit is on during the search as well, so it shifts the trim's range by a quarter step and does not centre the residual. The 20 transistor samples of the same run give a mean of −1.08 mV at tt and a worst of −3.53 mV at fs_hot, which the model does not reach, because it carries only the trim step and the comparator's threshold. Figure 6.1 shows the histograms.
 
 ![Offset population](offset_population.png)
 
-*Figure 6.1. Output-referred offset before trim and after calibration over 10,000 columns at each corner. Model (M), from `make population`, as recorded in doc/population.rst.*
+*Figure 6.1. Output-referred offset before trim and after calibration over 10,000 columns at each corner. Model (M), from `make population` on the spec folder of the CI run of commit c93606a (`.ci/run` on a clean clone), as recorded in doc/population.rst.*
 
 ## 7 Over-range and mode changes
 
@@ -221,7 +250,7 @@ OUT is pulled down because a floating OUT rises toward VDDA on the output device
 
 ## 9 Drawn blocks
 
-The OTA and the trim DAC are drawn by one Magic script each (layout/ota.tcl, layout/trim_dac.tcl) from the kit's device generators. Each is judged in a configuration of its own. signoff/ota.toml simulates the extracted OTA, and signoff/trim_dac.toml the extracted trim DAC with the extracted OTA, and every other block of their testbenches is its schematic. The figures of the CI run of commit 2ab6cf3 are given in the following table.
+The OTA and the trim DAC are drawn by one Magic script each (layout/ota.tcl, layout/trim_dac.tcl) from the kit's device generators. Each is judged in a configuration of its own. signoff/ota.toml simulates the extracted OTA, and signoff/trim_dac.toml the extracted trim DAC with the extracted OTA, and every other block of their testbenches is its schematic. The figures of the CI run of commit c93606a (`.ci/run` on a clean clone) are given in the following table.
 
 | Block | Area | Wiring capacitance | DRC | LVS | Row on the extraction (X) |
 |---|---|---|---|---|---|
@@ -232,8 +261,8 @@ The input pair is a common centroid in two diffusion islands, with dummies tied 
 
 ![OTA layout](ota_layout.png)
 
-*Figure 9.1. OTA layout, drawn by layout/ota.tcl. Picture by doc/layout_png.py from build/layout/ota.gds, committed at 34a0828.*
+*Figure 9.1. OTA layout, drawn by layout/ota.tcl. Picture by doc/layout_png.py from build/layout/ota.gds, made again at commit 7d320d8 with the same bytes as the committed file.*
 
 ![Trim DAC layout](trim_dac_layout.png)
 
-*Figure 9.2. Trim DAC layout, drawn by layout/trim_dac.tcl. Picture by doc/layout_png.py from build/layout/trim_dac.gds, committed at a1aefef.*
+*Figure 9.2. Trim DAC layout, drawn by layout/trim_dac.tcl. Picture by doc/layout_png.py from build/layout/trim_dac.gds, made again at commit 7d320d8 with the same bytes as the committed file.*
