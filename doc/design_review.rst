@@ -109,8 +109,8 @@ are given in the following table.
      - minor
      - EN low forces power-down asynchronously. Only its rise is
        synchronised.
-     - logic bench (EN dropped mid-SAR, not built yet) and reset test (not
-       built yet)
+     - logic_bench (EN falling after every clock edge of the sequence) and
+       logic_reset
    * - 11
      - Sixty whole-column mismatch runs with cosimulated logic need 9 to 14
        minutes on 8 cores against a 10 minute budget.
@@ -261,8 +261,9 @@ that cover them are given in the following table.
      - The model takes its parameters from AC, operating-point and noise
        runs and from the netlist, and the transistor step is only the
        reference.
-     - the model's command bench and its pytest cases (not built yet, on
-       the pending list)
+     - model_settling_agreement (every corner), tests/test_model.py with a
+       single-pole loop and the reset phase's feedback factor, which reads
+       over 15% off
    * - 15
      - A one-row common centroid of the pair puts TRIMA against TRIMB at
        shared diffusion, and an end dummy with its gate on VDDA stays in the
