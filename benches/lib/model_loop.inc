@@ -66,7 +66,7 @@ foreach phase 0 1
   let ota_im = imag(ota)
   let cf_f = imag({$injection}.copy_cf) / omega
   let cc_f = imag({$injection}.copy_cc) / omega
-    wrdata loop_$name loop_re loop_im feedback_re feedback_im ota_re ota_im cf_f cc_f
+  wrdata loop_$name loop_re loop_im feedback_re feedback_im ota_re ota_im cf_f cc_f
 end
 
 * ----------------------------------------------------------------------------
