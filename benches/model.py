@@ -13,7 +13,7 @@ import numpy as np
 
 from hailux import model
 from hailux.measure import crossing, settling_time
-from hailux.post import report
+from hailux.post import PrintoutError, printed, report
 from hailux.waveform import WaveformError, column, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -214,13 +214,10 @@ def run_ngspice(folder, name, text):
 
 def echoed(output, name):
     """A value that a deck printed as 'name = number'."""
-    values = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
-    if len(values) != 1:
-        raise BenchError(f"expected one '{name} = ...' line in the log, found {len(values)}")
     try:
-        return float(values[0])
-    except ValueError:
-        raise BenchError(f"'{name}' is not a number: {values[0]!r}") from None
+        return printed(output, name)
+    except PrintoutError as error:
+        raise BenchError(str(error)) from None
 
 
 # ----------------------------------------------------------------------------

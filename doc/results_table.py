@@ -17,6 +17,7 @@ from pathlib import Path
 
 from hailux.config import entries
 from hailux.measure import worst
+from hailux.post import PrintoutError, printed
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = "tt"
@@ -189,16 +190,11 @@ def model_printout(log_path):
     """The figures that the model bench printed at one corner."""
     if not log_path.is_file():
         raise TableError(f"{log_path}: missing")
-    found = {}
-    for name, _ in MODEL_FIGURES:
-        values = re.findall(rf"^{name} = (\S+)$", log_path.read_text(), re.MULTILINE)
-        if len(values) != 1:
-            raise TableError(f"{log_path}: {len(values)} lines of {name}, expected one")
-        try:
-            found[name] = float(values[0])
-        except ValueError:
-            raise TableError(f"{log_path}: {name} is not a number: {values[0]!r}") from None
-    return found
+    text = log_path.read_text()
+    try:
+        return {name: printed(text, name) for name, _ in MODEL_FIGURES}
+    except PrintoutError as error:
+        raise TableError(f"{log_path}: {error}") from None
 
 
 def model_table(spec_folder, corners):

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import argparse
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from hailux import config, model
+from hailux.post import PrintoutError, printed
 
 COLUMNS = 10_000
 POPULATION_SEED = 20_481
@@ -52,18 +52,10 @@ def read_sample(log):
     if not log.is_file():
         raise RunError(f"{log}: missing")
     text = log.read_text()
-    values = {}
-    for name in FIGURES:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise RunError(f"{log}: {len(found)} lines of {name}, expected one")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise RunError(f"{log}: {name} is not a number: {found[0]!r}") from None
-        if not np.isfinite(values[name]):
-            raise RunError(f"{log}: {name} is not finite")
-    return values
+    try:
+        return {name: printed(text, name) for name in FIGURES}
+    except PrintoutError as error:
+        raise RunError(f"{log}: {error}") from None
 
 
 def read_calibrated(spec, corner, samples):
@@ -73,13 +65,10 @@ def read_calibrated(spec, corner, samples):
         log = Path(spec) / "calibrate" / f"{corner}_sample_{index}" / "post.log"
         if not log.is_file():
             raise RunError(f"{log}: missing")
-        found = re.findall(r"^offset_signed_mv\s*=\s*(\S+)\s*$", log.read_text(), re.MULTILINE)
-        if len(found) != 1:
-            raise RunError(f"{log}: {len(found)} lines of offset_signed_mv, expected one")
         try:
-            values.append(float(found[0]))
-        except ValueError:
-            raise RunError(f"{log}: offset_signed_mv is not a number: {found[0]!r}") from None
+            values.append(printed(log.read_text(), "offset_signed_mv"))
+        except PrintoutError as error:
+            raise RunError(f"{log}: {error}") from None
     return np.array(values)
 
 

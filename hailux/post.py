@@ -2,7 +2,9 @@
 # post.py  Shared helpers for the benches' post scripts
 # ============================================================================
 
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -26,3 +28,21 @@ def supply():
 def report(name, value, digits=4):
     """Print one figure as signoff reads it."""
     print(f"{name} = {value:.{digits}g}")
+
+
+class PrintoutError(ValueError):
+    """A figure is missing from a printout, printed twice, or not a number."""
+
+
+def printed(text, name):
+    """The one finite number that a printout gives as 'name = number'."""
+    values = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise PrintoutError(f"{len(values)} lines of {name}, expected one")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise PrintoutError(f"{name} is not a number: {values[0]!r}") from None
+    if not math.isfinite(value):
+        raise PrintoutError(f"{name} is not finite: {values[0]!r}")
+    return value

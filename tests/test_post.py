@@ -11,6 +11,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from hailux.post import PrintoutError, printed
+
 ROOT = Path(__file__).resolve().parents[1]
 TAU = 0.2e-6
 VDD = 1.8
@@ -282,3 +284,27 @@ def test_repeat_fails_on_a_garbled_record(tmp_path):
     (tmp_path / "repeat.txt").write_text((ROOT / "tests" / "cases" / "repeat_garbled.txt").read_text())
     code, _ = run_post("post_repeat.py", tmp_path)
     assert code != 0
+
+
+# ----------------------------------------------------------------------------
+# Printed figures
+# ----------------------------------------------------------------------------
+
+
+PRINTOUT = "out_level = 3.07e-01 from= 8e-07\npre_offset_mv = 7.3537\ntrim_step_mv = 1.6139\n"
+
+
+def test_printed_figure_is_read():
+    assert printed(PRINTOUT, "pre_offset_mv") == pytest.approx(7.3537)
+    assert printed(PRINTOUT, "trim_step_mv") == pytest.approx(1.6139)
+
+
+@pytest.mark.parametrize("text", [
+    PRINTOUT.replace("trim_step_mv = 1.6139\n", ""),
+    PRINTOUT + "trim_step_mv = 1.7\n",
+    PRINTOUT.replace("1.6139", "1.61.39"),
+    PRINTOUT.replace("1.6139", "nan"),
+])
+def test_missing_repeated_or_garbled_figure_fails(text):
+    with pytest.raises(PrintoutError):
+        printed(text, "trim_step_mv")
