@@ -159,13 +159,9 @@ def crossover(loop):
     """Frequency (Hz) at which the loop gain falls through one."""
     frequency = np.logspace(math.log10(loop.unity_hz) - 3, math.log10(loop.unity_hz) + 3, 6001)
     magnitude = np.abs(loop_gain(loop, frequency))
-    below = np.nonzero(magnitude < 1)[0]
-    if below.size == 0 or below[0] == 0:
+    if magnitude[0] < 1:
         raise ValueError("the loop gain does not fall through one near its unity asymptote")
-    index = below[0]
-    x0, x1 = np.log(frequency[index - 1]), np.log(frequency[index])
-    y0, y1 = np.log(magnitude[index - 1]), np.log(magnitude[index])
-    return float(np.exp(x0 - y0 * (x1 - x0) / (y1 - y0)))
+    return measured_crossover(frequency, magnitude)
 
 
 def phase_margin(loop):
