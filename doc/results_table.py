@@ -17,7 +17,7 @@ from pathlib import Path
 
 from hailux.config import entries
 from hailux.measure import worst
-from hailux.post import PrintoutError, printed
+from hailux.post import PrintoutError, printed_in
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = "tt"
@@ -188,13 +188,10 @@ MODEL_FIGURES = (
 
 def model_printout(log_path):
     """The figures that the model bench printed at one corner."""
-    if not log_path.is_file():
-        raise TableError(f"{log_path}: missing")
-    text = log_path.read_text()
     try:
-        return {name: printed(text, name) for name, _ in MODEL_FIGURES}
+        return printed_in(log_path, [name for name, _ in MODEL_FIGURES])
     except PrintoutError as error:
-        raise TableError(f"{log_path}: {error}") from None
+        raise TableError(str(error)) from None
 
 
 def model_table(spec_folder, corners):

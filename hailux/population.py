@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from hailux import config, model
-from hailux.post import PrintoutError, printed
+from hailux.post import PrintoutError, printed_in
 
 COLUMNS = 10_000
 POPULATION_SEED = 20_481
@@ -47,29 +47,24 @@ def mismatch_plan(configuration, root="."):
     return corners, samples
 
 
+def read_printout(log, names):
+    """Figures of one sample's printout, or a RunError naming the file."""
+    try:
+        return printed_in(log, names)
+    except PrintoutError as error:
+        raise RunError(str(error)) from None
+
+
 def read_sample(log):
     """The three trim figures that one sample's run.log prints."""
-    if not log.is_file():
-        raise RunError(f"{log}: missing")
-    text = log.read_text()
-    try:
-        return {name: printed(text, name) for name in FIGURES}
-    except PrintoutError as error:
-        raise RunError(f"{log}: {error}") from None
+    return read_printout(log, FIGURES)
 
 
 def read_calibrated(spec, corner, samples):
     """Signed offsets after calibration of every calibrate sample of a corner."""
-    values = []
-    for index in range(1, samples + 1):
-        log = Path(spec) / "calibrate" / f"{corner}_sample_{index}" / "post.log"
-        if not log.is_file():
-            raise RunError(f"{log}: missing")
-        try:
-            values.append(printed(log.read_text(), "offset_signed_mv"))
-        except PrintoutError as error:
-            raise RunError(f"{log}: {error}") from None
-    return np.array(values)
+    name = "offset_signed_mv"
+    return np.array([read_printout(Path(spec) / "calibrate" / f"{corner}_sample_{index}" / "post.log",
+                                   [name])[name] for index in range(1, samples + 1)])
 
 
 def read_corner(spec, corner, samples):
@@ -166,7 +161,7 @@ def record(populations, run_name, samples):
                      f"{after.mean:.3f}", f"{after.sigma:.3f}", f"{after.worst:.3f}",
                      f"{100 * population.beyond_share:.3f}"])
     inputs = [[population.corner, f"{population.samples.mean:.3f}", f"{population.samples.sigma:.3f}",
-               f"{np.mean(population.step_mv):.3f}", f"{population.comparator.mean:.3f}",
+               f"{population.step_mv:.3f}", f"{population.comparator.mean:.3f}",
                f"{population.comparator.sigma:.3f}"] for population in populations]
 
     lines = [
@@ -220,12 +215,13 @@ def record(populations, run_name, samples):
             "worst is taken over many more columns.",
             "",
         ]
+        against = []
+        for population in checked:
+            after, transistors = spread(population.after), population.calibrated
+            against.append([population.corner] + [f"{value:.3f}" for value in (
+                after.mean, after.sigma, after.worst, transistors.mean, transistors.sigma, transistors.worst)])
         lines += rst_table(["Corner", "Model mean", "sigma", "worst", "Transistors mean", "sigma", "worst"],
-                           [[population.corner] + [f"{value:.3f}" for value in (
-                               np.mean(population.after), np.std(population.after, ddof=1),
-                               spread(population.after).worst, population.calibrated.mean,
-                               population.calibrated.sigma, population.calibrated.worst)]
-                            for population in checked])
+                           against)
     lines += [
         "",
         f"{4 if checked else 3} Histograms",

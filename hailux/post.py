@@ -46,3 +46,15 @@ def printed(text, name):
     if not math.isfinite(value):
         raise PrintoutError(f"{name} is not finite: {values[0]!r}")
     return value
+
+
+def printed_in(path, names):
+    """The figures that a printout file gives, as {name: number}."""
+    path = Path(path)
+    if not path.is_file():
+        raise PrintoutError(f"{path}: missing")
+    text = path.read_text()
+    try:
+        return {name: printed(text, name) for name in names}
+    except PrintoutError as error:
+        raise PrintoutError(f"{path}: {error}") from None
