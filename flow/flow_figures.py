@@ -58,31 +58,30 @@ def figures(work):
     slack = corner_slack(reports / "corner_slack.rpt")
     setup = min(value for value, _ in slack.values())
     hold = min(value for _, value in slack.values())
-    path = logs / "6_report.json"
-    final = read_json(path)
+    final_path = logs / "6_report.json"
+    final = read_json(final_path)
     for name, worst, key in (("setup", setup, "finish__timing__setup__ws"),
                              ("hold", hold, "finish__timing__hold__ws")):
-        if abs(worst - metric(final, key, path)) > 0.001:
-            raise FlowError(f"worst {name} slack {worst} disagrees with {key} in {path}")
+        if abs(worst - metric(final, key, final_path)) > 0.001:
+            raise FlowError(f"worst {name} slack {worst} disagrees with {key} in {final_path}")
 
     # detailed-route violations, counted in the router's report as well
-    path = logs / "5_2_route.json"
-    violations = int(metric(read_json(path), "detailedroute__route__drc_errors", path))
+    route_path = logs / "5_2_route.json"
+    violations = int(metric(read_json(route_path), "detailedroute__route__drc_errors", route_path))
     report = reports / "5_route_drc.rpt"
     if not report.is_file():
         raise FlowError(f"missing {report}")
     listed = sum(line.startswith("violation type") for line in report.read_text().splitlines())
     if listed != violations:
-        raise FlowError(f"{report} lists {listed} violations, {path} counts {violations}")
+        raise FlowError(f"{report} lists {listed} violations, {route_path} counts {violations}")
 
-    path = logs / "6_report.json"
     return {
         "corners": slack,
         "setup_slack_ns": setup,
         "hold_slack_ns": hold,
         "route_violations": violations,
-        "cell_count": int(metric(final, "finish__design__instance__count__stdcell", path)),
-        "cell_area_um2": metric(final, "finish__design__instance__area__stdcell", path),
+        "cell_count": int(metric(final, "finish__design__instance__count__stdcell", final_path)),
+        "cell_area_um2": metric(final, "finish__design__instance__area__stdcell", final_path),
     }
 
 
