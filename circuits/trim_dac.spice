@@ -2,7 +2,7 @@
 * trim_dac.spice  5-bit current-steering offset trim DAC
 * ============================================================================
 
-.subckt trim_dac VDDA VSSA IBU EN D0 D1 D2 D3 D4 TRIMA TRIMB
+.subckt trim_dac VDDA VSSA IBU EN D0 D1 D2 D3 D4 DH TRIMA TRIMB
 
 * The repeated unit lines (XMD, XMR, XMN, XMB and XMSA/XMSB 1 to 15) are
 * typed out by trim_dac_units.py. The rest of this file is hand-written.
@@ -64,7 +64,7 @@ XMN4     NBIAS    NBIAS  VSSA     VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 nf
 * Dk high steers bit k to TRIMA. Both switch gates are buffered here, so the
 * controller's lines see only one inverter input each. The inverters are
 * 0.5 um long, because a minimum-length pfet leaks about 40 nA at ff, 1.98 V
-* and 85 C, which five of them would spend most of the power-down budget on.
+* and 85 C, which six of them would spend most of the power-down budget on.
 
 * bit 0, 1 unit
 XMI0AN   D0B      D0     VSSA     VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -137,10 +137,19 @@ XMB4_14  BIT4     IBU    VDDA     VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf
 XMB4_15  BIT4     IBU    VDDA     VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMB4_16  BIT4     IBU    VDDA     VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* fixed half unit into TRIMB, two units in series behind an always-on switch
+* half unit, two units in series, steered by DH like a bit
+* The search runs with it in TRIMB and the sample with it in TRIMA, half a
+* step higher, which centres the sample's residual on the comparator's
+* threshold. DH must only move while the reset switch is closed, because a
+* change after it opens reaches OUT with the noise gain of about five.
+XMIHAN   DHB      DH     VSSA     VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIHAP   DHB      DH     VDDA     VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIHBN   DHT      DHB    VSSA     VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIHBP   DHT      DHB    VDDA     VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWHA    TRIMA    DHB    HALF     VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWHB    TRIMB    DHT    HALF     VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMH1     HALF     IBU    HALFM    VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMH2     HALFM    IBU    VDDA     VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMWH     TRIMB    VSSA   HALF     VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Half-scale sinks

@@ -255,7 +255,8 @@ set top [draw_group 0 $rows VDDA $n_well]
 # Switches and inverters
 # ----------------------------------------------------------------------------
 # Each bit's two switches sit side by side under the array, next to the
-# inverters that drive them.
+# inverters that drive them. The half unit's switches and inverters follow
+# bit 4.
 
 set pmos sky130_fd_pr__pfet_01v8
 set nmos sky130_fd_pr__nfet_01v8
@@ -269,7 +270,12 @@ for {set bit 0} {$bit < 5} {incr bit} {
     lappend n_row [list XMI${bit}AN $nmos 0.42 0.5 D${bit}B D${bit}  VSSA]
     lappend n_row [list XMI${bit}BN $nmos 0.42 0.5 D${bit}T D${bit}B VSSA]
 }
-lappend p_row [list XMWH   $pmos 0.42 0.5  TRIMB VSSA HALF]
+lappend p_row [list XMIHAP $pmos 0.42 0.5  DHB   DH   VDDA]
+lappend p_row [list XMIHBP $pmos 0.42 0.5  DHT   DHB  VDDA]
+lappend p_row [list XMWHA  $pmos 0.42 0.5  TRIMA DHB  HALF]
+lappend p_row [list XMWHB  $pmos 0.42 0.5  TRIMB DHT  HALF]
+lappend n_row [list XMIHAN $nmos 0.42 0.5  DHB   DH   VSSA]
+lappend n_row [list XMIHBN $nmos 0.42 0.5  DHT   DHB  VSSA]
 lappend p_row [list XMENP  $pmos 0.42 0.5  ENB   EN   VDDA]
 lappend p_row [list XMOFFP $pmos 0.42 0.15 IBU   EN   VDDA]
 lappend n_row [list XMENN  $nmos 0.42 0.5  ENB   EN   VSSA]
@@ -321,7 +327,7 @@ draw_group $top $rows VSSA $p_tap
 # A net on more than one channel, and every port, gets a metal2 trunk left of
 # the rings. Tracks run from their stubs to their trunk.
 
-set ports {VDDA VSSA IBU EN D0 D1 D2 D3 D4 TRIMA TRIMB}
+set ports {VDDA VSSA IBU EN D0 D1 D2 D3 D4 DH TRIMA TRIMB}
 set uses [dict create]
 dict for {channel nets} $channel_y {
     dict for {net y} $nets {
