@@ -35,7 +35,7 @@ RAMP    AMP_SRC AMP     1k
 RCAL    CAL_SRC CAL     1k
 
 * ----------------------------------------------------------------------------
-* Trim code 16
+* Trim code 16, half unit in TRIMA as in the sample
 * ----------------------------------------------------------------------------
 
 VD0     D0_SRC  0       0
@@ -43,11 +43,13 @@ VD1     D1_SRC  0       0
 VD2     D2_SRC  0       0
 VD3     D3_SRC  0       0
 VD4     D4_SRC  0       {vdd}
+VDH     DH_SRC  0       {vdd}
 RD0     D0_SRC  D0      1k
 RD1     D1_SRC  D1      1k
 RD2     D2_SRC  D2      1k
 RD3     D3_SRC  D3      1k
 RD4     D4_SRC  D4      1k
+RDH     DH_SRC  DH      1k
 
 * ----------------------------------------------------------------------------
 * Column, reference and VCM, each through its follower's resistance
@@ -71,7 +73,7 @@ CVCM    VCM     0       1p
 * injection of the two-run Middlebrook method.
 
 Xota    VDDA 0 VCM X OTA_OUT IB1 IB2 EN TRIMA TRIMB              ota
-Xdac    VDDA 0 IBU EN D0 D1 D2 D3 D4 TRIMA TRIMB                 trim_dac
+Xdac    VDDA 0 IBU EN D0 D1 D2 D3 D4 DH TRIMA TRIMB              trim_dac
 Xsc     VDDA 0 COL VREFC X OUT RSTPH AMP CAL                     sc_network
 
 VI      OUT     OTA_OUT dc 0 ac 1

@@ -38,7 +38,7 @@ RAMP    AMP_SRC AMP     1k
 RCAL    CAL_SRC CAL     1k
 
 * ----------------------------------------------------------------------------
-* Trim code, set per run
+* Trim code, set per run, and the sample's half unit in TRIMA
 * ----------------------------------------------------------------------------
 
 VD0     D0_SRC  0       0
@@ -46,11 +46,13 @@ VD1     D1_SRC  0       0
 VD2     D2_SRC  0       0
 VD3     D3_SRC  0       0
 VD4     D4_SRC  0       {vdd}
+VDH     DH_SRC  0       {vdd}
 RD0     D0_SRC  D0      1k
 RD1     D1_SRC  D1      1k
 RD2     D2_SRC  D2      1k
 RD3     D3_SRC  D3      1k
 RD4     D4_SRC  D4      1k
+RDH     DH_SRC  DH      1k
 
 * ----------------------------------------------------------------------------
 * Column, reference and VCM, each through its follower's resistance
@@ -71,7 +73,7 @@ CVCM    VCM     0       1p
 * Device under test
 * ----------------------------------------------------------------------------
 
-Xstage  VDDA 0 COL VREFC VCM OUT RSTPH AMP CAL EN IB1 IB2 IBU D0 D1 D2 D3 D4    gain_stage
+Xstage  VDDA 0 COL VREFC VCM OUT RSTPH AMP CAL EN IB1 IB2 IBU D0 D1 D2 D3 D4 DH gain_stage
 
 * ----------------------------------------------------------------------------
 * Comparator on OUT, idle between decisions

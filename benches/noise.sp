@@ -29,7 +29,7 @@ XBIAS  vdda 0 iref en ib_col ib_ota1 ib_ota2 ib_dac ib_cmp bias_gen
 XDCMP  ib_cmp ib_cmp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ comparator's diode
 
 * ----------------------------------------------------------------------------
-* Phase controls and trim code 16
+* Phase controls, trim code 16 and the sample's half unit
 * ----------------------------------------------------------------------------
 VRSTPH rstph_s 0  {vdd * rst_on}
 RRSTPH rstph_s rstph 1k
@@ -42,6 +42,8 @@ RD2    d2      0     1k
 RD3    d3      0     1k
 VD4    d4_s    0  {vdd}
 RD4    d4_s    d4    1k
+VDH    dh_s    0  {vdd}
+RDH    dh_s    dh    1k
 
 * ----------------------------------------------------------------------------
 * Active and reference pixels on their columns
@@ -68,7 +70,7 @@ XLOADR vrefc ibref vbench 0 column_load
 * VSHIFT sets its level. Its pole lies below 1 kHz.
 XVCM   vcm bench_vcm
 Xota   vdda 0 vcm x out ib_ota1 ib_ota2 en trima trimb ota
-Xdac   vdda 0 ib_dac en d0 d1 d2 d3 d4 trima trimb trim_dac
+Xdac   vdda 0 ib_dac en d0 d1 d2 d3 d4 dh trima trimb trim_dac
 Xsc    vdda 0 col vrefc x out rstph amp cal sc_network
 VSHIFT out fb {shift}
 RFB    fb  x  1G noisy=0

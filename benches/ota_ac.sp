@@ -22,7 +22,7 @@ XDCOL   IBCOL   IBCOL   0       0       sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=
 XDCMP   IBCMP   IBCMP   VDDA    VDDA    sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
-* Trim code 16
+* Trim code 16, half unit in TRIMA as in the sample
 * ----------------------------------------------------------------------------
 
 VD0     D0_SRC  0       0
@@ -30,18 +30,20 @@ VD1     D1_SRC  0       0
 VD2     D2_SRC  0       0
 VD3     D3_SRC  0       0
 VD4     D4_SRC  0       {vdd}
+VDH     DH_SRC  0       {vdd}
 RD0     D0_SRC  D0      1k
 RD1     D1_SRC  D1      1k
 RD2     D2_SRC  D2      1k
 RD3     D3_SRC  D3      1k
 RD4     D4_SRC  D4      1k
+RDH     DH_SRC  DH      1k
 
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
 
 Xota    VDDA 0 INP INN OUT IB1 IB2 EN TRIMA TRIMB                ota
-Xdac    VDDA 0 IBU EN D0 D1 D2 D3 D4 TRIMA TRIMB                 trim_dac
+Xdac    VDDA 0 IBU EN D0 D1 D2 D3 D4 DH TRIMA TRIMB              trim_dac
 
 * ----------------------------------------------------------------------------
 * Input and DC servo

@@ -46,6 +46,12 @@ RD2    d2_s    d2    1k
 RD3    d3_s    d3    1k
 RD4    d4_s    d4    1k
 
+* The half unit stays in TRIMB, as in every trial of the search, because the
+* pre-trim offset and the reach that the rows judge are what the search
+* sees. The sample at the same code lies half a step higher.
+VDH    dh_s    0  0
+RDH    dh_s    dh    1k
+
 * ----------------------------------------------------------------------------
 * Gain stage on dark columns
 * ----------------------------------------------------------------------------
@@ -56,7 +62,7 @@ VREFS  vrefc_s 0  0.60
 RREF   vrefc_s vrefc  20k
 CREF   vrefc   0      50f                                 $ wire load estimate
 XVCM   vcm bench_vcm
-XSTAGE vdda 0 col vrefc vcm out rstph amp cal en ib_ota1 ib_ota2 ib_dac d0 d1 d2 d3 d4 gain_stage
+XSTAGE vdda 0 col vrefc vcm out rstph amp cal en ib_ota1 ib_ota2 ib_dac d0 d1 d2 d3 d4 dh gain_stage
 XNEXT  out vdda bench_next_stage
 
 * ----------------------------------------------------------------------------

@@ -34,6 +34,6 @@ CDRN   vrst   0  20f                                    $ wire load estimate
 * ----------------------------------------------------------------------------
 XIREF  iref vbench bench_iref
 XVCM   vcm bench_vcm
-XCH    vdda 0 iref bias_en col vrefc vcm out rstph amp cal az latch comp d0 d1 d2 d3 d4 hailux_channel
-XCTRL  clk rst_n en comp bias_en rstph amp cal az latch d0 d1 d2 d3 d4 ready trim_limit hailux_ctrl_bench
+XCH    vdda 0 iref bias_en col vrefc vcm out rstph amp cal az latch comp d0 d1 d2 d3 d4 dh hailux_channel
+XCTRL  clk rst_n en comp bias_en rstph amp cal az latch d0 d1 d2 d3 d4 dh ready trim_limit hailux_ctrl_bench
 XNEXT  out vdda bench_next_stage

@@ -23,7 +23,7 @@ VIB1    IB1_GEN IB1     0
 VIBU    IBU_GEN IBU     0
 
 * ----------------------------------------------------------------------------
-* Phase controls and trim code, held by DC levels
+* Phase controls, trim code and the sample's half unit, held by DC levels
 * ----------------------------------------------------------------------------
 
 VRST    RST_SRC 0       {vdd * rst_on}
@@ -38,11 +38,13 @@ VD1     D1_SRC  0       {vdd * (floor(code / 2)  - 2 * floor(code / 4))}
 VD2     D2_SRC  0       {vdd * (floor(code / 4)  - 2 * floor(code / 8))}
 VD3     D3_SRC  0       {vdd * (floor(code / 8)  - 2 * floor(code / 16))}
 VD4     D4_SRC  0       {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+VDH     DH_SRC  0       {vdd}
 RD0     D0_SRC  D0      1k
 RD1     D1_SRC  D1      1k
 RD2     D2_SRC  D2      1k
 RD3     D3_SRC  D3      1k
 RD4     D4_SRC  D4      1k
+RDH     DH_SRC  DH      1k
 
 * ----------------------------------------------------------------------------
 * Column, reference and VCM, each through its follower's resistance
@@ -66,7 +68,7 @@ CVCM    VCM     0       1p
 * from OUT through VSHIFT sets its level, with its pole below 200 Hz.
 
 Xota    VDDA 0 VCM X OTA_OUT IB1 IB2 EN TRIMA TRIMB              ota
-Xdac    VDDA 0 IBU EN D0 D1 D2 D3 D4 TRIMA TRIMB                 trim_dac
+Xdac    VDDA 0 IBU EN D0 D1 D2 D3 D4 DH TRIMA TRIMB              trim_dac
 Xsc     VDDA 0 COL VREFC X OUT RSTPH AMP CAL                     sc_network
 
 VI      OUT     OTA_OUT dc 0 ac 0
