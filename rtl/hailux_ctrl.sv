@@ -14,6 +14,7 @@ module hailux_ctrl (
     output logic       AZ,
     output logic       LATCH,
     output logic [4:0] TRIM,
+    output logic       HALF,
     output logic       READY,
     output logic       TRIM_LIMIT
 );
@@ -162,7 +163,7 @@ module hailux_ctrl (
     // START leave CS on neither column, which is the window for the pixel
     // row's reset: the column sinks already run, but no column carries CS.
     logic in_reset, in_amplify;
-    logic bias_d, rstph_d, amp_d, cal_d, az_d, latch_d, ready_d, limit_d;
+    logic bias_d, rstph_d, amp_d, cal_d, az_d, latch_d, half_d, ready_d, limit_d;
 
     always_comb begin
         in_reset   = (phase_next == SAR    && count_next <  4'(BIT_RESET))
@@ -182,6 +183,13 @@ module hailux_ctrl (
         // trace of that, and a cold wake-up ended one trim code from a warm one.
         az_d    = (phase_next == START) || (phase_next == AUTOZERO);
         latch_d = (phase_next == SAR) && (count_next == 4'(BIT_CYCLES - 1));
+
+        // The half unit leaves TRIMA for the whole search, so every trial
+        // sits half a step below the sample at the same code. After its rise
+        // with BIAS_EN it moves only on edges that enter a reset phase,
+        // because a trim change after the reset switch opens reaches OUT
+        // with the noise gain of about five.
+        half_d  = (phase_next != OFF) && (phase_next != SAR);
         ready_d = (phase_next == DONE);
 
         // A search that ends on either end code had a stuck comparator or an
@@ -199,6 +207,7 @@ module hailux_ctrl (
             AZ         <= 1'b0;
             LATCH      <= 1'b0;
             TRIM       <= '0;
+            HALF       <= 1'b0;
             READY      <= 1'b0;
             TRIM_LIMIT <= 1'b0;
         end else begin
@@ -209,6 +218,7 @@ module hailux_ctrl (
             AZ         <= az_d;
             LATCH      <= latch_d;
             TRIM       <= trim_next;
+            HALF       <= half_d;
             READY      <= ready_d;
             TRIM_LIMIT <= limit_d;
         end

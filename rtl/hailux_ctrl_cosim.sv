@@ -9,26 +9,27 @@
 // Bit order of the vectors:
 //
 //   bit   in       out
-//   12             BIAS_EN
-//   11             RSTPH
-//   10             AMP
-//    9             CAL
-//    8             AZ
-//    7             LATCH
-//    6             TRIM[4]
-//    5             TRIM[3]
-//    4             TRIM[2]
-//    3    COMP     TRIM[1]
-//    2    EN       TRIM[0]
+//   13             BIAS_EN
+//   12             RSTPH
+//   11             AMP
+//   10             CAL
+//    9             AZ
+//    8             LATCH
+//    7             TRIM[4]
+//    6             TRIM[3]
+//    5             TRIM[2]
+//    4             TRIM[1]
+//    3    COMP     TRIM[0]
+//    2    EN       HALF
 //    1    RST_N    READY
 //    0    CLK      TRIM_LIMIT
 
 module hailux_ctrl_cosim (
     input  logic [3:0]  in,
-    output logic [12:0] out
+    output logic [13:0] out
 );
 
-    logic       bias_en, rstph, amp, cal, az, latch, ready, trim_limit;
+    logic       bias_en, rstph, amp, cal, az, latch, half, ready, trim_limit;
     logic [4:0] trim;
 
     hailux_ctrl core (
@@ -43,10 +44,11 @@ module hailux_ctrl_cosim (
         .AZ         (az),
         .LATCH      (latch),
         .TRIM       (trim),
+        .HALF       (half),
         .READY      (ready),
         .TRIM_LIMIT (trim_limit)
     );
 
-    assign out = {bias_en, rstph, amp, cal, az, latch, trim, ready, trim_limit};
+    assign out = {bias_en, rstph, amp, cal, az, latch, trim, half, ready, trim_limit};
 
 endmodule

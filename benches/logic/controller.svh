@@ -6,7 +6,7 @@
 
     logic       CLK = 1'b0;
     logic       RST_N, EN, COMP;
-    logic       BIAS_EN, RSTPH, AMP, CAL, AZ, LATCH, READY, TRIM_LIMIT;
+    logic       BIAS_EN, RSTPH, AMP, CAL, AZ, LATCH, HALF, READY, TRIM_LIMIT;
     logic [4:0] TRIM;
 
     hailux_ctrl dut (.*);

@@ -28,10 +28,10 @@ module hailux_ctrl_reset_tb;
     int ready_seen = 0;
 
     task automatic check(input string when);
-        logic [12:0] outputs;
-        outputs = {BIAS_EN, RSTPH, AMP, CAL, AZ, LATCH, TRIM, READY, TRIM_LIMIT};
+        logic [13:0] outputs;
+        outputs = {BIAS_EN, RSTPH, AMP, CAL, AZ, LATCH, TRIM, HALF, READY, TRIM_LIMIT};
         checks++;
-        for (int i = 0; i < 13; i++)
+        for (int i = 0; i < 14; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
                 unknown++;
                 $display("UNKNOWN %0d ns, %s: output bit %0d is %b", $time, when, i, outputs[i]);

@@ -50,10 +50,10 @@ module hailux_ctrl_tb;
     // Analog model
     // ------------------------------------------------------------------------
 
-    // OUT sits at VCM + offset + step (code - 15.75): Dk steers 2^k units to
-    // TRIMA and the rest with the fixed half unit to TRIMB, and current into
-    // TRIMA raises OUT. The step is 1.6 mV at 25 C, proportional to absolute
-    // temperature.
+    // OUT sits at VCM + offset + step (code - 15.75 + HALF / 2): Dk steers
+    // 2^k units to TRIMA and the rest to TRIMB, HALF steers the half unit to
+    // TRIMA, and current into TRIMA raises OUT. The step is 1.6 mV at 25 C,
+    // proportional to absolute temperature.
     typedef enum {COMPARE, STUCK_HIGH, STUCK_LOW} comparator_t;
 
     real         offset_mv = 0.0;
@@ -64,15 +64,25 @@ module hailux_ctrl_tb;
         return 1.6 * (celsius + 273.15) / 298.15;
     endfunction
 
-    function automatic logic decide(input logic [4:0] code);
+    function automatic real out_mv(input logic [4:0] code, input logic half);
+        return offset_mv + step_mv * (real'(code) - 15.75 + (half ? 0.5 : 0.0));
+    endfunction
+
+    function automatic logic decide(input logic [4:0] code, input logic half);
         case (comparator)
             STUCK_HIGH: return 1'b1;
             STUCK_LOW:  return 1'b0;
-            default:    return offset_mv + step_mv * (real'(code) - 15.75) > 0.0;
+            default:    return out_mv(code, half) > 0.0;
         endcase
     endfunction
 
-    // Last code at or below VCM, found without the search
+    // Offsets whose sample the search can bring within half a step of VCM
+    function automatic logic in_reach(input real offset);
+        return offset > -16.25 * step_mv && offset <= 15.75 * step_mv;
+    endfunction
+
+    // Last code whose trial, half unit in TRIMB, is at or below VCM, found
+    // without the search
     function automatic int settled_code(input real offset);
         real code;
         code = $floor(15.75 - offset / step_mv);
@@ -101,7 +111,7 @@ module hailux_ctrl_tb;
     always @(posedge LATCH) begin
         #30;
         if (LATCH) begin
-            decision = decide(TRIM);
+            decision = decide(TRIM, HALF);
             decided  = 1'b1;
         end
     end
@@ -115,7 +125,7 @@ module hailux_ctrl_tb;
     // ------------------------------------------------------------------------
 
     typedef struct packed {
-        logic bias_en, rstph, amp, cal, az, latch, ready;
+        logic bias_en, rstph, amp, cal, az, latch, half, ready;
     } phases_t;
 
     // The stage stays in amplify through each bit's latch cycle, so OUT holds
@@ -125,6 +135,7 @@ module hailux_ctrl_tb;
         phases_t p = '0;
         if (n < START_EDGE) return p;
         p.bias_en = 1'b1;
+        p.half    = 1'b1;
         if (n < AUTOZERO_EDGE) begin
             p.az    = 1'b1;
             p.rstph = (n - START_EDGE) >= START_IDLE;
@@ -132,6 +143,7 @@ module hailux_ctrl_tb;
             p.az    = 1'b1;
             p.rstph = 1'b1;
         end else if (n < SAMPLE_EDGE) begin
+            p.half  = 1'b0;
             k       = (n - SAR_EDGE) % BIT_CYCLES;
             p.rstph = k < BIT_RESET;
             p.amp   = k >= BIT_RESET;
@@ -148,8 +160,8 @@ module hailux_ctrl_tb;
     endfunction
 
     function automatic string show(input phases_t p);
-        return $sformatf("BIAS_EN %b RSTPH %b AMP %b CAL %b AZ %b LATCH %b READY %b",
-                         p.bias_en, p.rstph, p.amp, p.cal, p.az, p.latch, p.ready);
+        return $sformatf("BIAS_EN %b RSTPH %b AMP %b CAL %b AZ %b LATCH %b HALF %b READY %b",
+                         p.bias_en, p.rstph, p.amp, p.cal, p.az, p.latch, p.half, p.ready);
     endfunction
 
     // ------------------------------------------------------------------------
@@ -163,14 +175,18 @@ module hailux_ctrl_tb;
     int         last_edge  = 0;
     logic [4:0] reference_code = '0;
     logic [4:0] previous_trim  = '0;
+    logic       previous_half  = 1'b0;
+    int         residual_checks = 0;
     int         bit_index, n;
     phases_t    seen, want;
     logic       limit;
+    real        residual;
 
     always @(negedge EN) begin
         edge_count     = 0;
         reference_code = '0;
         previous_trim  = '0;
+        previous_half  = 1'b0;
     end
 
     always @(posedge CLK) if (EN) begin
@@ -180,14 +196,14 @@ module hailux_ctrl_tb;
         if (edge_count > SAR_EDGE && edge_count <= SAMPLE_EDGE
                 && (edge_count - SAR_EDGE) % BIT_CYCLES == 0) begin
             bit_index = SAR_BITS - (edge_count - SAR_EDGE) / BIT_CYCLES;
-            if (decide(reference_code)) reference_code[bit_index] = 1'b0;
+            if (decide(reference_code, 1'b0)) reference_code[bit_index] = 1'b0;
             if (bit_index > 0) reference_code[bit_index - 1] = 1'b1;
         end
     end
 
     always @(negedge CLK) begin
         n    = EN ? edge_count : 0;
-        seen = '{BIAS_EN, RSTPH, AMP, CAL, AZ, LATCH, READY};
+        seen = '{BIAS_EN, RSTPH, AMP, CAL, AZ, LATCH, HALF, READY};
         want = schedule(n);
         if (seen !== want)
             fail($sformatf("edge %0d: %s, expected %s", n, show(seen), show(want)));
@@ -199,17 +215,29 @@ module hailux_ctrl_tb;
         if (n == SAMPLE_EDGE && TRIM !== 5'(final_code))
             fail($sformatf("final code %0d, expected %0d", TRIM, final_code));
 
+        // the sample's residual, from the code and half unit driven
+        if (n >= SAMPLE_EDGE && comparator == COMPARE && in_reach(offset_mv)) begin
+            residual = out_mv(TRIM, HALF);
+            residual_checks++;
+            if (!(residual >= -0.5 * step_mv - 1e-9 && residual <= 0.5 * step_mv + 1e-9))
+                fail($sformatf("edge %0d: sample residual %0.4f mV, step %0.4f mV",
+                               n, residual, step_mv));
+        end
+
         // invariants
         if (RSTPH && AMP)            fail("RSTPH and AMP high together");
         if (CAL && !AMP)             fail("CAL high outside amplify");
         if (LATCH && !CAL)           fail("LATCH high outside the search's amplify");
         if (READY && !AMP)           fail("READY high outside amplify");
-        if ((RSTPH || AMP || AZ || LATCH || READY || TRIM_LIMIT || TRIM != 0) && !BIAS_EN)
+        if ((RSTPH || AMP || AZ || LATCH || HALF || READY || TRIM_LIMIT || TRIM != 0) && !BIAS_EN)
             fail("an output high while BIAS_EN is low");
         if (TRIM !== previous_trim && n != START_EDGE && n != 0
                 && !(n > SAR_EDGE && n <= SAMPLE_EDGE && (n - SAR_EDGE) % BIT_CYCLES == 0))
             fail($sformatf("edge %0d: TRIM moved outside a decision edge", n));
+        if (HALF !== previous_half && n != START_EDGE && n != 0 && RSTPH !== 1'b1)
+            fail($sformatf("edge %0d: HALF moved outside a reset phase", n));
         previous_trim = TRIM;
+        previous_half = HALF;
     end
 
     // ------------------------------------------------------------------------
@@ -249,9 +277,9 @@ module hailux_ctrl_tb;
     endtask
 
     task automatic check_cleared();
-        if ({BIAS_EN, RSTPH, AMP, CAL, AZ, LATCH, TRIM, READY, TRIM_LIMIT} !== '0)
+        if ({BIAS_EN, RSTPH, AMP, CAL, AZ, LATCH, TRIM, HALF, READY, TRIM_LIMIT} !== '0)
             fail($sformatf("outputs not cleared 1 ns after EN fell: %s TRIM %b TRIM_LIMIT %b",
-                           show('{BIAS_EN, RSTPH, AMP, CAL, AZ, LATCH, READY}),
+                           show('{BIAS_EN, RSTPH, AMP, CAL, AZ, LATCH, HALF, READY}),
                            TRIM, TRIM_LIMIT));
     endtask
 
@@ -301,7 +329,7 @@ module hailux_ctrl_tb;
                  settled_code(offset));
         end
 
-        // beyond both ends, 25.2 mV and -24.4 mV at 25 C
+        // near and beyond both ends of the reach, -26.0 to 25.2 mV at 25 C
         wake("offset 26 mV", 26.0, COMPARE, 0);
         wake("offset 200 mV", 200.0, COMPARE, 0);
         wake("offset -25 mV", -25.0, COMPARE, 31);
@@ -316,6 +344,7 @@ module hailux_ctrl_tb;
             interrupt(n, uniform(1.0, PERIOD - 2.0), (n % 4 == 0) ? 0.3 * PERIOD : 3.0 * PERIOD);
 
         $display("wake-ups run: %0d", wakeups);
+        $display("sample residuals checked: %0d", residual_checks);
         $display("failures = %0d", failures);
         $finish;
     end
