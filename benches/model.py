@@ -336,9 +336,10 @@ def main():
     step = facts["sampling_units"] * COLUMN_STEP
     model_times = {}
     transistor_times = {}
+    # gain_settle holds the half unit in TRIMA, as in the sample
     for tag, code in CODES.items():
         transistor_times[tag], duration = transistor_settling(folder, tag, vdd / 2)
-        imbalance = model.trim_imbalance_units(code) * extra["dac_unit_a"] / extra["tail_a"]
+        imbalance = model.trim_imbalance_units(code, half=True) * extra["dac_unit_a"] / extra["tail_a"]
         model_times[tag] = model.settle_time(loop, step, BAND, duration, imbalance)
     worst, errors = settle_error(model_times, transistor_times)
 

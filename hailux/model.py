@@ -42,19 +42,25 @@ def pretrim_sigma(pair_sigma, load_sigma, load_to_pair_gm, dac_sigma, feedback):
 # ----------------------------------------------------------------------------
 # Trim DAC and SAR search
 # ----------------------------------------------------------------------------
-# Code c steers c units into TRIMA and 31 - c into TRIMB, and a fixed half
-# unit enters TRIMB, while 15.75 units leave each midpoint. The current into
-# TRIMA less that into TRIMB is therefore (2 c - 31.5) units, and current into
-# TRIMA raises OUT. One code moves two units, which is one trim step.
+# Code c steers c units into TRIMA and 31 - c into TRIMB, and the half unit
+# enters TRIMB through the search and TRIMA in the sample, while 15.75 units
+# leave each midpoint. The current into TRIMA less that into TRIMB is
+# therefore (2 c - 31.5) units in a trial and one unit more in the sample,
+# and current into TRIMA raises OUT. One code moves two units, which is one
+# trim step, so the sample lies half a step above the trial at its code.
 
 TRIM_BITS = 5
 TRIM_MIDDLE = 16
-TRIM_CENTRE = 15.75          # code at which the steered current is balanced
+TRIM_CENTRE = 15.75          # code at which a trial's steered current is balanced
+HALF_SHIFT = 0.5             # sample over trial at the same code, in steps
 
 
-def trim_imbalance_units(code):
-    """Current into TRIMA less that into TRIMB, in DAC units."""
-    return 2.0 * code - 2.0 * TRIM_CENTRE
+def trim_imbalance_units(code, half=False):
+    """Current into TRIMA less that into TRIMB, in DAC units.
+
+    half is True with the half unit in TRIMA, as in the sample.
+    """
+    return 2.0 * code - 2.0 * TRIM_CENTRE + (2.0 * HALF_SHIFT if half else 0.0)
 
 
 def trim_step_at(step_ref, temp_ref_c, temp_c):
@@ -66,17 +72,22 @@ def trim_step_at(step_ref, temp_ref_c, temp_c):
     return step_ref * (temp_c + KELVIN) / (temp_ref_c + KELVIN)
 
 
-def output_at_code(pre_offset, step, code):
-    """Output offset (V) at a trim code, from the pre-trim offset at code 16."""
-    return pre_offset + (np.asarray(code) - TRIM_MIDDLE) * step
+def output_at_code(pre_offset, step, code, half=False):
+    """Output offset (V) at a trim code, from the pre-trim offset at code 16.
+
+    The pre-trim offset is a trial's, with the half unit in TRIMB, and half
+    is True for the sample's, with the half unit in TRIMA.
+    """
+    shift = HALF_SHIFT if half else 0.0
+    return pre_offset + (np.asarray(code) - TRIM_MIDDLE + shift) * step
 
 
 def sar_search(pre_offset, step, comparator_offset=0.0):
     """The 5-bit search of the controller, for arrays of columns.
 
     Each bit from the top is tried set and cleared when the comparator sees
-    OUT above VCM plus its own offset. Returns (code, residual), the residual
-    being the output offset at the final code (V).
+    the trial's OUT above VCM plus its own offset. Returns (code, residual),
+    the residual being the sample's output offset at the final code (V).
     """
     pre_offset = np.asarray(pre_offset, dtype=float)
     step = np.broadcast_to(np.asarray(step, dtype=float), pre_offset.shape)
@@ -86,17 +97,17 @@ def sar_search(pre_offset, step, comparator_offset=0.0):
         trial = code | (1 << bit)
         above = output_at_code(pre_offset, step, trial) > threshold
         code = np.where(above, code, trial)
-    return code, output_at_code(pre_offset, step, code)
+    return code, output_at_code(pre_offset, step, code, half=True)
 
 
 def beyond_reach(code, residual, step, comparator_offset=0.0):
     """True where the search ended on an end code without reaching the band.
 
-    A search that worked leaves the residual within one step below the
-    comparator's threshold.
+    A search that worked leaves the sample's residual within half a step of
+    the comparator's threshold.
     """
-    low = residual < comparator_offset - step
-    high = residual > comparator_offset
+    low = residual < comparator_offset - HALF_SHIFT * step
+    high = residual > comparator_offset + HALF_SHIFT * step
     top = (1 << TRIM_BITS) - 1
     return ((code == 0) & high) | ((code == top) & low)
 

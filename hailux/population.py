@@ -180,18 +180,19 @@ def record(populations, run_name, samples):
         "offset and comparator offset are normal, with the mean and sigma of the "
         f"{samples} mismatch samples of trim_range at that corner in {run_name}, and the "
         "trim step is those samples' mean. The model runs the controller's 5-bit search "
-        "on each column and keeps the output offset at the final code. A column is beyond "
-        "the trim's reach when its search ends on code 0 or 31 outside the one-step band "
-        "below the comparator's threshold. All offsets are output-referred, in mV, and "
+        "on each column, with the half unit in TRIMB for the trials and in TRIMA for the "
+        "sample, and keeps the sample's output offset at the final code. A column is beyond "
+        "the trim's reach when its search ends on code 0 or 31 more than half a step from "
+        "the comparator's threshold. All offsets are output-referred, in mV, and "
         "the worst is the value of largest magnitude, with its sign.",
         "",
     ]
     lines += rst_table(header, rows)
     lines += [
         "",
-        "The search leaves each column between one trim step below the comparator's "
-        "threshold and the threshold itself, so the offset after calibration is "
-        "one-sided, with a mean near minus half a step.",
+        "The search ends on the last code whose trial lies below the comparator's "
+        "threshold, and the sample lies half a step above that trial, so the offset "
+        "after calibration lies within half a step of the threshold on either side.",
         "",
         "2 Inputs from the mismatch runs",
         "-------------------------------",

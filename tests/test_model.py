@@ -106,6 +106,7 @@ def recorded_loop(values, feedback=None):
 def errors_against_record(loop, values):
     model_times = {}
     transistor_times = {}
+    # the record's step ran with the half unit in TRIMB
     for code in (16, 6, 26):
         imbalance = model.trim_imbalance_units(code) * values["dac_unit_na"] * 1e-3 / values["tail_ua"]
         model_times[code] = model.settle_time(loop, 1.0, 1e-3, 2.2e-6, imbalance)
@@ -248,38 +249,69 @@ def test_trim_imbalance_follows_the_dac():
     assert model.trim_imbalance_units(26) == pytest.approx(20.5)
 
 
+def test_half_unit_in_trima_adds_one_unit():
+    assert model.trim_imbalance_units(16, half=True) == pytest.approx(1.5)
+    assert model.trim_imbalance_units(6, half=True) == pytest.approx(-18.5)
+    assert model.trim_imbalance_units(26, half=True) == pytest.approx(21.5)
+
+
+def test_sample_lies_half_a_step_above_the_trial():
+    assert model.output_at_code(2.0, 1.6, 16) == pytest.approx(2.0)
+    assert model.output_at_code(2.0, 1.6, 16, half=True) == pytest.approx(2.8)
+    assert model.output_at_code(2.0, 1.6, 11, half=True) == pytest.approx(2.0 - 4.5 * 1.6)
+
+
 def test_trim_step_is_proportional_to_absolute_temperature():
     assert model.trim_step_at(2.0, 25, 85) == pytest.approx(2.4025, rel=1e-4)
     assert model.trim_step_at(2.0, 25, -20) == pytest.approx(1.6981, rel=1e-4)
 
 
 def test_sar_search_of_a_recorded_sample():
-    # tt sample 1: 7.35 mV before trim, 1.614 mV a step; code 11 is the last below
+    # tt sample 1: 7.35 mV before trim, 1.614 mV a step; code 11 is the last
+    # trial below, and the sample lies half a step above it
     code, residual = model.sar_search(np.array([7.3537]), 1.6139, 0.0977)
     assert code[0] == 11
-    assert residual[0] == pytest.approx(7.3537 - 5 * 1.6139)
+    assert residual[0] == pytest.approx(7.3537 - 4.5 * 1.6139)
 
 
 def test_sar_search_matches_an_exhaustive_search():
     rng = np.random.default_rng(7)
     offsets = rng.normal(0.0, 12.0, 500)
     code, residual = model.sar_search(offsets, 1.6, 0.1)
-    for offset, found in zip(offsets, code):
+    for offset, found, left in zip(offsets, code, residual):
         below = [trial for trial in range(32) if offset + (trial - 16) * 1.6 <= 0.1]
         assert found == (max(below) if below else 0)
+        assert left == pytest.approx(offset + (found - 15.5) * 1.6)
 
 
-def test_sar_residual_is_one_sided_within_one_step():
-    offsets = np.linspace(-20.0, 20.0, 401)
+def test_sar_residual_is_centred_within_half_a_step():
+    offsets = np.linspace(-20.0, 20.0, 4001)
     code, residual = model.sar_search(offsets, 1.6)
-    assert np.all(residual <= 0.0) and np.all(residual > -1.6)
+    assert np.all(residual <= 0.8 + 1e-9) and np.all(residual > -0.8)
+    assert np.max(residual) > 0.75 and np.min(residual) < -0.75
+    assert np.mean(residual) == pytest.approx(0.0, abs=0.02)
     assert not np.any(model.beyond_reach(code, residual, 1.6))
+
+
+def test_sar_residual_centres_on_the_comparator_threshold():
+    offsets = np.linspace(-20.0, 20.0, 4001)
+    _, residual = model.sar_search(offsets, 1.6, 0.3)
+    assert np.all(residual <= 1.1 + 1e-9) and np.all(residual >= -0.5 - 1e-9)
+    assert np.mean(residual) == pytest.approx(0.3, abs=0.02)
 
 
 def test_beyond_reach_at_both_ends():
     code, residual = model.sar_search(np.array([40.0, -40.0, 0.0]), 1.6)
     assert list(code) == [0, 31, 16]
     assert list(model.beyond_reach(code, residual, 1.6)) == [True, True, False]
+
+
+def test_reach_ends_half_a_step_past_the_end_codes():
+    # at 1.6 mV a step the sample reaches pre-trim offsets of -25.6 to 25.6 mV
+    offsets = np.array([25.59, 25.61, -25.59, -25.61])
+    code, residual = model.sar_search(offsets, 1.6)
+    assert list(code) == [0, 0, 31, 31]
+    assert list(model.beyond_reach(code, residual, 1.6)) == [False, True, False, True]
 
 
 def test_gain_error_and_ktc():
@@ -354,7 +386,8 @@ def test_population_statistics():
     assert columns.samples.sigma == pytest.approx(2.582, rel=1e-3)
     assert np.mean(columns.before) == pytest.approx(1.0, abs=0.05)
     assert np.std(columns.before) == pytest.approx(2.582, rel=0.02)
-    assert np.mean(columns.after) == pytest.approx(-0.8, abs=0.03)
+    assert np.mean(columns.after) == pytest.approx(0.0, abs=0.03)
+    assert np.all(np.abs(columns.after) <= 0.8 + 1e-9)
     assert columns.beyond_share == 0.0
 
 
