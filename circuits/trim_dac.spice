@@ -48,15 +48,25 @@ XMD20    IBU      IBU    VDDA     VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf
 XMD21    IBU      IBU    VDDA     VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMD22    IBU      IBU    VDDA     VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* nfet diode, fed by 4 units
+* nfet diode, fed by 8 units
+* NBIAS starts from VSSA at every wake-up and carries the gates of every
+* sink. Eight units rather than four settle it before the first trial.
 XMR1     NBIAS    IBU    VDDA     VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMR2     NBIAS    IBU    VDDA     VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMR3     NBIAS    IBU    VDDA     VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMR4     NBIAS    IBU    VDDA     VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMR5     NBIAS    IBU    VDDA     VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMR6     NBIAS    IBU    VDDA     VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMR7     NBIAS    IBU    VDDA     VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMR8     NBIAS    IBU    VDDA     VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMN1     NBIAS    NBIAS  VSSA     VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMN2     NBIAS    NBIAS  VSSA     VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMN3     NBIAS    NBIAS  VSSA     VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMN4     NBIAS    NBIAS  VSSA     VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMN5     NBIAS    NBIAS  VSSA     VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMN6     NBIAS    NBIAS  VSSA     VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMN7     NBIAS    NBIAS  VSSA     VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMN8     NBIAS    NBIAS  VSSA     VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ----------------------------------------------------------------------------
 * Steered bits

@@ -202,11 +202,12 @@ set p_tap  {plus_diff_type psd plus_contact_type psc sub_type psub}
 # Unit array
 # ----------------------------------------------------------------------------
 # Every code's units are point-symmetric about the array centre, where the
-# single bit 0 unit sits. H and M are the two series halves of the fixed half
-# unit, X a dummy. Rows 5 to 8 repeat rows 3 to 0 turned about the centre.
+# single bit 0 unit sits. H and M are the two series halves of the half unit,
+# R the units that feed the sink diode. Rows 5 to 8 repeat rows 3 to 0 turned
+# about the centre.
 
 set unit_map {
-    {X D 4 D 4 D X}
+    {R D 4 D 4 D R}
     {D 4 3 R 3 4 D}
     {4 D 3 2 3 D 4}
     {D 4 D R D 4 D}
@@ -297,6 +298,7 @@ set sink_map {
     {BQ1 A   BQ2 BH1 BH2 BQ3 A   BQ4}
     {A   B   A   N   N   B   A   B}
     {X   B   A   N   N   B   A   X}
+    {X   X   N   N   N   N   X   X}
 }
 
 set sink_nets {
