@@ -175,7 +175,69 @@ the 10 mV of offset_after_cal. The logic bench's reference search ends in
 the same place. The DAC was left as drawn, because residual and comparator
 together stay below 4 mV at every corner. A centred residual needs half a
 step added after the search only, for example one more unit that the
-controller switches to TRIMA in the sample phase.
+controller switches to TRIMA in the sample phase. Note 2.9 supersedes this
+note.
+
+2.9 Half unit steered between search and sample
+-----------------------------------------------
+
+The half unit now has its own two switches and buffering inverters, like a
+bit, and the controller's HALF output drives them through DH. HALF is low
+from the edge that enters the search, where RSTPH is already high, to the
+end of the search, and high from the sample's first reset on. Every trial
+therefore lies half a step below the sample at the same code, the search
+still ends on the last code whose trial lies below the comparator's
+threshold, and the sample's residual lies within half a step of that
+threshold. HALF moves only on edges where the reset switch is closed, or
+with BIAS_EN, because a trim change after the switch opens is not stored on
+CS and reaches OUT with the noise gain of about five. The logic bench checks
+HALF against the schedule and the sample's residual against half a step for
+every offset within the reach. The signed output offset of the 20 calibrate
+samples of each corner is given in the following table, in mV, with the OTA
+and DAC extracted. The first columns come from the CI run of commit c93606a
+with the fixed half unit, the middle ones from commit 8e9a659 with the
+steered half unit alone, and the last ones from commit a2d63e5, which adds
+the sink bias of note 2.10.
+
+=======   ============   =====   =====   ==============   =====   =====   ============   =====   =====
+Corner    Fixed: mean    sigma   worst   Steered: mean    sigma   worst   Final: mean    sigma   worst
+=======   ============   =====   =====   ==============   =====   =====   ============   =====   =====
+tt        -1.08          0.51    -2.05   -0.06            0.56    1.11    0.02           0.46    1.03
+ss_cold   -1.22          0.73    -2.43   -0.41            0.64    -2.00   -0.28          0.51    -1.33
+ff_hot    -0.72          0.50    -1.46   0.16             0.58    1.26    0.25           0.53    1.03
+fs_hot    -1.89          1.18    -3.53   -0.56            1.50    -2.94   0.29           1.58    2.54
+=======   ============   =====   =====   ==============   =====   =====   ============   =====   =====
+
+Every mean now lies within a quarter step of zero (0.37 to 0.47 mV over the
+corners), held by the own row offset_after_cal_mean. At fs_hot the worst
+stays at 2.54 mV, against the 1.5 mV of the stretch row
+offset_after_cal_tight, because in 14 of the 20 samples the comparator
+decides one of the last two bits against the sign of OUT - VCM, by up to
+1.57 mV. The DAC grew from 24,024 to 24,872 um2 with the added devices, and
+the controller's flow placed 238 cells (1,877 um2) with 17.49 ns of setup
+and 0.103 ns of hold slack.
+
+2.10 Sink bias still settling at the first trial
+------------------------------------------------
+
+The trim DAC's NBIAS is pulled to VSSA in power-down and carries the gates
+of all the sinks. Fed by four reference units, it was still 39 mV short of
+its final 0.564 V at the end of the first trial's reset in an ss_cold sample
+(3.45 us after EN rose, extracted DAC), and OUT rose 2.2 mV during that
+trial's amplify phase. Measured against the line through the later trials,
+the first trial (code 16) read high by 1.57 mV on average over the 20
+ss_cold samples (0.46 to 2.67 mV) and 0.74 mV at fs_hot. Bit 4 was then
+cleared for offsets just below the threshold, which left those samples up to
+2.0 mV low (calibrate, ss_cold, 20 samples, with the steered half unit).
+Eight reference units and eight diode units now feed NBIAS. With four units
+of each kind added to the same sample's extracted netlist, NBIAS was 2.1 mV
+short at that point. Over the 20 samples of the new layout the first trial
+reads 0.19 mV high on average at ss_cold (-0.48 to 0.76 mV) and 0.54 mV low
+at fs_hot (-1.44 to 0.03 mV). In one fs_hot sample the later trials, each
+after a code change, still drifted by about 0.7 mV in their amplify phase
+and the first by 0.17 mV. The added units take the pfet array's corner
+dummies and a seventh row of the sink array, which grew the DAC to 25,889
+um2, and the reference branch draws four more 46 nA units.
 
 3 Comparator and controller
 ===========================
