@@ -82,22 +82,30 @@ def output_at_code(pre_offset, step, code, half=False):
     return pre_offset + (np.asarray(code) - TRIM_MIDDLE + shift) * step
 
 
-def sar_search(pre_offset, step, comparator_offset=0.0):
+def sar_search(pre_offset, step, comparator_offset=0.0, trial_error=None, half_shift=None):
     """The 5-bit search of the controller, for arrays of columns.
 
     Each bit from the top is tried set and cleared when the comparator sees
-    the trial's OUT above VCM plus its own offset. Returns (code, residual),
-    the residual being the sample's output offset at the final code (V).
+    the trial's OUT above VCM plus its own offset. trial_error, when given,
+    holds one error for each trial from the top bit down (shape (5, ...)),
+    added to the trial's level alone, and half_shift the sample's level over
+    the trial's at the same code, in place of half a step. Returns (code,
+    residual), the residual being the sample's output offset at the final
+    code (in the unit of the offsets).
     """
     pre_offset = np.asarray(pre_offset, dtype=float)
     step = np.broadcast_to(np.asarray(step, dtype=float), pre_offset.shape)
     threshold = np.broadcast_to(np.asarray(comparator_offset, dtype=float), pre_offset.shape)
     code = np.zeros(pre_offset.shape, dtype=int)
-    for bit in reversed(range(TRIM_BITS)):
+    for index, bit in enumerate(reversed(range(TRIM_BITS))):
         trial = code | (1 << bit)
-        above = output_at_code(pre_offset, step, trial) > threshold
-        code = np.where(above, code, trial)
-    return code, output_at_code(pre_offset, step, code, half=True)
+        level = output_at_code(pre_offset, step, trial)
+        if trial_error is not None:
+            level = level + np.asarray(trial_error, dtype=float)[index]
+        code = np.where(level > threshold, code, trial)
+    if half_shift is None:
+        return code, output_at_code(pre_offset, step, code, half=True)
+    return code, output_at_code(pre_offset, step, code) + np.asarray(half_shift, dtype=float)
 
 
 def beyond_reach(code, residual, step, comparator_offset=0.0):

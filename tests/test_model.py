@@ -3,6 +3,7 @@
 # ============================================================================
 
 import importlib.util
+import json
 import math
 import re
 from pathlib import Path
@@ -344,8 +345,10 @@ def write_samples(spec, corner, count, skip=None, garble=None):
         folder = spec / "trim_range" / f"{corner}_sample_{index}"
         folder.mkdir(parents=True)
         offset = "abc" if index == garble else f"{index - 5.5:.4f}"
-        folder.joinpath("run.log").write_text(
-            f"pre_offset_mv = {offset}\ntrim_step_mv = 1.6\ncomparator_offset_mv = 0.1\n")
+        folder.joinpath("run.log").write_text(f"pre_offset_mv = {offset}\ntrim_step_mv = 1.6\n")
+        folder = spec / "comparator_offset" / f"{corner}_sample_{index}"
+        folder.mkdir(parents=True)
+        folder.joinpath("run.log").write_text(f"offset_signed_mv = {0.1 * index:.3f}\noffset_mv = 0.1\n")
 
 
 def test_population_reads_every_sample(tmp_path):
@@ -353,6 +356,7 @@ def test_population_reads_every_sample(tmp_path):
     measured = population.read_corner(tmp_path, "tt", 10)
     assert measured["pre_offset_mv"].mean() == pytest.approx(0.0)
     assert measured["trim_step_mv"].tolist() == [1.6] * 10
+    assert measured["comparator_offset_mv"][-1] == pytest.approx(1.0)
 
 
 def test_population_fails_on_a_missing_sample(tmp_path):
@@ -367,14 +371,106 @@ def test_population_fails_on_a_garbled_sample(tmp_path):
         population.read_corner(tmp_path, "tt", 10)
 
 
+def decision_log(offset, levels, comps, codes=(16, 8, 12, 14, 15)):
+    lines = [f"offset_mv = {abs(offset)}", f"offset_signed_mv = {offset}"]
+    for bit, code, level, comp in zip((4, 3, 2, 1, 0), codes, levels, comps):
+        lines += [f"bit{bit}_code = {code}", f"bit{bit}_out_mv = {level}", f"bit{bit}_comp = {comp}"]
+    return "\n".join(lines) + "\n"
+
+
 def test_calibrated_offsets_are_read_and_a_missing_one_fails(tmp_path):
     for index in (1, 2):
         folder = tmp_path / "calibrate" / f"tt_sample_{index}"
         folder.mkdir(parents=True)
-        folder.joinpath("post.log").write_text(f"offset_mv = 0.5\noffset_signed_mv = -{index}.5\n")
+        folder.joinpath("post.log").write_text(decision_log(-index - 0.5, [8, -4, 2, 0.5, -0.3], [1, 0, 1, 1, 0]))
     assert population.read_calibrated(tmp_path, "tt", 2).tolist() == [-1.5, -2.5]
+    assert population.read_calibrations(tmp_path, "tt", 2)[0]["bit2_out_mv"] == 2.0
     with pytest.raises(population.RunError):
         population.read_calibrated(tmp_path, "tt", 3)
+
+
+def test_calibrations_without_decisions_fail(tmp_path):
+    folder = tmp_path / "calibrate" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    folder.joinpath("post.log").write_text("offset_mv = 0.5\noffset_signed_mv = -0.5\n")
+    with pytest.raises(population.RunError):
+        population.read_calibrations(tmp_path, "tt", 1)
+
+
+def calibration(offset, levels, comps):
+    row = {"offset_signed_mv": offset}
+    for bit, code, level, comp in zip((4, 3, 2, 1, 0), (16, 8, 12, 14, 15), levels, comps):
+        row.update({f"bit{bit}_code": code, f"bit{bit}_out_mv": level, f"bit{bit}_comp": comp})
+    return row
+
+
+def test_threshold_bracket_from_the_decisions():
+    row = calibration(0.0, [8.0, -4.0, 2.0, 0.5, -0.3], [1, 0, 1, 1, 0])
+    assert population.threshold_bracket(row) == (-0.3, 0.5)
+    row = calibration(0.0, [8.0, -4.0, 2.0, -0.5, 0.3], [1, 0, 1, 1, 0])
+    assert population.threshold_bracket(row) == (-0.5, 0.3)
+    row = calibration(0.0, [8.0, 4.0, 2.0, 1.0, 0.5], [1, 1, 1, 1, 1])
+    assert population.threshold_bracket(row) == (-np.inf, 0.5)
+
+
+def test_threshold_fit_finds_a_known_spread():
+    rng = np.random.default_rng(3)
+    thresholds = rng.normal(0.4, 0.25, 400)
+    levels = rng.uniform(-1.5, 1.5, (400, 2))
+    brackets = []
+    for threshold, (first, second) in zip(thresholds, levels):
+        low, high = -np.inf, np.inf
+        for level in (first, second):
+            if level > threshold:
+                high = min(high, level)
+            else:
+                low = max(low, level)
+        brackets.append((low, high))
+    mean, sigma = population.fit_threshold(brackets)
+    assert mean == pytest.approx(0.4, abs=0.05)
+    assert sigma == pytest.approx(0.25, rel=0.25)
+
+
+def test_channel_errors_of_known_searches():
+    step = 1.6
+    rows = []
+    for index, threshold in enumerate((0.5, 0.2, 0.0, 0.4)):
+        codes = np.array([16, 8, 12, 14, 15])
+        levels = (codes - 15) * step + 0.1 * index
+        comps = [int(level > threshold) for level in levels]
+        rows.append(calibration(levels[-1] + 0.8 + 0.05 * index if comps[-1] == 0 else 0.0,
+                                list(levels), comps))
+    errors = population.channel_errors(rows)
+    assert errors.trial_sigma == pytest.approx(0.0, abs=1e-9)
+    kept = [row for row in rows if row["bit0_comp"] == 0]
+    assert len(kept) >= 2
+    shifts = [row["offset_signed_mv"] - row["bit0_out_mv"] for row in kept]
+    assert errors.half_shift.mean == pytest.approx(np.mean(shifts))
+    assert -1.6 < errors.threshold_mean < 1.6
+
+
+def test_channel_errors_need_two_kept_last_trials():
+    rows = [calibration(0.0, [8.0, -4.0, 2.0, 0.5, 0.3], [1, 0, 1, 1, 1]) for _ in range(3)]
+    rows.append(calibration(0.5, [8.0, -4.0, 2.0, 0.5, -0.3], [1, 0, 1, 1, 0]))
+    with pytest.raises(population.RunError):
+        population.channel_errors(rows)
+
+
+def test_outside_the_model_range_in_either_order():
+    measured = {"pre_offset_mv": np.array([-2.0, 0.0, 2.0, 4.0]),
+                "trim_step_mv": np.array([1.6] * 4),
+                "comparator_offset_mv": np.array([0.0] * 4)}
+    columns = population.populate("tt", measured, columns=5000, rng=np.random.default_rng(1))
+    assert population.outside(columns, [0.1, -0.2]) == []
+    assert population.outside(columns, [0.1, 2.5]) == [2.5]
+    assert population.outside(columns, [-2.5, 0.1]) == [-2.5]
+
+
+def test_transistor_samples_lie_inside_the_model_population():
+    inputs = json.loads((ROOT / "tests" / "cases" / "population_inputs.json").read_text())
+    for population_of_corner in population.build(inputs["corners"]):
+        assert population.outside(population_of_corner, population_of_corner.transistor_offsets) == [], \
+            population_of_corner.corner
 
 
 def test_population_statistics():
