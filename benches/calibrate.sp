@@ -18,9 +18,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(ready) v(amp) v(out) v(vcm) v(vrefc) v(col) v(d0) v(d1) v(d2) v(d3) v(d4) v(trim_limit)
+* LATCH and COMP give the search's decisions against OUT - VCM
+save v(ready) v(amp) v(out) v(vcm) v(vrefc) v(col) v(d0) v(d1) v(d2) v(d3) v(d4) v(trim_limit) v(latch) v(comp)
 tran 5n 11.3u 0 5n
-wrdata calibrate.txt v(ready) v(amp) v(out) v(vcm) v(vrefc) v(col) v(d0) v(d1) v(d2) v(d3) v(d4) v(trim_limit)
+wrdata calibrate.txt v(ready) v(amp) v(out) v(vcm) v(vrefc) v(col) v(d0) v(d1) v(d2) v(d3) v(d4) v(trim_limit) v(latch) v(comp)
 .endc
 
 .end

@@ -7,7 +7,7 @@ import sys
 
 from hailux.measure import crossing, reference_slope
 from hailux.post import report, run_dir, supply
-from hailux.sample import WINDOW, sample_error, sampled_reference, trim_code
+from hailux.sample import WINDOW, decision_errors, sample_error, sampled_reference, sar_decisions, trim_code
 from hailux.waveform import column, read_wrdata
 
 
@@ -24,12 +24,25 @@ def main():
     limit = float(column(table, "v(trim_limit)")[-1] > threshold)
     slope = reference_slope(time, column(table, "v(amp)"), column(table, "v(vrefc)"), threshold, ready)
 
+    # The search's decisions against OUT - VCM at each latch, in steps of
+    # the trim as its own five trials give it
+    decisions = sar_decisions(table, threshold)
+    step, errors = decision_errors(decisions)
+
     report("offset_mv", abs(offset) * 1e3)
     report("offset_signed_mv", offset * 1e3)
     report("trim_code", trim_code(table, threshold, start, stop))
     report("trim_limit", limit)
     report("vrefc_v", vrefc)
     report("vrefc_slope_mv_per_us", slope * 1e3 * 1e-6)
+    for decision in decisions:
+        bit = decision["bit"]
+        report(f"bit{bit}_code", decision["code"])
+        report(f"bit{bit}_out_mv", decision["level"] * 1e3)
+        report(f"bit{bit}_comp", float(decision["comp"]))
+    report("trim_step_mv", step * 1e3)
+    report("decision_error_steps", max(errors) / step)
+    report("offset_steps", offset / step)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,8 @@
 # sample.py  Error of a column sample against its reference
 # ============================================================================
 
+import numpy as np
+
 from hailux.measure import crossing, crossings, last_crossing, mean_between, output_offset, value_at
 from hailux.waveform import WaveformError, column
 
@@ -9,6 +11,7 @@ AHEAD = 20e-9        # reference read this long before the amplify edge
 WINDOW = 0.2e-6      # sample averaged over 200 ns
 MARGIN = 0.1e-6      # window ends this long before EN falls
 TRIM_BITS = 5
+HOLD = 0.1e-6        # the controller's new trim code is read this long after LATCH falls
 
 
 def sampled_reference(table, threshold, ready, ahead=AHEAD):
@@ -77,3 +80,69 @@ def frame_samples(table, threshold, window=WINDOW, margin=MARGIN):
         samples.append({"ready": ready, "error": error, "vrefc": vrefc, "col": col, "out": out,
                         "code": trim_code(table, threshold, stop - window, stop)})
     return samples
+
+
+def code_at(table, threshold, when):
+    """Trim code on D0 to D4 at one time."""
+    time = column(table, "time")
+    return sum(1 << bit for bit in range(TRIM_BITS)
+               if value_at(time, column(table, f"v(d{bit})"), when) > threshold)
+
+
+def sar_decisions(table, threshold, hold=HOLD):
+    """The comparator's decisions of the search, one for each rise of LATCH.
+
+    Returns a list of dicts in time order, MSB first, each with the bit
+    decided, the time of the LATCH rise, the trial code on D0 to D4 and
+    OUT - VCM (V) at that rise, and `comp`, the COMP level that the
+    controller samples (True when high, which means OUT above VCM). COMP is
+    read at the fall of LATCH, the clock edge at which the controller
+    samples it, since the comparator's hold latch keeps it through the
+    latch's reset. The bit that the controller leaves `hold` after that edge
+    must be the inverse of COMP (cleared when COMP is high), or the record
+    fails, because COMP was then not read where the controller sampled it.
+    """
+    time = column(table, "time")
+    latch = column(table, "v(latch)")
+    rises = crossings(time, latch, threshold, "rise")
+    falls = crossings(time, latch, threshold, "fall")
+    if len(rises) != TRIM_BITS:
+        raise WaveformError(f"{len(rises)} rises of LATCH, expected {TRIM_BITS}")
+
+    out, vcm, comp = (column(table, f"v({name})") for name in ("out", "vcm", "comp"))
+    decisions = []
+    for index, rise in enumerate(rises):
+        bit = TRIM_BITS - 1 - index
+        fall = next((when for when in falls if when > rise), None)
+        if fall is None:
+            raise WaveformError(f"LATCH rises at {rise:g} s and never falls")
+        high = value_at(time, comp, fall) > threshold
+        kept = code_at(table, threshold, fall + hold) >> bit & 1
+        if kept == high:
+            raise WaveformError(f"COMP at {fall:g} s is {'high' if high else 'low'}, "
+                                f"but the controller {'kept' if kept else 'cleared'} bit {bit}")
+        decisions.append({"bit": bit, "time": rise, "code": code_at(table, threshold, rise),
+                          "level": value_at(time, out, rise) - value_at(time, vcm, rise),
+                          "comp": high})
+    return decisions
+
+
+def decision_errors(decisions):
+    """Trim step of the search's own trials and the error of each decision.
+
+    The step (V per code) is the least-squares slope of OUT - VCM at the
+    decisions over their trial codes. A decision's error (V) is |OUT - VCM|
+    when OUT - VCM lies on the side opposite to the decision, and zero when
+    the decision follows its sign. Returns (step, errors), the errors in
+    the order of the decisions.
+    """
+    codes = np.array([decision["code"] for decision in decisions], dtype=float)
+    levels = np.array([decision["level"] for decision in decisions], dtype=float)
+    if np.unique(codes).size < 2:
+        raise WaveformError("the decisions' trials hold fewer than two distinct codes")
+    step = float(np.polyfit(codes, levels, 1)[0])
+    if not step > 0:
+        raise WaveformError(f"OUT - VCM does not rise with the trial code (slope {step:g} V per code)")
+    errors = [abs(level) if (level > 0 and not decision["comp"]) or (level < 0 and decision["comp"]) else 0.0
+              for level, decision in zip(levels, decisions)]
+    return step, errors

@@ -2,6 +2,7 @@
 # test_post.py  Bench post scripts on known records
 # ============================================================================
 
+import importlib.util
 import math
 import os
 import subprocess
@@ -16,6 +17,10 @@ from hailux.post import PrintoutError, printed
 ROOT = Path(__file__).resolve().parents[1]
 TAU = 0.2e-6
 VDD = 1.8
+
+_spec = importlib.util.spec_from_file_location("test_decisions", ROOT / "tests" / "test_decisions.py")
+decisions = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(decisions)
 
 
 def write_table(path, columns):
@@ -167,17 +172,20 @@ def test_wakeup_fails_without_ready(tmp_path):
 # calibration and transfer
 # ----------------------------------------------------------------------------
 
-def calibrate_record(offset, code, droop=0.0, limit=False):
+def calibrate_record(offset, code, droop=0.0, limit=False, step=1.6e-3, threshold=0.0):
+    """A search that ends on `code` with a comparator at `threshold`, then a sample at `offset`.
+
+    The trials rise by `step` a code and lie half a step below VCM at `code`.
+    """
     time = np.linspace(0.0, 10e-6, 10001)
     amp = np.where((((time % 1e-6) >= 0.4e-6) & (time < 8.8e-6)) | (time >= 9e-6), VDD, 0.0)
     vrefc = 0.6 - droop * time
     held = np.interp(9e-6 - 20e-9, time, vrefc)
     record = {"time": time, "v(ready)": np.where(time >= 9.5e-6, VDD, 0.0), "v(amp)": amp,
-              "v(out)": np.full_like(time, 0.3 + offset), "v(vcm)": np.full_like(time, 0.3),
               "v(vrefc)": vrefc, "v(col)": np.full_like(time, held),
               "v(trim_limit)": np.full_like(time, VDD if limit else 0.0)}
-    for bit in range(5):
-        record[f"v(d{bit})"] = np.full_like(time, VDD if code >> bit & 1 else 0.0)
+    record.update(decisions.search_columns(time, decisions.linear(code, step=step), threshold=threshold))
+    record["v(out)"] = np.where(time >= 9e-6, 0.3 + offset, record["v(out)"])
     return record
 
 
@@ -200,6 +208,39 @@ def test_calibrate_takes_the_reference_as_sampled(tmp_path):
     assert figures["vrefc_slope_mv_per_us"] == pytest.approx(-1.0, rel=1e-3)
     assert figures["trim_code"] == 31
     assert figures["trim_limit"] == 1
+
+
+@pytest.mark.parametrize("offset", [-0.8e-3, 1.2e-3])
+def test_calibrate_reports_the_step_and_the_offset_in_steps(tmp_path, offset):
+    write_table(tmp_path / "calibrate.txt", calibrate_record(offset, 0b01101, step=1.8e-3))
+    code, figures = run_post("post_calibrate.py", tmp_path)
+    assert code == 0
+    assert figures["trim_step_mv"] == pytest.approx(1.8, rel=1e-4)
+    assert figures["offset_steps"] == pytest.approx(offset / 1.8e-3, rel=1e-3)
+    assert figures["decision_error_steps"] == 0
+    assert [figures[f"bit{bit}_code"] for bit in (4, 3, 2, 1, 0)] == [16, 8, 12, 14, 13]
+    assert [figures[f"bit{bit}_comp"] for bit in (4, 3, 2, 1, 0)] == [1, 0, 0, 1, 0]
+    assert figures["bit0_out_mv"] == pytest.approx(-0.9, abs=1e-3)
+
+
+def test_calibrate_reports_a_decision_against_the_sign(tmp_path):
+    # A threshold 0.6 steps below VCM takes the trial at 13, 0.5 steps
+    # below VCM, for high, and the search ends on 12.
+    write_table(tmp_path / "calibrate.txt", calibrate_record(-2e-3, 0b01101, threshold=-0.96e-3))
+    code, figures = run_post("post_calibrate.py", tmp_path)
+    assert code == 0
+    assert figures["bit0_code"] == 13
+    assert figures["bit0_comp"] == 1
+    assert figures["decision_error_steps"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["trim_code"] == 12
+
+
+def test_calibrate_fails_without_the_latch(tmp_path):
+    record = calibrate_record(0.0, 0b10110)
+    del record["v(latch)"]
+    write_table(tmp_path / "calibrate.txt", record)
+    code, _ = run_post("post_calibrate.py", tmp_path)
+    assert code != 0
 
 
 def test_calibrate_fails_on_garbled_record(tmp_path):
