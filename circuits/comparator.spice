@@ -104,7 +104,8 @@ xt2c     s2      vbn     VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0
 xt2d     s2      vbn     VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2p     a2n     x1p     s2   VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2n     a2p     x1n     s2   VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 500 kOhm loads, about 50 ns with the storage capacitor
+* 500 kOhm loads. With the hold capacitors below, a step reaches the latch
+* input (63%) in about 45 ns at fs_hot, 18 ns without them.
 xr2p     VDDA    a2p     VSSA sky130_fd_pr__res_high_po_0p35 w=0.35 l=449
 xr2n     VDDA    a2n     VSSA sky130_fd_pr__res_high_po_0p35 w=0.35 l=449
 
@@ -114,10 +115,21 @@ xr2n     VDDA    a2n     VSSA sky130_fd_pr__res_high_po_0p35 w=0.35 l=449
 * 65 fF storage, about twice the latch input
 xc2p     a2p     xp      sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xc2n     a2n     xn      sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+* 54 fF from each second-stage output to VSSA, so that the storage holds
+* xp and xn against a stiff plate when the latch resets. Without them a2p
+* and a2n followed the latch's reset kick, which lifted the higher plate up
+* to 0.24 V above VDDA at fs_hot, where its pfet switch conducted and took
+* up to 3.6 fC from it (design note 3.6). Larger ones hold the plate lower
+* still but slow the preamp, which then lags OUT at the first decision.
+xca2p    a2p     VSSA    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xca2n    a2n     VSSA    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* The pfet switches are standard Vt. A large decision holds a plate up to
+* 0.4 V above vref, within 0.2 V of VDDA, where an off lvt pfet leaks 11 nA
+* at fs_hot and a standard one under 1 pA (design note 3.6).
 xs2p_n   xp      az_r    vref    VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs2p_p   xp      az_b    vref    VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2p_p   xp      az_b    vref    VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs2n_n   xn      az_r    vref    VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs2n_p   xn      az_b    vref    VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2n_p   xn      az_b    vref    VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * StrongARM latch

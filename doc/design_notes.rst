@@ -219,6 +219,80 @@ vlnggen names its output after the first source ending in .v, so
 SystemVerilog sources give a file named .so. The make rule renames it to
 build/cosim/hailux_ctrl.so.
 
+3.6 Decisions shifted by the latch's reset at fs_hot
+----------------------------------------------------
+
+At fs_hot the search's late decisions were taken 1 to 2 mV off the
+comparator's threshold, which no row saw. calibrate now prints, for each of
+the five decisions, OUT - VCM at the rise of LATCH and the COMP level that
+the controller samples, and the own row decision_error takes the largest
+error against the side decided, in trim steps of the search's own trials.
+With the comparator as it was, 3 of 20 samples exceeded 0.25 steps at
+fs_hot and the worst reached 0.80 (sample 3: the trial at code 15, 1.60 mV
+below VCM, was taken for high, and the search ended on code 14 at -3.40 mV
+in place of -1.65 mV). The worst offset after calibration was -3.53 mV and
+the mean -1.89 mV (calibrate, fs_hot, 20 samples). The other corners gave
+worst decision errors of 0.08 steps at tt, 0.24 at ss_cold and none at
+ff_hot (calibrate, 20 samples).
+
+A scratch copy of the deck with signoff's settings, and a 0 V source in
+series with each storage switch, probed samples 3 and 20 at fs_hot. Leakage
+over the 4.8 us from the end of autozero to the last latch was not the
+cause: between latches the second storage's switches moved at most 0.38 fC
+of difference between xp and xn, the first storage's 0.03 fC. Nor was the
+movement of OUT, 5.2 to 6.2 mV/us at bit 4 and 1.1 to 1.2 mV/us at bits 2
+to 0, against a preamp that brought 63% of a step to the latch input in
+19 ns. The charge went when LATCH fell. The StrongARM's tail and inner
+nodes then return from ground to about 1 V through the input pair, whose
+channels lift xp and xn, and a2p and a2n hang on 500 kOhm only, so the
+storage capacitors followed the kick instead of holding against it. Bit 3's
+trial at code 8 (OUT - VCM = -15.1 mV) left xn at 1.29 V, the reset after it
+lifted xn to 1.88 V and a2n to 1.99 V, 0.26 V above VDDA, and the lvt pfet
+switch xs2n_p carried up to 3 uA and took 4.8 fC from xn within 100 ns,
+4.7 fC more than from xp. For bit 0's trial, 1.60 mV below VCM, the latch
+then saw xp - xn = +13.9 mV, where the mended comparator sees -59 mV: the
+threshold had moved by about 2 mV at the input. A second path acts when a
+large decision holds a plate high: an off lvt pfet with 1.62 V on its gate
+and well leaks 0.14 nA at 1.27 V, 1.4 nA at 1.35 V and 11 nA at 1.43 V at
+fs_hot. On the comparator alone (scratch bench without mismatch), one
+decision on an input held for 0.8 us moved the threshold by 3.9 mV for
++-30 mV, 1.6 mV for +-15 mV and 0.67 mV for +-8 mV at fs_hot, and by
+0.63 mV at ss_cold and 0.15 mV at tt for +-15 mV.
+
+A MIM capacitor of 54 fF (5 um square) from each of a2p and a2n to VSSA now
+holds the plates against the reset, and the second storage's pfet switches
+are standard Vt (w 0.42 um, l 0.35 um), which leak under 1 pA in the case
+above. The same bench then moves the threshold by 15 uV or less for every
+input up to +-30 mV at the four corners. Either change alone falls short
+at fs_hot: the standard switches alone leave 0.62 mV for +-30 mV, because
+the reset still lifts the plate 0.59 V above VDDA, and the capacitors alone
+2.0 mV, through the lvt switch's leakage. In the probe of sample 3 the
+plates stay 0.19 V or more below VDDA at every reset, and at most 0.15 fC of
+difference is lost at one. The gain to the latch input is unchanged (36 at
+fs_hot), and a step now brings 63% to it in 45 ns at fs_hot (43 ns at
+ss_cold, 37 ns at tt, 30 ns at ff_hot). At bit 4, where OUT still rises 4 to
+6 mV/us, the preamp now lags OUT by about 0.2 mV (0.1 mV before), which is
+what remains at ss_cold: sample 13 took its first trial, 0.23 mV above VCM,
+for high with 1 um capacitors in the same places and for low with the 5 um
+ones. 7 um capacitors held the plates lower still but took 65 ns at
+ss_cold, so the smaller ones were kept.
+
+After the change, calibrate (20 samples) gives a worst decision error of
+0.11 steps at fs_hot, 0.17 at ss_cold (sample 13 above), 0 at tt and 0.13
+at ff_hot, and a worst offset after calibration of -2.86 mV at fs_hot with a
+mean of -1.13 mV. That worst sample searched correctly: its trials at codes
+15 and 16 lay 2.87 mV below and 0.71 mV above VCM, 1.7 steps apart at the
+DAC's major carry. comparator_offset at fs_hot (trim_range, 20 samples)
+went from 0.23 to 0.22 steps. The nominal wake-up at full light, which has
+no mismatch, now ends on code 15 in place of 14 at tt, ss_cold and fs_hot:
+its sample error is 0.15, 0.42, 1.71 and 1.67 mV at tt, ss_cold, ff_hot and
+fs_hot, against 1.78, 1.93, 1.71 and 3.55 mV before (wakeup), and
+transfer_error_typical fell from 1.78 to 0.16 mV (column_transfer, tt). The
+added capacitors and the switches' standard-Vt model shift the mismatch
+draws of every device that follows them in the netlist, the latch and the
+dark reference column among them, so a sample's latch and reference are not
+the same draw before and after. The controller's sequence needs no change.
+
 4 Benches and measurements
 ==========================
 
