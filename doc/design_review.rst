@@ -380,3 +380,171 @@ cases in the following table. None fails a row.
        times faster (design note 7.4).
      - model_settling_agreement (every corner), the planted fault
        out_route_load_unit
+
+9 Third review
+==============
+
+The whole channel, with every row of the specification met, was read and
+run again: the circuits, testbenches, model, layout scripts, GDS and
+datasheet, with single testbench runs, a second mismatch draw, disturbances
+of the reference current and the supply, over-range light and changes of EN.
+The findings and their outcome are given in the following table. Findings 27
+to 29 concern the drawn layouts and finding 31 the supply rejection; no
+change of this section covers them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - At fs_hot the comparator took late decisions of the search 1 to 2 mV
+       off its threshold, which no row and not the model saw, so the worst
+       offset after calibration reached -3.53 mV.
+     - serious
+     - The cause was the latch's reset after a large decision, which lifted
+       a second-stage storage plate above VDDA, where its lvt switch
+       conducted. Each second-stage output carries 54 fF to VSSA and the
+       second storage's pfet switches are standard Vt (design note 3.6).
+     - decision_error (calibrate, 20 samples, every corner, at most a
+       quarter step), comparator_offset (five decisions, the last 4.8 us
+       after autozero, 20 samples, every corner, at most 1.4 mV)
+   * - 24
+     - The search ends on the last code whose trial lies below the
+       threshold, so the residual lay between -1 and 0 steps, up to 1.9 mV.
+     - serious
+     - The half unit is steered by the controller's HALF output, into TRIMB
+       through the search and into TRIMA from the sample's first reset, so
+       the sample lies half a step above its last trial (design note 2.9).
+     - offset_after_cal_mean (within a quarter step of zero, every corner),
+       the stretch row offset_after_cal_tight (1.5 mV), logic_bench
+   * - 25
+     - The model's column population was narrower than the transistor
+       samples, whose worst at fs_hot lay beyond the model's worst of 10,000
+       columns, and a second mismatch draw missed the 2.7 mV stretch row on
+       the pre-trim sigma.
+     - serious
+     - The population takes the decision threshold, the trials' scatter
+       (the DAC's step errors with what OUT still moves at the latch) and
+       the sample's shift over its last trial from the calibrate samples of
+       the same corner. The datasheet gives the pre-trim sigma with its
+       20-sample uncertainty, and the stretch row's pass or miss is stated
+       as one draw's.
+     - tests/test_model.py (every transistor sample inside the model's
+       range at its corner), make population
+   * - 26
+     - Power-down was judged at ff_hot (66 nA), while fs at 1.98 V and 85 C
+       drew 219 nA, most of it the OTA's lvt output pfets leaking into the
+       pull-down on OUT.
+     - serious
+     - A standard-Vt pfet in the OTA's output branch, off in power-down
+       (design note 2.11). The datasheet quotes the worst corner.
+     - powerdown_current_fs (at most 500 nA) and its stretch row (100 nA),
+       at fs_hot with 1.98 V
+   * - 27
+     - The OTA's upper pair devices have no end dummies, so well proximity
+       acts on half of side A only.
+     - serious
+     - None yet. The upper devices move into two islands with end dummies
+       when the OTA is drawn again.
+     - nothing yet
+   * - 28
+     - The DAC's tap rings are strapped in li with four contacts in the
+       whole block.
+     - serious
+     - None yet. Metal1 straps with contacts along every side, when the DAC
+       is drawn again.
+     - nothing yet
+   * - 29
+     - The OTA uses 10.6% and the DAC 1.8% of their drawn area.
+     - serious
+     - None yet. Compact layouts with area goals.
+     - nothing yet
+   * - 30
+     - bias_startup read 1.87 us at ss, 1.62 V, -20 C with low resistors and
+       capacitors, and gain_settle drove COL from an ideal source, while the
+       real follower pulls the column down through its 1.5 uA sink only.
+     - serious
+     - The start-up kick ends on a replica of the block's diode current,
+       with the resistor-capacitor timer as a backstop. A testbench settles
+       the sample from the real pixel, line and sink.
+     - column_settling (codes 16, 0 and 31, every corner), bias_ratio_error
+       (every corner), doc/crossings.rst
+   * - 31
+     - A 20 mV ripple on VDDA at 1 MHz moved the final trim code by 7 to 10
+       codes, and the specification has no supply-rejection row.
+     - serious
+     - None yet. Rows of supply rejection in both phases and of the code
+       under ripple at the search's bit rate.
+     - nothing yet
+
+Of the review's lesser notes, the dark reference column's storage capacitor
+is now stated in the datasheet as a requirement on the sensor. The others
+(the ideal copy of VREFC on COL in the calibrate rig, the order in which
+sc_network opens the VREFC switch and the reset switch, the compression of
+OUT beyond full scale, and the missing integration figures) are not acted
+on here.
+
+10 Review of the plan for the calibration, modes and layouts
+============================================================
+
+The plan's section on work beyond the specification was read against the
+built circuits, controller and testbenches before any of it was built. Each
+finding changed the plan. Findings 33 and 34 concern modes that are not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - A half-unit cell switched by CAL changes the trim current after the
+       reset switch has opened, so the change reaches OUT with the noise
+       gain of about five and each trial sits 2.5 steps below the sample in
+       place of half a step.
+     - serious
+     - HALF changes only on edges that enter a reset phase, or with BIAS_EN
+       (design note 2.9).
+     - logic_bench (HALF moves only while RSTPH is high, the sample's
+       residual within half a step), offset_after_cal_mean
+   * - 33
+     - A held sample droops through CS's open column-side switch, 8 to 80 mV
+       in 20 us at ff_hot.
+     - serious
+     - None yet. A HOLD state and a T-switch whose middle node is held at
+       VCM.
+     - nothing yet
+   * - 34
+     - A trim code kept across power-down is used without any mark that a
+       search completed it.
+     - serious
+     - None yet. A VALID bit with a cold wake-up unless it is set.
+     - nothing yet
+   * - 35
+     - A start-up kick that ends when IB_OTA2 crosses a fixed level never
+       ends at one end of the corners, because IB_OTA2 settles 1.0 to 1.6 V
+       below VDDA.
+     - serious
+     - The kick ends on whichever comes first of a replica of the block's
+       diode at a fraction of its final current and the resistor-capacitor
+       timer.
+     - bias_ratio_error (each output's final current against IREF times
+       its ratio, every corner)
+   * - 36
+     - Ending calibrate at its last decision would void offset_after_cal,
+       and the configurations' work grew towards 400 CPU-minutes, about 3
+       hours on two cores.
+     - serious
+     - calibrate keeps its sample. trim_range simulates codes 0, 16 and 31
+       only, and the comparator's threshold search has its own testbench of
+       the comparator and the bias generator alone.
+     - the wall time that .ci/run prints

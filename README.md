@@ -16,7 +16,7 @@ The circuits are hand-written ngspice netlists on the SKY130 PDK, the controller
                                                  │        ▼
                                   trim_dac ──────┘   comparator ◀── VCM
                                      ▲                    │ COMP
-                                     │ TRIM[4:0]          ▼
+                                     │ TRIM[4:0], HALF    ▼
   CLK, EN, RST_N ──────────────────────────────────▶ hailux_ctrl (SAR and sequencer)
   IREF ──▶ bias_gen ──▶ bias currents to column_load, ota, trim_dac, comparator
 ```
@@ -29,12 +29,12 @@ The output follows OUT = VCM + 4 (VREFC − COL) + offset, with VCM = 0.30 V. Th
 | column_load | circuits/column_load.spice | weak-inversion 1.5 µA sink, switched off at its gate |
 | bias_gen | circuits/bias_gen.spice | composite-cascode mirror from IREF, start-up kick on IB_OTA2, IREF opened in power-down |
 | ota | circuits/ota.spice, layout/ota.tcl | composite-cascode lvt pair and second stage, Miller capacitor with nulling resistor, OUT pulled to VSSA in power-down; drawn |
-| trim_dac | circuits/trim_dac.spice, layout/trim_dac.tcl | 5-bit binary current steering with half-unit cell and common-mode cancellation; drawn |
+| trim_dac | circuits/trim_dac.spice, layout/trim_dac.tcl | 5-bit binary current steering with a steered half unit and common-mode cancellation; drawn |
 | sc_network | circuits/sc_network.spice | CS (4 × 250 fF) and CF on MIM, switches and their drivers |
 | comparator | circuits/comparator.spice | preamp with output offset storage, latch, hold stage |
 | gain_stage | circuits/gain_stage.spice | parent of ota, trim_dac and sc_network |
 | hailux_channel | circuits/hailux_channel.spice | parent of bias_gen, column_load, gain_stage and comparator |
-| hailux_ctrl | rtl/hailux_ctrl.sv | SAR and sequencer, end-of-range flag TRIM_LIMIT |
+| hailux_ctrl | rtl/hailux_ctrl.sv | SAR and sequencer, half-unit steering HALF, end-of-range flag TRIM_LIMIT |
 
 ## 2 Wake-up sequence
 
@@ -51,7 +51,7 @@ The controller runs from a 5 MHz clock. EN low powers every block down at once, 
 
 AZ is held high through the start window, so the preamp forgets the rail that OUT sat at while the stage was open, and a wake-up does not depend on the one before it. TRIM_LIMIT rises with the sample phase when the search ended at code 0 or 31, which marks a stuck comparator, an offset beyond the trim's reach, or one within a step of either end of it. The trim code is not kept across power-down.
 
-The search ends on the highest code whose output lies below the comparator's threshold, so the residual is one-sided, up to one trim step (1.5 to 1.9 mV over the corners) below it. The DAC's fixed half unit shifts the trim's range by a quarter step and does not centre the residual (doc/design_notes.rst, note 2.8).
+The search ends on the highest code whose trial lies below the comparator's threshold. HALF steers the DAC's half unit into TRIMB from the first trial's reset to the end of the search and into TRIMA from the sample's first reset on, so the sample lies half a step above its last trial and the residual lies within half a trim step of the threshold on either side. HALF changes only on edges that enter a reset phase, because a trim current that changes after the reset switch has opened is not stored on CS and reaches OUT with the noise gain of about five (doc/design_notes.rst, note 2.9).
 
 The pixel row, with its own reset drain VRST, is reset by a flush: VRST is held low for the first 0.3 µs of a 1.3 µs RST pulse, and the soft reset then runs for 1 µs. RST must be high only while BIAS_EN is high, at least 0.3 µs after BIAS_EN rises, and while RSTPH, AMP and CAL are low, which the start window provides. The testbenches' row driver starts RST 0.35 µs after BIAS_EN and ends it at once if BIAS_EN falls.
 

@@ -31,6 +31,7 @@ The ports of hailux_channel are listed in the following table. Digital inputs co
 | LATCH | digital | input | VSSA to VDDA | comparator decision |
 | COMP | digital | output | VSSA to VDDA | comparator result, high when OUT is above VCM |
 | D0 to D4 | digital | input | VSSA to VDDA | trim code, from TRIM[4:0] |
+| DH | digital | input | VSSA to VDDA | half unit into TRIMA when high, from HALF |
 
 ### 2.2 Controller
 
@@ -46,6 +47,7 @@ The ports of hailux_ctrl are listed in the following table. All are digital and 
 | RSTPH, AMP, CAL | digital | output | gain-stage phases |
 | AZ, LATCH | digital | output | comparator autozero and decision |
 | TRIM[4:0] | digital | output | trim code, to D4 to D0 |
+| HALF | digital | output | half unit of the trim, to DH, low through the search |
 | READY | digital | output | the sample on OUT is calibrated and settled |
 | TRIM_LIMIT | digital | output | the search ended at code 0 or 31 |
 
@@ -63,9 +65,11 @@ Figures are given at the conditions in the following table unless a row states o
 | IREF | 1 µA from a long-channel PMOS mirror on its own supply, through 10 kΩ |
 | VCM | 0.30 V through 1 kΩ, with 10 pF to ground |
 | COL | pixel3t follower on a column wire ladder with the unselected pixels' junctions |
-| VREFC | a dark reference column of the same pixel and sink, with the same reset pulse |
+| VREFC | a dark reference column of the same pixel and sink, with the same reset pulse, whose pixel stores its reset level on a 1.3 µm square MIM capacitor |
 | OUT | next stage of 1 pF (cap_mim_m3_1) behind a closed transmission gate |
 | Controller outputs | 1 kΩ and 3 ns edges on the logic supply |
+
+The dark reference column is a requirement on the sensor. Its pixel must hold its reset level through the search and the sample, which a photodiode junction does not do at 85 °C, because its dark current drooped VREFC by 0.78 mV/µs at ff_hot (calibrate testbench with a photodiode in the reference pixel, before its storage capacitor was added). The testbenches' reference pixel stores the level on a MIM capacitor of about 3.6 fF in place of the junction.
 
 ### 3.2 Corners
 
@@ -87,10 +91,12 @@ A rise of EN starts the sequence in the following table, in cycles of the 200 ns
 | Synchronise | 3 | EN crosses two flip-flops, and the state leaves power-down on the third edge |
 | Start | 11 | BIAS_EN high, TRIM at 10000 and AZ high, CS on neither column for 9 cycles (pixel reset window), then 2 cycles of reset on VREFC |
 | Autozero | 2 | comparator inputs on VCM, preamp offset stored, AZ falls at the end |
-| SAR | 25 | per bit a trial code, 2 cycles of reset, 2 of amplify with CS on VREFC, 1 to latch and decide |
-| Sample | 12 | 2 cycles of reset on VREFC, then amplify on COL, READY after 10 cycles |
+| SAR | 25 | HALF low, per bit a trial code, 2 cycles of reset, 2 of amplify with CS on VREFC, 1 to latch and decide |
+| Sample | 12 | HALF high, 2 cycles of reset on VREFC, then amplify on COL, READY after 10 cycles |
 
 The 53 cycles end in READY. The time from the rise of EN to a settled sample is given by the rows wakeup_time (EN halfway between clock edges) and wakeup_time_late (EN just after a clock edge) in section 5.1. AZ stays high through the start window, so the preamp forgets the rail at which OUT sat while the stage was open. TRIM_LIMIT rises with the sample phase when the search ended at code 0 or 31, which marks a stuck comparator or an offset beyond the trim's reach. The trim code is not kept across power-down.
+
+HALF is high from the rise of BIAS_EN, low from the edge that enters the search to its end, and high again from the sample's first reset. Every trial therefore lies half a step below the sample at the same code, and the sample's residual lies within half a step of the comparator's threshold. HALF changes only on edges that enter a reset phase, because a trim current that changes after the reset switch has opened is not stored on CS and reaches OUT with the noise gain of about five.
 
 The sensor's row driver must reset the pixel row by a flush inside the start window. VRST is held low for the first 0.3 µs of a 1.3 µs RST pulse, and the soft reset then runs for 1 µs. RST must be high only while BIAS_EN is high, at least 0.3 µs after BIAS_EN rises, and while RSTPH, AMP and CAL are low. The testbenches' row driver starts RST 0.35 µs after BIAS_EN rises and ends it at once if BIAS_EN falls.
 
@@ -243,7 +249,7 @@ In power-down (EN low) every bias gate sits at its off rail and the reference cu
 | COL | high impedance, the column sink is off at its gate |
 | VREFC, VCM | high impedance, the gain stage's switches are open and VCM drives only MOS gates |
 | BIAS_EN, RSTPH, AMP, CAL, AZ, LATCH | low, cleared without a clock |
-| TRIM[4:0] | 00000, cleared without a clock |
+| TRIM[4:0], HALF | 00000 and low, cleared without a clock |
 | READY, TRIM_LIMIT | low, cleared without a clock |
 
 OUT is pulled down because a floating OUT rises toward VDDA on the output devices' leakage at fast n, slow p, 1.98 V and 85 °C.
