@@ -10,6 +10,8 @@
 * EN low pulls both pfet diodes to VDDA, both nfet gate nets to VSSA and OUT
 * to VSSA. A floating OUT rose to about 1.86 V on the output pfets' leakage
 * at fs, 1.98 V and 85 C, and returned it through the comparator's switches.
+* The lvt output pfets then leaked about 155 nA into the pull-down, so a
+* regular-Vt pfet (XMCUT) in series with their drain opens in power-down.
 
 XMENN   ENB   EN    VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMENP   ENB   EN    VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -74,7 +76,12 @@ XM6     OUT   STG1  SMID  VSSA  sky130_fd_pr__nfet_01v8_lvt w=288 l=0.5 nf=36 ad
 XM7     PMD   IB2   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM8     IB2   IB2   PMD   VDDA  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XM9     PMO   IB2   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=24 ad=27.84 as=27.84 pd=205.9 ps=205.9
-XM10    OUT   IB2   PMO   VDDA  sky130_fd_pr__pfet_01v8_lvt w=384 l=2 nf=48 ad=111.4 as=111.4 pd=795.8 ps=795.8  $ 2 um for gain at OUT = 1.3 V and 1.62 V
+XM10    POUT  IB2   PMO   VDDA  sky130_fd_pr__pfet_01v8_lvt w=384 l=2 nf=48 ad=111.4 as=111.4 pd=795.8 ps=795.8  $ 2 um for gain at OUT = 1.3 V and 1.62 V
+
+* XMCUT opens the output branch in power-down. With OUT near VCM its source
+* sits a threshold above its grounded gate, so there it runs saturated, as a
+* cascode, and the gain at low output levels rises by about 3 dB.
+XMCUT   OUT   ENB   POUT  VDDA  sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6   $ regular Vt, off in power-down
 
 * ----------------------------------------------------------------------------
 * Miller compensation

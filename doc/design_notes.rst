@@ -177,6 +177,25 @@ together stay below 4 mV at every corner. A centred residual needs half a
 step added after the search only, for example one more unit that the
 controller switches to TRIMA in the sample phase.
 
+2.9 Output pfets leaking in power-down at fs
+--------------------------------------------
+
+With OUT pulled to VSSA, the lvt output pfets XM9 and XM10, their gates at
+VDDA, still leaked about 155 nA into the pull-down at fast n, slow p, 1.98 V
+and 85 C, so the column drew 219.3 nA there against 66.1 nA at ff_hot
+(supply, extracted OTA). A regular-Vt pfet (XMCUT, w 80 l 0.35 in 20
+fingers) now sits between XM10's drain and OUT, its gate on ENB. An l 0.35
+regular pfet leaks a few pA at 1.98 V and 85 C, where an l 0.15 one leaks
+over 100 nA. The column now draws 53.4 nA at fs, 1.98 V and 85 C and 18.0 nA
+at ff_hot, held by the own row powerdown_current_fs. Near VCM the switch's
+source sits a threshold above its grounded gate, so it runs as a cascode and
+the gain at low output levels rose. At the four locked corners the extracted
+OTA now gives 80.5 to 92.5 dB (from 80.7 to 89.0 dB), settling takes 1.70 us
+at fs_hot (from 1.68 us), and the reset-phase margin is 61.1 degrees at
+ff_hot (from 61.4) and 61.8 degrees at ss, 1.98 V and -20 C (from 63.4)
+(ota_ac, gain_settle, gain_loop). The stretch row of 90 dB at tt is met
+again. The drawn OTA grew from 18,508 to 19,729 um2.
+
 3 Comparator and controller
 ===========================
 

@@ -18,7 +18,7 @@ set band_gap     2.0
 set well_margin  0.265
 
 set trunks(left)  {VDDA VSSA TRIMA TRIMB TAIL INN INP IB1 EN MIR NMA NMB STG1 ENB IB2}
-set trunks(right) {IB2 ENB STG1 VSSA VDDA OUT SMID PMD PMO}
+set trunks(right) {IB2 ENB STG1 VSSA VDDA OUT SMID PMD PMO POUT}
 set field(left)   0.0
 set field(right)  [expr {[llength $trunks(left)] * $trunk_pitch + 1.0}]
 set edge(left)    [expr {$field(left) - 1.25}]
@@ -402,9 +402,17 @@ hookup $geometry $x $y [alternate 25 VDDA PMO] {VDDA 1.0 PMO -1.0} \
 set geometry [fet ota_m10 pfet_01v8_lvt 8 2 24]
 foreach row {1 2} {
     lassign [place_band $geometry] x y
-    hookup $geometry $x $y [alternate 25 PMO OUT] {PMO 2.0 OUT -2.0} \
+    hookup $geometry $x $y [alternate 25 PMO POUT] {PMO 2.0 POUT -2.0} \
         [alternate 24 top:IB2 top:IB2] VDDA
 }
+
+# Output branch switch, regular Vt, open in power-down. The bottom gate
+# contacts of an l 0.35 device would hold too little metal1, so they are left
+# out.
+set geometry [fet ota_cut pfet_01v8 4 0.35 20 {botc 0}]
+lassign [place_band $geometry] x y
+hookup $geometry $x $y [alternate 21 POUT OUT] {POUT 1.0 OUT -1.0} \
+    [alternate 20 top:ENB top:ENB] VDDA
 
 # ----------------------------------------------------------------------------
 # Output sink
