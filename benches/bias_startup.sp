@@ -18,7 +18,9 @@ VBLK  VBLK  0  {vdd}
 * ----------------------------------------------------------------------------
 * Reference current from a bench PMOS mirror
 * ----------------------------------------------------------------------------
-IREFB RDIO  0  1u
+* iref may be moved by 20% either way to check the kicks' replicas.
+.param iref = 1u
+IREFB RDIO  0  {iref}
 XMR1  RDIO  RDIO VBNCH VBNCH sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR2  ROUT  RDIO VBNCH VBNCH sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRREF ROUT  RIN  0 sky130_fd_pr__res_high_po w=0.35 l=5   $ about 6 kOhm source resistance
@@ -160,6 +162,20 @@ if worst_end > 0.01
   let startup_us = 1000
 end
 
+* Final currents against IREF times each output's ratio. A kick left on
+* adds a few uA to its output, far beyond the mirror's own error.
+let rcol  = abs(icol/(0.5*iref_on)  - 1)
+let rota1 = abs(iota1/(0.5*iref_on) - 1)
+let rota2 = abs(iota2/iref_on - 1)
+let rdac  = abs(idac/iref_on  - 1)
+let rcmp  = abs(icmp/iref_on  - 1)
+let rworst = rcol
+let rworst = (rworst + rota1 + abs(rworst - rota1))/2
+let rworst = (rworst + rota2 + abs(rworst - rota2))/2
+let rworst = (rworst + rdac  + abs(rworst - rdac))/2
+let rworst = (rworst + rcmp  + abs(rworst - rcmp))/2
+let ratio_error_pct = rworst*100
+
 let ib_col_ua  = icol*1e6
 let ib_ota1_ua = iota1*1e6
 let ib_ota2_ua = iota2*1e6
@@ -173,7 +189,7 @@ let end_vdda_na = -vdda_end*1e9
 let end_col_na  = -col_end*1e9
 let active_ua  = (iref_on - vdda_on)*1e6
 let col_sink_ua = -isink*1e6
-print startup_us col_us ota1_us ota2_us dac_us cmp_us
+print startup_us col_us ota1_us ota2_us dac_us cmp_us ratio_error_pct
 print ib_col_ua ib_ota1_ua ib_ota2_ua ib_dac_ua ib_cmp_ua active_ua col_sink_ua
 print pd_iref_na pd_vdda_na pd_col_na end_iref_na end_vdda_na end_col_na
 .endc

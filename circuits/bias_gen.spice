@@ -67,13 +67,27 @@ XMOFFP   PDIO   ENI   VDDA   VDDA  sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.2
 * uses this level to pull its own mirror gate to VSSA.
 XMHOLD   IB_COL ENI   VDDA   VDDA  sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Start-up kick on IB_OTA2
-* The OTA's output mirror puts several pF on IB2, which 1 uA alone took
-* 2.2 us to settle at ss_cold. KICK = NOR(ENB, DLY) is high for about 0.3 us
-* after EN rises and turns on a long nfet that sinks a few uA more, and the
-* mirror alone makes the last approach. Six extra mirror units in its place
-* upset NDIO and with it every other output. DLY is emptied in power-down,
-* so the kick is armed again after a short EN low.
+* Start-up kicks on IB_OTA2 and IB_DAC
+* The OTA's output mirror puts about 2 pF on IB2 and the DAC's units about
+* 2 pF on IBU, and 1 uA alone slewed them down from VDDA in up to 1.9 and
+* 1.5 us. A kick sinks several uA more from its output until a replica of
+* the block's input diode, its gate on that output, sources more than one
+* reference unit (0.5 uA). The mirror alone then makes the last approach. A
+* trip level on the output's voltage would not do, because IB_OTA2 settles
+* anywhere from 1.0 V (ss_cold) to 1.6 V (ff_hot) below VDDA. Six extra
+* mirror units in place of a kick upset NDIO and with it every other output.
+* Each replica and its latch draw from their own RLAT node, which is opened
+* in power-down, because the two lvt replicas leaked 9 nA into the clamps on
+* SENSE2 and SENSE6 at fs, 1.98 V and 85 C.
+* At high supply and cold the kicks are strongest and the comparators trip
+* late, so the outputs run past their final currents (up to 3 times on
+* IB_OTA2 and 4 times on IB_DAC) before the mirrors pull them back. That
+* falls inside the controller's start window, where no block is used.
+
+* Backstop timer
+* KICK = NOR(ENB, DLY) is high for 0.2 to 0.4 us after EN rises (450 kOhm
+* and 1 pF) and ends both kicks if a replica never trips. DLY is emptied in
+* power-down, so the kicks are armed again after a short EN low.
 XRDLY    ENI    DLY   VSSA  sky130_fd_pr__res_high_po_0p35 w=0.35 l=404   $ 450 kOhm
 XCDLY    DLY    VSSA  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                $ 1 pF
 XMDLYC   DLY    ENB   VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -81,7 +95,40 @@ XMKN1    KICK   ENB   VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=
 XMKN2    KICK   DLY   VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMKP1    KMID   ENB   VDDA   VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMKP2    KICK   DLY   KMID   VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMKICK   IB_OTA2 KICK VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ long, so the kick is a few uA
+
+* IB_OTA2 kick
+* The replica is the OTA's XM7 and XM8 at 0.55 scale, so it trips at 0.9 of
+* the final current. SENSE2 then latches high until power-down and switches
+* the reference unit off. The latch is needed because the OTA's second
+* stage, as it turns on, pulls IB2 back up by about 10 mV at fs_hot, which
+* restarted an unlatched kick.
+XMRPL2   RMID2  IB_OTA2 RLAT2 VDDA  sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMRPU2   SENSE2 IB_OTA2 RMID2 VDDA  sky130_fd_pr__pfet_01v8_lvt w=8.8 l=2 nf=1 ad=2.552 as=2.552 pd=18.18 ps=18.18
+XMRNL2   RNMID2 NDIO  RNS2   VSSA  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRNS2   RNS2   RUN2  VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRNU2   SENSE2 NDIO  RNMID2 VSSA  sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRCL2   SENSE2 ENB   VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRIN2   RUN2   SENSE2 VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRIP2   RUN2   SENSE2 VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRLA2   RLAT2  ENB   VDDA   VDDA  sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRLB2   SENSE2 RUN2  RLAT2  VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKICK2  IB_OTA2 KICK KS2    VSSA  sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ about 10 uA at ss_cold, enough before the timer ends
+XMKRUN2  KS2    RUN2  VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* IB_DAC kick
+* The replica is 18 of the DAC's 22 diode units as fingers of one device, so
+* it trips at 0.6 of the final current.
+XMRP6    SENSE6 IB_DAC RLAT6  VDDA  sky130_fd_pr__pfet_01v8_lvt w=9 l=8 nf=18 ad=2.61 as=2.61 pd=28.44 ps=28.44
+XMRNL6   RNMID6 NDIO  RNS6   VSSA  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRNS6   RNS6   RUN6  VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRNU6   SENSE6 NDIO  RNMID6 VSSA  sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRCL6   SENSE6 ENB   VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRIN6   RUN6   SENSE6 VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRIP6   RUN6   SENSE6 VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRLA6   RLAT6  ENB   VDDA   VDDA  sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRLB6   SENSE6 RUN6  RLAT6  VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKICK6  IB_DAC KICK  KS6    VSSA  sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ about 5 uA at ss_cold
+XMKRUN6  KS6    RUN6  VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * wire load estimate
 CWCOL    IB_COL  VSSA  10f
@@ -89,5 +136,7 @@ CWOTA1   IB_OTA1 VSSA  10f
 CWOTA2   IB_OTA2 VSSA  10f
 CWDAC    IB_DAC  VSSA  10f
 CWCMP    IB_CMP  VSSA  10f
+CWSEN2   SENSE2  VSSA  5f
+CWSEN6   SENSE6  VSSA  5f
 
 .ends bias_gen
