@@ -80,8 +80,8 @@ XMHOLD   IB_COL ENI   VDDA   VDDA  sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.2
 * in power-down, because the two lvt replicas leaked 9 nA into the clamps on
 * SENSE2 and SENSE6 at fs, 1.98 V and 85 C.
 * At high supply and cold the kicks are strongest and the comparators trip
-* late, so the outputs run past their final currents (up to 3 times on
-* IB_OTA2 and 4 times on IB_DAC) before the mirrors pull them back. That
+* late, so the outputs run past their final currents (up to 3.7 times on
+* IB_OTA2 and 4.5 times on IB_DAC) before the mirrors pull them back. That
 * falls inside the controller's start window, where no block is used.
 
 * Backstop timer
@@ -101,12 +101,15 @@ XMKP2    KICK   DLY   KMID   VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=
 * the final current. SENSE2 then latches high until power-down and switches
 * the reference unit off. The latch is needed because the OTA's second
 * stage, as it turns on, pulls IB2 back up by about 10 mV at fs_hot, which
-* restarted an unlatched kick.
+* restarted an unlatched kick. The reference unit's switch sits at its drain.
+* At its source it left a node that the off stack charged for microseconds,
+* which dragged NDIO, and the comparator's bias with it, by about 10 uV
+* during the search.
 XMRPL2   RMID2  IB_OTA2 RLAT2 VDDA  sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 XMRPU2   SENSE2 IB_OTA2 RMID2 VDDA  sky130_fd_pr__pfet_01v8_lvt w=8.8 l=2 nf=1 ad=2.552 as=2.552 pd=18.18 ps=18.18
-XMRNL2   RNMID2 NDIO  RNS2   VSSA  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRNS2   RNS2   RUN2  VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMRNU2   SENSE2 NDIO  RNMID2 VSSA  sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRNS2   SENSE2 RUN2  RNTOP2 VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRNU2   RNTOP2 NDIO  RNMID2 VSSA  sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRNL2   RNMID2 NDIO  VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRCL2   SENSE2 ENB   VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRIN2   RUN2   SENSE2 VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRIP2   RUN2   SENSE2 VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -116,12 +119,13 @@ XMKICK2  IB_OTA2 KICK KS2    VSSA  sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.1
 XMKRUN2  KS2    RUN2  VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * IB_DAC kick
-* The replica is 18 of the DAC's 22 diode units as fingers of one device, so
-* it trips at 0.6 of the final current.
-XMRP6    SENSE6 IB_DAC RLAT6  VDDA  sky130_fd_pr__pfet_01v8_lvt w=9 l=8 nf=18 ad=2.61 as=2.61 pd=28.44 ps=28.44
-XMRNL6   RNMID6 NDIO  RNS6   VSSA  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRNS6   RNS6   RUN6  VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMRNU6   SENSE6 NDIO  RNMID6 VSSA  sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The replica is two w 1 l 2 fingers, which carry about as much as 16 of the
+* DAC's 22 diode units, so it trips near 0.7 of the final current. Copies of
+* the l 8 unit would have added 36 um2 of gate to IBU for the same current.
+XMRP6    SENSE6 IB_DAC RLAT6  VDDA  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMRNS6   SENSE6 RUN6  RNTOP6 VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRNU6   RNTOP6 NDIO  RNMID6 VSSA  sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRNL6   RNMID6 NDIO  VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRCL6   SENSE6 ENB   VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRIN6   RUN6   SENSE6 VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRIP6   RUN6   SENSE6 VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

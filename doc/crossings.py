@@ -44,15 +44,17 @@ CASES = [
     ("ff_passive_high", "ff", 1.98, 85, "high", "fast transistors, high resistors and capacitors"),
 ]
 
-BENCHES = ["ota_ac", "gain_loop", "gain_settle", "bias_startup", "column_headroom",
-           "trim_range", "supply", "wakeup"]
+BENCHES = ["ota_ac", "gain_loop", "gain_settle", "column_settle", "bias_startup",
+           "column_headroom", "trim_range", "supply", "wakeup"]
 
 # bench figure, column title, unit
 COLUMNS = [
     ("ota_ac.dc_gain_db",               "OTA gain",      "dB"),
     ("gain_loop.phase_margin_deg",      "PM",            "deg"),
     ("gain_settle.settle_us",           "settling",      "us"),
+    ("column_settle.settle_us",         "col. settling", "us"),
     ("bias_startup.startup_us",         "bias start",    "us"),
+    ("bias_startup.ratio_error_pct",    "bias ratio",    "%"),
     ("column_headroom.headroom_mv",     "sink headroom", "mV"),
     ("trim_range.trim_step_mv",         "trim step",     "mV"),
     ("trim_range.comparator_steps",     "comp. offset",  "steps"),
@@ -176,7 +178,7 @@ def write_table(results, commit, finished):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("-j", "--jobs", type=int, default=4, help="cases run at once")
+    parser.add_argument("-j", "--jobs", type=int, default=2, help="cases run at once, one core each")
     parser.add_argument("--from-logs", metavar="COMMIT",
                         help="write the table again from the logs of the last run on COMMIT")
     args = parser.parse_args()
