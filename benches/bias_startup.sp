@@ -64,10 +64,11 @@ RD1   D1   0 1k
 RD2   D2   0 1k
 RD3   D3   0 1k
 RD4   HI   D4 1k
+RDH   HI   DH 1k
 RAZ   AZ    0 1k
 RLAT  LATCH 0 1k
 
-XSTG  VBLK 0 COL VREFC VCM OUT RSTPH AMP CAL EN LOTA1 LOTA2 LDAC D0 D1 D2 D3 D4 gain_stage
+XSTG  VBLK 0 COL VREFC VCM OUT RSTPH AMP CAL EN LOTA1 LOTA2 LDAC D0 D1 D2 D3 D4 DH gain_stage
 XCMP  VBLK 0 OUT VCM LCMP EN AZ LATCH COMP comparator
 XNEXT OUT VBLK bench_next_stage
 

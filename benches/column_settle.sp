@@ -59,6 +59,8 @@ RD1    d1_s    d1    1k
 RD2    d2_s    d2    1k
 RD3    d3_s    d3    1k
 RD4    d4_s    d4    1k
+VDH    dh_s    0  {dvdd}                                  $ half unit in TRIMA, as in the sample
+RDH    dh_s    dh    1k
 
 * ----------------------------------------------------------------------------
 * Pixel, column and dark reference
@@ -83,7 +85,7 @@ BPH    pd 0 I = {iph} * v(light) * 0.5 * (1 - tanh((v(vrefc) - v(col) - {swing})
 * ----------------------------------------------------------------------------
 XIREF  iref vbench bench_iref
 XVCM   vcm bench_vcm
-XCH    vdda 0 iref en col vrefc vcm out rstph amp cal az latch comp d0 d1 d2 d3 d4 hailux_channel
+XCH    vdda 0 iref en col vrefc vcm out rstph amp cal az latch comp d0 d1 d2 d3 d4 dh hailux_channel
 XNEXT  out vdda bench_next_stage
 CCOMP  comp 0 5f                                         $ controller input
 

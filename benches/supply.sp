@@ -40,6 +40,7 @@ RD3    d3      0     1k
 RD2    d2      0     1k
 RD1    d1      0     1k
 RD0    d0      0     1k
+RDH    dh      0     1k
 VRST   rst     0  0
 VDRN   vrst    0  {vdd}
 
@@ -54,7 +55,7 @@ RREFC  vrefc_s vrefc 20k
 XIREF  iref_src vbench bench_iref
 VIREF  iref_src iref 0                                   $ current into the IP
 XVCM   vcm bench_vcm
-XCH    vdda 0 iref en col vrefc vcm out rstph amp cal az latch comp d0 d1 d2 d3 d4 hailux_channel
+XCH    vdda 0 iref en col vrefc vcm out rstph amp cal az latch comp d0 d1 d2 d3 d4 dh hailux_channel
 XNEXT  out vdda bench_next_stage
 CCOMP  comp 0 5f                                         $ controller input
 

@@ -45,7 +45,7 @@ CASES = [
 ]
 
 BENCHES = ["ota_ac", "gain_loop", "gain_settle", "column_settle", "bias_startup",
-           "column_headroom", "trim_range", "supply", "wakeup"]
+           "column_headroom", "trim_range", "comparator_offset", "supply", "wakeup"]
 
 # bench figure, column title, unit
 COLUMNS = [
@@ -57,7 +57,7 @@ COLUMNS = [
     ("bias_startup.ratio_error_pct",    "bias ratio",    "%"),
     ("column_headroom.headroom_mv",     "sink headroom", "mV"),
     ("trim_range.trim_step_mv",         "trim step",     "mV"),
-    ("trim_range.comparator_steps",     "comp. offset",  "steps"),
+    ("comparator_offset.offset_mv",     "comp. offset",  "mV"),
     ("supply.active_ua",                "active",        "uA"),
     ("supply.powerdown_na",             "power-down",    "nA"),
     ("wakeup.wakeup_us",                "wake-up",       "us"),

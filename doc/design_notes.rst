@@ -239,8 +239,8 @@ and the first by 0.17 mV. The added units take the pfet array's corner
 dummies and a seventh row of the sink array, which grew the DAC to 25,889
 um2, and the reference branch draws four more 46 nA units.
 
-2.9 Output pfets leaking in power-down at fs
---------------------------------------------
+2.11 Output pfets leaking in power-down at fs
+---------------------------------------------
 
 With OUT pulled to VSSA, the lvt output pfets XM9 and XM10, their gates at
 VDDA, still leaked about 155 nA into the pull-down at fast n, slow p, 1.98 V
