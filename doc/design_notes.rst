@@ -258,6 +258,22 @@ ff_hot (from 61.4) and 61.8 degrees at ss, 1.98 V and -20 C (from 63.4)
 (ota_ac, gain_settle, gain_loop). The stretch row of 90 dB at tt is met
 again. The drawn OTA grew from 18,508 to 19,729 um2.
 
+2.12 First trial low at ff_hot
+------------------------------
+
+In ff_hot sample 8 the first trial, at code 16, read 0.22 mV below VCM, and
+the search kept bit 4. The later trials at codes 17, 18, 20 and 24 lie on a
+line of 1.87 mV a code that passes 0.43 mV above VCM at code 16, so the first
+trial read about 0.65 mV low, and the sample ended at 1.528 mV, 0.91 step
+above that trial in place of half a step (calibrate, ff_hot, 20 samples,
+signoff run of commit c434693). This misses the stretch row
+offset_after_cal_tight (1.5 mV) in that sample alone. The first latch comes
+0.8 us after autozero ends, while OUT is still rising 4 to 6 mV/us and the
+DAC's sink bias is still settling (note 2.10), and the preamp, slower since
+note 3.6, lags it. A longer first trial or an earlier first reset would
+recover the margin. Neither is made here, because every binding and own row
+is met and the wake-up has 1.4 us to spare against 12 us.
+
 3 Comparator and controller
 ===========================
 

@@ -22,6 +22,7 @@ from hailux.post import PrintoutError, printed_in
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = "tt"
 SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+CELL_RULE = re.compile(r"(?<!\\)\|")          # a cell border, not a pipe escaped within a cell
 
 # Command benches simulate no deck of their own, so their source is named
 # here. Every other bench's source is read from the netlists of the run.
@@ -61,7 +62,7 @@ def statuses(table_path):
         raise TableError(f"{table_path}: no such file")
     found = {}
     for line in table_path.read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = [cell.strip().replace("\\|", "|") for cell in CELL_RULE.split(line.strip().strip("|"))]
         if len(cells) < 2:
             raise TableError(f"{table_path}: unreadable line {line!r}")
         found[cells[0]] = cells[-1]

@@ -342,7 +342,10 @@ def record(populations, run_name, samples):
             "The trial scatter is that of the five trials about each sample's straight line "
             "over the trial codes, which holds the DAC's step errors and whatever OUT still "
             "moves at the latch. The shift is the sample's offset less its last trial's "
-            "OUT - VCM, over the samples whose last trial's code was kept.",
+            "OUT - VCM, over the samples whose last trial's code was kept. Brackets wider "
+            "than the threshold's own spread can't bound its sigma from below, so a fitted sigma "
+            "near zero means that the decisions show no spread beyond the trials' scatter, not "
+            "that the comparator has none (its bench threshold is in the table above).",
             "",
         ]
         lines += rst_table(["Corner", "Threshold mean", "sigma", "Trial scatter",

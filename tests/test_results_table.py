@@ -229,3 +229,12 @@ def test_model_form_fails_on_a_garbled_figure(tmp_path):
     log.write_text(log.read_text().replace("settle_error_pct = 11.4", "settle_error_pct = nan%"))
     with pytest.raises(results_table.TableError):
         results_table.main(spec, config, model=True)
+
+
+def test_status_of_a_description_with_escaped_pipes(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text(TABLE + "| worst \\|a / b - 1\\| over the outputs | at most 10 | 4.5 | % | ff_hot | 0.9 | 4.5 | met on the schematic |\n")
+    found = results_table.statuses(table)
+    assert found["worst |a / b - 1| over the outputs"] == "met on the schematic"
+    assert found["open-loop gain"] == "met on the schematic"
+    assert found["model against transistors"] == "not measured"

@@ -65,64 +65,75 @@ A pixel brighter than full scale drives OUT to the supply rail, so the next stag
 
 ## 3 Results
 
-Every figure below comes from one run, the CI run of commit c93606a on a clean clone (`.ci/run`, which runs `signoff run` on each configuration in signoff/), which took 2322 s. All three configurations ended in SIGNOFF PASS, signoff/hailux.toml with 40 of 40 specification items and its three planted faults caught. In signoff/hailux.toml the OTA and the trim DAC are simulated as extracted from their layouts (capacitance only) and every other block as its schematic with estimated wire loads, which signoff reports as met on the schematic. The row model_settling_agreement sets the Python model against that netlist, and the logic rows come from the controller's testbenches and its OpenROAD flow. Each cell is the worst figure at that corner, over 20 fixed-seed mismatch samples where the row asks for them, for trim_reach the larger magnitude of mean ± 3 sigma, and for the pre-trim rows the mean or the sigma of the 20 samples. The table was typed out from that run's spec folder by doc/results_table.py. Every row that the earlier CI runs of commits bbc7bef and 2ab6cf3 measured has the same figure here. The worst offset_after_cal of each corner differs from a run of commit 9852895 (1.45, 3.943, 2.908 and 3.468 mV), because the testbenches' shared channel rig (commit 859067c) put the channel's instances ahead of the dark reference column's in the netlist, and changed nothing else (the elements of the old and new testbench files agree line by line once sorted). That the samples' mismatch draws follow the order of the instances, so that each seed now lands on other devices, is the explanation taken here and was not tested further.
+Every figure below comes from one run, the signoff run of commit c434693 (`make signoff` in the working tree, which runs `signoff run` on each configuration in signoff/ side by side, 1905 s on 8 cores). All three configurations ended in SIGNOFF PASS, signoff/hailux.toml with its three planted faults caught. In signoff/hailux.toml the OTA and the trim DAC are simulated as extracted from their layouts (capacitance only) and every other block as its schematic with estimated wire loads, which signoff reports as met on the schematic. The row model_settling_agreement sets the Python model against that netlist, and the logic rows come from the controller's testbenches and its OpenROAD flow. Each cell is the worst figure at that corner, over 20 fixed-seed mismatch samples where the row asks for them, for trim_reach the larger magnitude of mean ± 3 sigma, and for the pre-trim rows and offset_after_cal_mean the mean or the sigma of the 20 samples. The table was typed out from that run's spec folder by doc/results_table.py. A sample's mismatch draw follows the order of the devices in the netlist, so a testbench whose netlist changed (trim_range lost its comparator, the comparator and the DAC gained devices) draws other values for the same seed than in earlier runs.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| ota_dc_gain | ≥ 78 | dB | 88.96 | 89.96 | 87.3 | 80.71 | met on the schematic |
-| gain_settling | ≤ 2 | us | 1.295 | 1.384 | 1.204 | 1.678 | met on the schematic |
-| loop_phase_margin | ≥ 55 | deg | 66.12 | 67.68 | 61.41 | 69.66 | met on the schematic |
+| ota_dc_gain | ≥ 78 | dB | 92.56 | 90.95 | 90.5 | 80.47 | met on the schematic |
+| gain_settling | ≤ 2 | us | 1.323 | 1.399 | 1.247 | 1.694 | met on the schematic |
+| loop_phase_margin | ≥ 55 | deg | 65.31 | 66.01 | 60.9 | 69.2 | met on the schematic |
 | wakeup_time | ≤ 12 | us | 10.45 | 10.45 | 10.45 | 10.45 | met on the schematic |
-| offset_after_cal | ≤ 10 | mV | 2.046 | 2.43 | 1.456 | 3.531 | met on the schematic |
-| active_current | ≤ 60 | uA | 41.36 |  |  |  | met on the schematic |
-| powerdown_current | ≤ 500 | nA |  |  | 66.08 |  | met on the schematic |
-| transfer_error_typical | ≤ 20 | mV | 1.777 |  |  |  | met on the schematic |
-| sample_error | ≤ 20 | mV | 1.775 | 1.934 | 1.709 | 3.548 | met on the schematic |
-| bias_startup | ≤ 2 | us | 1.431 | 1.499 | 1.365 | 1.406 | met on the schematic |
-| model_settling_agreement | ≤ 15 | % | 8.088 | 5.743 | 11.36 | 4.478 | met on the schematic |
+| offset_after_cal | ≤ 10 | mV | 1.014 | 0.8821 | 1.528 | 1.151 | met on the schematic |
+| active_current | ≤ 60 | uA | 40.69 |  |  |  | met on the schematic |
+| powerdown_current | ≤ 500 | nA |  |  | 18.49 |  | met on the schematic |
+| transfer_error_typical | ≤ 20 | mV | 0.8241 |  |  |  | met on the schematic |
+| sample_error | ≤ 20 | mV | 0.77 | 0.614 | 0.7582 | 0.5172 | met on the schematic |
+| bias_startup | ≤ 2 | us | 1.015 | 0.9981 | 1.091 | 1.253 | met on the schematic |
+| model_settling_agreement | ≤ 15 | % | 5.494 | 4.193 | 7.318 | 3.101 | met on the schematic |
 | logic_bench | ≤ 0 |  | 0 |  |  |  | met |
 | logic_reset | ≤ 0 |  | 0 |  |  |  | met |
-| logic_setup_slack | ≥ 0 | ns | 17.5 |  |  |  | met |
-| logic_hold_slack | ≥ 0 | ns | 0.1128 |  |  |  | met |
+| logic_setup_slack | ≥ 0 | ns | 17.49 |  |  |  | met |
+| logic_hold_slack | ≥ 0 | ns | 0.1028 |  |  |  | met |
 | logic_route_violations | ≤ 0 |  | 0 |  |  |  | met |
-| chain_noise | ≤ 300 | uV | 224.4 | 198.9 | 250.8 | 236.7 | met on the schematic (stretch) |
-| ota_dc_gain_typical | ≥ 90 | dB | 88.96 |  |  |  | missed on the schematic (stretch) |
-| column_headroom | ≥ 0 | mV | 415.2 | 168 | 675.8 | 274.8 | met on the schematic |
-| trim_reach | ≥ -0.75 and ≤ 0.75 |  | 0.3591 | 0.3827 | 0.3349 |  | met on the schematic |
-| comparator_offset | ≤ 1 |  | 0.1991 | 0.2916 | 0.1793 |  | met on the schematic |
+| chain_noise | ≤ 300 | uV | 225.6 | 200.3 | 251.9 | 237.2 | met on the schematic (stretch) |
+| ota_dc_gain_typical | ≥ 90 | dB | 92.56 |  |  |  | met on the schematic (stretch) |
+| bias_ratio_error | ≤ 10 | % | 2.775 | 0.9281 | 4.508 | 2.976 | met on the schematic |
+| column_settling | ≤ 2 | us | 1.559 | 1.629 | 1.501 | 1.989 | met on the schematic |
+| column_headroom | ≥ 0 | mV | 415 | 167.9 | 676.6 | 274.6 | met on the schematic |
+| trim_reach | ≥ -0.75 and ≤ 0.75 |  | 0.3499 | 0.3727 | 0.3265 |  | met on the schematic |
+| comparator_offset | ≤ 1.4 | mV | 0.3711 | 0.4102 | 0.3711 | 0.4492 | met on the schematic |
 | reference_drift | ≤ 1 | mV | 0.0219 | 0.0031 | 0.035 | 0.0005 | met on the schematic |
 | image_lag | ≤ 1 | mV | 0 | 0 | 0 | 0 | met on the schematic |
 | reset_isolation | ≤ 0 | ns | 0 | 0 | 0 | 0 | met on the schematic |
-| ready_settled | ≤ 1 | mV | 0.05505 | 0.1061 | 0.01067 | 0.5634 | met on the schematic |
+| ready_settled | ≤ 1 | mV | 0.06445 | 0.1108 | 0.03001 | 0.5929 | met on the schematic |
 | wakeup_time_late | ≤ 12 | us | 10.6 | 10.6 | 10.6 | 10.6 | met on the schematic |
-| sample_error_late | ≤ 20 | mV | 1.776 | 1.935 | 1.709 | 3.549 | met on the schematic |
+| sample_error_late | ≤ 20 | mV | 0.7697 | 0.6128 | 0.7586 | 0.5185 | met on the schematic |
 | reset_isolation_late | ≤ 0 | ns | 0 | 0 | 0 | 0 | met on the schematic |
-| ready_settled_late | ≤ 1 | mV | 0.05487 | 0.1062 | 0.01019 | 0.5647 | met on the schematic |
-| reset_lead | ≥ 0.3 | us | 0.3546 | 0.3546 | 0.3545 | 0.3545 | met on the schematic |
-| reset_lead_late | ≥ 0.3 | us | 0.3546 | 0.3545 | 0.3545 | 0.3546 | met on the schematic |
+| ready_settled_late | ≤ 1 | mV | 0.06439 | 0.1108 | 0.02963 | 0.5941 | met on the schematic |
+| reset_lead | ≥ 0.3 | us | 0.3546 | 0.3546 | 0.3545 | 0.3546 | met on the schematic |
+| reset_lead_late | ≥ 0.3 | us | 0.3546 | 0.3546 | 0.3545 | 0.3546 | met on the schematic |
 | reset_unbiased | ≤ 0 | ns | 0 | 0 | 0 | 0 | met on the schematic |
 | reset_unbiased_late | ≤ 0 | ns | 0 | 0 | 0 | 0 | met on the schematic |
-| wakeup_repeat | ≤ 1 | mV | 0.008105 | 0.01609 | 0.00135 | 0.08742 | met on the schematic |
+| wakeup_repeat | ≤ 1 | mV | 0.009586 | 0.01713 | 0.004259 | 0.09183 | met on the schematic |
 | overrange_clip | ≥ 1.3 | V | 1.8 | 1.62 | 1.979 | 1.618 | met on the schematic |
-| overrange_recovery | ≤ 1 | mV | 8.019e-05 | 3.479e-05 | 0.002275 | 0.0002358 | met on the schematic |
-| mode_change_error | ≤ 1 | mV | 0.001275 | 0.0022 | 0.003025 | 0.00369 | met on the schematic |
+| overrange_recovery | ≤ 1 | mV | 6.07e-05 | 0.0007721 | 0.002111 | 0.001001 | met on the schematic |
+| mode_change_error | ≤ 1 | mV | 0.001185 | 0.003656 | 0.003007 | 0.01158 | met on the schematic |
 | mode_change_ready | ≤ 12 | us | 10.5 | 10.5 | 10.5 | 10.5 | met on the schematic |
-| powerdown_delay | ≤ 20 | ns | 3.956 | 3.953 | 3.96 | 3.957 | met on the schematic |
+| powerdown_delay | ≤ 20 | ns | 3.959 | 3.956 | 3.963 | 3.96 | met on the schematic |
+| decision_error | ≤ 0.25 |  | 0.1325 | 0 | 0 | 0.06754 | met on the schematic |
 | trim_limit_clear | ≤ 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
-| pretrim_offset_mean | ≥ -10 and ≤ 10 | mV | 1.455 | 1.023 | 1.954 | 0.7252 | met on the schematic |
-| pretrim_offset_sigma | ≤ 2.7 | mV | 2.589 | 2.634 | 2.522 | 2.668 | met on the schematic (stretch) |
-| loop_phase_margin_cold_high | ≥ 55 | deg |  | 63.4 |  |  | met on the schematic |
+| pretrim_offset_mean | ≥ -10 and ≤ 10 | mV | 2.009 | 1.595 | 2.481 | 1.277 | met on the schematic |
+| pretrim_offset_sigma | ≤ 2.7 | mV | 2.325 | 2.367 | 2.263 | 2.392 | met on the schematic (stretch) |
+| offset_after_cal_mean | ≥ -0.37 and ≤ 0.37 | mV | -0.08129 | 0.0874 | 0.1024 | 0.3486 | met on the schematic |
+| offset_after_cal_tight | ≤ 1.5 | mV | 1.014 | 0.8821 | 1.528 | 1.151 | missed on the schematic (stretch) |
+| loop_phase_margin_cold_high | ≥ 55 | deg |  | 60.9 |  |  | met on the schematic |
+| powerdown_current_fs | ≤ 500 | nA |  |  |  | 54.88 | met on the schematic |
+| powerdown_current_fs_stretch | ≤ 100 | nA |  |  |  | 54.88 | met on the schematic (stretch) |
 
-No row is unmet and no part is pending. The stretch row ota_dc_gain_typical is missed at 88.96 dB, because the OTA was resized to meet the binding gain row at fs_hot (doc/design_notes.rst, note 2.4). It gates nothing, and it is the one entry of signoff/pending, as a figure not yet met. The rows from column_headroom on are the project's own: sink saturation at full light (against the larger of BSIM's vdsat and 4 UT), the trim's reach and the comparator's offset in trim steps over mismatch, the flushed reset's reference drift, lag and reset window, the settling of OUT from READY on, the same wake-up with EN just after a clock edge, two wake-ups against each other, over-range clipping and recovery, EN falling in each phase, the end-of-range flag, the pre-trim offset's mean and spread, and the phase margin at ss, 1.98 V and -20 C, kept as a row for the cold, high-supply crossings, where the margin was weakest (54.5 degrees at sf, 1.98 V and -20 C) before the compensation was mended (doc/design_notes.rst, note 2.7). The weakest margin in doc/crossings.rst is now 61.1 degrees, at ss with low resistors and capacitors.
+Every binding and own row is met. The stretch row offset_after_cal_tight is missed at ff_hot (1.528 mV in sample 8, against 1.5 mV) and stands in signoff/pending with that figure. The stretch row pretrim_offset_sigma is met in this draw (2.263 to 2.392 mV against 2.7 mV), but a sigma of 20 samples is uncertain by about 16%, and another draw of 20 samples gave 3.36 mV at tt and 3.45 mV at fs_hot on an earlier netlist, so its pass is one draw's and not a property of the design. The stretch row ota_dc_gain_typical is met (92.56 dB), since the output branch's power-down switch runs as a cascode near VCM (doc/design_notes.rst, note 2.11).
+
+The rows from bias_ratio_error on are the project's own: each bias output's final current against IREF times its ratio, settling from the real pixel, line and sink at trim codes 16, 0 and 31, sink saturation at full light (against the larger of BSIM's vdsat and 4 UT), the trim's reach over mismatch, the comparator's threshold at the last of five decisions, the flushed reset's reference drift, lag and reset window, the settling of OUT from READY on, the same wake-up with EN just after a clock edge, two wake-ups against each other, over-range clipping and recovery, EN falling in each phase, the largest decision error of the search in the channel, the end-of-range flag, the pre-trim offset's mean and spread, the calibrated offset's mean and a 1.5 mV worst, the phase margin at ss, 1.98 V and -20 C (kept for the cold, high-supply crossings, doc/design_notes.rst, note 2.7), and the power-down current at fs, 1.98 V and 85 °C, where it is worst.
+
+READY comes 10 clock cycles, 2.0 µs, after the sample's amplify edge, and the sample from the real column has settled to 0.1% within 1.501 to 1.989 µs of that edge (row column_settling), so READY has a margin of 0.011 µs at fs_hot and 0.37 to 0.50 µs at the other corners. The power-down current is worst at fs, 1.98 V and 85 °C, at 54.88 nA (row powerdown_current_fs), against 18.49 nA at ff_hot.
 
 ### 3.1 Drawn blocks
 
-The OTA and the trim DAC are drawn by one Magic script each (layout/ota.tcl, layout/trim_dac.tcl) from the kit's device generators. `make layout` writes build/layout/ota.gds and build/layout/trim_dac.gds, which are never committed. The figures of the same CI run are given in the following table.
+The OTA and the trim DAC are drawn by one Magic script each (layout/ota.tcl, layout/trim_dac.tcl) from the kit's device generators. `make layout` writes build/layout/ota.gds and build/layout/trim_dac.gds, which are never committed. The figures of the same run are given in the following table.
 
 | Block | Area | Wiring | DRC | LVS | Row on the extraction |
 |---|---|---|---|---|---|
-| ota | 18,508 µm² | 970 fF | no error | match | ota_dc_gain, 80.71 dB worst (fs_hot) |
-| trim_dac | 24,024 µm² | 2,255 fF | no error | match | trim_reach, 0.383 worst (ss_cold) |
+| ota | 19,729 µm² | 1,012 fF | no error | 33 devices, 10 ports match | ota_dc_gain, 80.47 dB worst (fs_hot) |
+| trim_dac | 25,889 µm² | 2,419 fF | no error | 153 devices, 12 ports match | trim_reach, 0.373 worst (ss_cold) |
 
 The input pair is a common centroid in two diffusion islands with dummies tied to their own midpoints, and the DAC's unit array places each bit symmetrically about its centre inside a ring of dummies. doc/ota_layout.png and doc/trim_dac_layout.png are pictures of the two layouts, made by doc/layout_png.py.
 
@@ -132,23 +143,23 @@ The Python model (hailux/model.py) holds the channel's equations: the pre-trim o
 
 | Corner | t_tran 16 (us) | t_model 16 (us) | t_tran 6 (us) | t_model 6 (us) | t_tran 26 (us) | t_model 26 (us) | error (%) | crossover (MHz) | pole 2 (MHz) | zero (MHz) | feedback | slew (V/us) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.252 | 1.299 | 1.294 | 1.398 | 1.24 | 1.329 | 8.088 | 0.9248 | 6.115 | 4.198 | 0.1653 | 5.831 |
-| ss_cold | 1.338 | 1.354 | 1.381 | 1.46 | 1.328 | 1.381 | 5.743 | 0.9311 | 12.65 | 4.705 | 0.1686 | 5.034 |
-| ff_hot | 1.165 | 1.247 | 1.205 | 1.341 | 1.152 | 1.28 | 11.36 | 0.9061 | 3.415 | 3.244 | 0.1611 | 6.775 |
-| fs_hot | 1.617 | 1.633 | 1.66 | 1.735 | 1.604 | 1.668 | 4.478 | 0.7228 | 6.921 | 4.067 | 0.1669 | 5.219 |
+| tt | 1.29 | 1.304 | 1.322 | 1.395 | 1.284 | 1.34 | 5.494 | 0.9409 | 5.342 | 3.6 | 0.1654 | 5.831 |
+| ss_cold | 1.363 | 1.357 | 1.396 | 1.455 | 1.36 | 1.391 | 4.193 | 0.9453 | 11.2 | 4.202 | 0.1687 | 5.034 |
+| ff_hot | 1.216 | 1.254 | 1.248 | 1.339 | 1.208 | 1.293 | 7.318 | 0.9235 | 2.686 | 2.48 | 0.1612 | 6.775 |
+| fs_hot | 1.638 | 1.633 | 1.674 | 1.726 | 1.63 | 1.674 | 3.101 | 0.7338 | 5.872 | 3.504 | 0.167 | 5.219 |
 
-The model is slower than the transistors at every corner and code, by 1.0% to 11.4%. Its slew rate is the first stage's, so it holds only while the second stage slews well above it, as it does with the specified 1 pF (doc/design_notes.rst, notes 7.1 to 7.4).
+The model is within 0.5% of the transistors or slower than them at every corner and code, by up to 7.3%. Its slew rate is the first stage's, so it holds only while the second stage slews well above it, as it does with the specified 1 pF (doc/design_notes.rst, notes 7.1 to 7.4).
 
-`make population` draws 10,000 columns a corner from the model, with the pre-trim offset, the comparator's offset and the trim step of the 20 mismatch samples of the same corner. From this run, the pre-trim output offset has a sigma of 2.52 to 2.69 mV over the corners in the model, and after calibration the mean is -0.81 to -1.01 mV and the worst -2.58 mV (fs_hot), with no column beyond the trim's reach. doc/population.rst holds the record, with the transistor calibration beside it, and doc/offset_population.png the histograms.
+`make population` draws 10,000 columns a corner from the model. The pre-trim offset and the trim step come from the 20 trim_range samples of the same corner, and the decision threshold, the scatter of the trials about their line (the DAC's step errors and what OUT still moves at the latch) and the sample's shift over its last trial come from the 20 calibrate samples. From this run, the pre-trim output offset has a sigma of 2.26 to 2.39 mV over the corners (each uncertain by about 16%), and after calibration the model's mean is -0.07 to 0.19 mV and its worst 2.43 mV (fs_hot), with no column beyond the trim's reach. Every transistor sample of a corner lies inside the model's range at that corner, which tests/test_model.py checks on the run's figures kept in tests/cases/population_inputs.json. doc/population.rst holds the record and doc/offset_population.png the histograms.
 
 ### 3.3 Controller logic
 
-The controller's self-checking testbench (benches/logic/hailux_ctrl_tb.sv) runs 357 wake-ups against a behavioural comparator that decides on the sign of the offset less the trim's correction. They cover every final code at -20, 25 and 85 °C, 200 random offsets, offsets beyond both ends of the reach, a stuck comparator, and EN falling after each clock edge of the sequence, and it reported no failure. The Icarus reset test made 350 checks of every output through and after RST_N low and found no unknown value. The OpenROAD flow (flow/run_flow.sh, the stock flow on sky130hd with the slow and fast libraries, a 5% derate and the 5 MHz clock) placed and routed 220 cells (1,755 µm²) in 84 s with two cores. Its figures are given in the following table.
+The controller's self-checking testbench (benches/logic/hailux_ctrl_tb.sv) runs 357 wake-ups against a behavioural comparator that decides on the sign of the offset less the trim's correction, with the half unit in TRIMB through the search and in TRIMA in the sample. They cover every final code at -20, 25 and 85 °C, 200 random offsets, offsets beyond both ends of the reach, a stuck comparator, and EN falling after each clock edge of the sequence. It checked the sample's residual against half a step 4,607 times and HALF against its schedule, and reported no failure. The Icarus reset test made 350 checks of every output through and after RST_N low and found no unknown value. The OpenROAD flow (flow/run_flow.sh, the stock flow on sky130hd with the slow and fast libraries, a 5% derate and the 5 MHz clock) placed and routed 238 cells (1,877 µm²) in 129 s. Its figures are given in the following table.
 
 | Corner | Library | Setup slack | Hold slack |
 |---|---|---|---|
-| slow | ss_100C_1v60 | 17.497 ns | 0.595 ns |
-| fast | ff_n40C_1v95 | 18.804 ns | 0.113 ns |
+| slow | ss_100C_1v60 | 17.488 ns | 0.570 ns |
+| fast | ff_n40C_1v95 | 18.799 ns | 0.103 ns |
 
 Detailed routing ended with no violation. The kit's fastest library stops at 1.95 V, so hold at 1.98 V is not timed (doc/design_review.rst, finding 21).
 
@@ -159,9 +170,9 @@ Each planted fault is a patch in tests/faults that signoff applies to a copy of 
 | Patch | Slip | Caught by |
 |---|---|---|
 | ota_pair_finger.patch | one lower pair finger of the OTA layout wired to the other side | lvs in signoff/ota.toml |
-| bias_ota2_unit.patch | one mirror unit of IB_OTA2 left out | loop_phase_margin, 48.1 degrees at ff_hot |
-| out_route_load_unit.patch | the wire load estimate on OUT typed as 15 pF for 15 fF | loop_phase_margin, 20.7 degrees at ff_hot |
-| sar_decision_level.patch | the search clears the trial bit on the wrong comparator level | logic_bench, 17651 failures |
+| bias_ota2_unit.patch | one mirror unit of IB_OTA2 left out | loop_phase_margin, 47.1 degrees at ff_hot |
+| out_route_load_unit.patch | the wire load estimate on OUT typed as 15 pF for 15 fF | loop_phase_margin, 19.6 degrees at ff_hot |
+| sar_decision_level.patch | the search clears the trial bit on the wrong comparator level | logic_bench, 22258 failures |
 
 The wire-load slip moves the model's figures as well. With it, the model bench at tt (`signoff sim signoff/hailux.toml model --corner tt` on a patched copy of commit 8fa77b7) measured a crossover of 0.882 MHz and a second pole of 3.54 MHz against 0.925 and 6.12 MHz, the model gave 0.83 µs at code 16 against 1.30 µs, and it read 54.6% off the transistor step, which took 1.82 µs.
 

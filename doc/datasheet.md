@@ -102,13 +102,13 @@ The sensor's row driver must reset the pixel row by a flush inside the start win
 
 ![Wake-up at tt](wakeup.png)
 
-*Figure 4.1. Wake-up of the whole column at tt with a full-light pixel. The dashed line is 12 µs after the rise of EN. Schematic with the extracted OTA and trim DAC (S+X), wakeup.txt of the wakeup testbench in the CI run of commit c93606a (`.ci/run` on a clean clone), drawn by `make plots`.*
+*Figure 4.1. Wake-up of the whole column at tt with a full-light pixel. The dashed line is 12 µs after the rise of EN. Schematic with the extracted OTA and trim DAC (S+X), wakeup.txt of the wakeup testbench in the signoff run of commit c434693 (`make signoff` in the working tree), drawn by `make plots`.*
 
 ## 5 Electrical characteristics
 
 ### 5.1 Results
 
-The rows of the specification and the project's own rows are given in the following table. Each corner's figure is the worst of the row at that corner, over 20 fixed-seed mismatch samples where the row asks for them. For trim_reach it is the larger magnitude of mean ± 3 sigma, and for the pre-trim rows it is the mean or the sigma of the 20 samples. Least and Greatest are the least and the greatest of the four corners' figures, and Typical is the figure at tt. A row held at fewer corners has no Typical figure where tt is not among them. The table was typed out by `doc/results_table.py build/signoff/hailux/spec signoff/hailux.toml --datasheet` from the spec folder of the CI run of commit c93606a (`.ci/run` on a clean clone), in which all three configurations ended in SIGNOFF PASS.
+The rows of the specification and the project's own rows are given in the following table. Each corner's figure is the worst of the row at that corner, over 20 fixed-seed mismatch samples where the row asks for them. For trim_reach it is the larger magnitude of mean ± 3 sigma, and for the pre-trim rows and offset_after_cal_mean it is the mean or the sigma of the 20 samples. Least and Greatest are the least and the greatest of the four corners' figures, and Typical is the figure at tt. A row held at fewer corners has no Typical figure where tt is not among them. The table was typed out by `doc/results_table.py build/signoff/hailux/spec signoff/hailux.toml --datasheet` from the spec folder of the signoff run of commit c434693 (`make signoff` in the working tree), in which all three configurations ended in SIGNOFF PASS.
 
 The Source column gives the netlist behind each figure, as listed below.
 
@@ -122,51 +122,58 @@ The Status column is the run's own. A configuration of kind models reports every
 
 | Row | Parameter | Limit | Least | Typical | Greatest | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| ota_dc_gain | OTA open-loop DC gain, extracted OTA | ≥ 78 | 80.71 | 88.96 | 89.96 | dB | S+X | met on the schematic |
-| gain_settling | gain stage 0.1% settling of a 1 V output step into 1 pF, extracted OTA | ≤ 2 | 1.204 | 1.295 | 1.678 | us | S+X | met on the schematic |
-| loop_phase_margin | phase margin of the gain stage's own feedback loop, extracted OTA | ≥ 55 | 61.41 | 66.12 | 69.66 | deg | S+X | met on the schematic |
+| ota_dc_gain | OTA open-loop DC gain, extracted OTA | ≥ 78 | 80.47 | 92.56 | 92.56 | dB | S+X | met on the schematic |
+| gain_settling | gain stage 0.1% settling of a 1 V output step into 1 pF, extracted OTA | ≤ 2 | 1.247 | 1.323 | 1.694 | us | S+X | met on the schematic |
+| loop_phase_margin | phase margin of the gain stage's own feedback loop, extracted OTA | ≥ 55 | 60.9 | 65.31 | 69.2 | deg | S+X | met on the schematic |
 | wakeup_time | enable to calibrated, settled sample at a 5 MHz clock, whole column | ≤ 12 | 10.45 | 10.45 | 10.45 | us | S+X | met on the schematic |
-| offset_after_cal | output-referred offset after calibration, worst of 20 mismatch samples | ≤ 10 | 1.456 | 2.046 | 3.531 | mV | S+X | met on the schematic |
-| active_current | active supply current, whole column | ≤ 60 | 41.36 | 41.36 | 41.36 | uA | S+X | met on the schematic |
-| powerdown_current | analog power-down current, whole column | ≤ 500 | 66.08 |  | 66.08 | nA | S+X | met on the schematic |
-| transfer_error_typical | worst output error against 4 x (reference - column) over four light levels, whole column | ≤ 20 | 1.777 | 1.777 | 1.777 | mV | S+X | met on the schematic |
-| sample_error | error of the first sample after wake-up against 4 x (reference - column), whole column | ≤ 20 | 1.709 | 1.775 | 3.548 | mV | S+X | met on the schematic |
-| bias_startup | enable to every bias current within 1% of its final value | ≤ 2 | 1.365 | 1.431 | 1.499 | us | S+X | met on the schematic |
-| model_settling_agreement | model 0.1% settling time against the extracted transistors | ≤ 15 | 4.478 | 8.088 | 11.36 | % | M | met on the schematic |
+| offset_after_cal | output-referred offset after calibration, worst of 20 mismatch samples | ≤ 10 | 0.8821 | 1.014 | 1.528 | mV | S+X | met on the schematic |
+| active_current | active supply current, whole column | ≤ 60 | 40.69 | 40.69 | 40.69 | uA | S+X | met on the schematic |
+| powerdown_current | analog power-down current, whole column | ≤ 500 | 18.49 |  | 18.49 | nA | S+X | met on the schematic |
+| transfer_error_typical | worst output error against 4 x (reference - column) over four light levels, whole column | ≤ 20 | 0.8241 | 0.8241 | 0.8241 | mV | S+X | met on the schematic |
+| sample_error | error of the first sample after wake-up against 4 x (reference - column), whole column | ≤ 20 | 0.5172 | 0.77 | 0.77 | mV | S+X | met on the schematic |
+| bias_startup | enable to every bias current within 1% of its final value | ≤ 2 | 0.9981 | 1.015 | 1.253 | us | S+X | met on the schematic |
+| model_settling_agreement | model 0.1% settling time against the extracted transistors | ≤ 15 | 3.101 | 5.494 | 7.318 | % | M | met on the schematic |
 | logic_bench | self-checking logic bench failures | ≤ 0 | 0 | 0 | 0 |  | L | met |
 | logic_reset | outputs unknown after reset | ≤ 0 | 0 | 0 | 0 |  | L | met |
-| logic_setup_slack | worst setup slack, slow and fast corners | ≥ 0 | 17.5 | 17.5 | 17.5 | ns | L | met |
-| logic_hold_slack | worst hold slack, slow and fast corners | ≥ 0 | 0.1128 | 0.1128 | 0.1128 | ns | L | met |
+| logic_setup_slack | worst setup slack, slow and fast corners | ≥ 0 | 17.49 | 17.49 | 17.49 | ns | L | met |
+| logic_hold_slack | worst hold slack, slow and fast corners | ≥ 0 | 0.1028 | 0.1028 | 0.1028 | ns | L | met |
 | logic_route_violations | detailed-route violations | ≤ 0 | 0 | 0 | 0 |  | L | met |
-| chain_noise | readout-chain noise referred to the column input, without pixel reset noise, estimate from .noise | ≤ 300 | 198.9 | 224.4 | 250.8 | uV | S+X | met on the schematic (stretch) |
-| ota_dc_gain_typical | OTA open-loop DC gain at the typical corner | ≥ 90 | 88.96 | 88.96 | 88.96 | dB | S+X | missed on the schematic (stretch) |
-| column_headroom | column sink Vds - Vdsat at full light, Vdsat at least 4 UT | ≥ 0 | 168 | 415.2 | 675.8 | mV | S | met on the schematic |
-| trim_reach | pre-trim output offset over the trim's reach on its side, mean and 3 sigma | ≥ -0.75 and ≤ 0.75 | 0.3349 | 0.3591 | 0.3827 |  | S+X | met on the schematic |
-| comparator_offset | comparator offset after offset storage, in trim steps, absolute | ≤ 1 | 0.1793 | 0.1991 | 0.2916 |  | S+X | met on the schematic |
+| chain_noise | readout-chain noise referred to the column input, without pixel reset noise, estimate from .noise | ≤ 300 | 200.3 | 225.6 | 251.9 | uV | S+X | met on the schematic (stretch) |
+| ota_dc_gain_typical | OTA open-loop DC gain at the typical corner | ≥ 90 | 92.56 | 92.56 | 92.56 | dB | S+X | met on the schematic (stretch) |
+| bias_ratio_error | worst |final bias current / (IREF x ratio) - 1| over the outputs; the mirror alone stays within 5%, a start-up kick left on adds over 1000% | ≤ 10 | 0.9281 | 2.775 | 4.508 | % | S+X | met on the schematic |
+| column_settling | gain stage 0.1% settling of the full-light sample from the real pixel, line and sink, trim codes 16, 0 and 31, less the column's droop, extracted OTA | ≤ 2 | 1.501 | 1.559 | 1.989 | us | S+X | met on the schematic |
+| column_headroom | column sink Vds - Vdsat at full light, Vdsat at least 4 UT | ≥ 0 | 167.9 | 415 | 676.6 | mV | S | met on the schematic |
+| trim_reach | pre-trim output offset over the trim's reach on its side, mean and 3 sigma | ≥ -0.75 and ≤ 0.75 | 0.3265 | 0.3499 | 0.3727 |  | S+X | met on the schematic |
+| comparator_offset | comparator threshold after offset storage at the last of five decisions, 4.8 us after autozero, absolute; below the smallest trim step of every corner | ≤ 1.4 | 0.3711 | 0.3711 | 0.4492 | mV | S | met on the schematic |
 | reference_drift | dark reference column's reset level, frame 10 against frame 1, flushed reset | ≤ 1 | 0.0005 | 0.0219 | 0.035 | mV | S | met on the schematic |
 | image_lag | reset level of a pixel after nine lit frames against a dark pixel, on the column | ≤ 1 | 0 | 0 | 0 | mV | S | met on the schematic |
 | reset_isolation | time during the pixels' reset with CS on a column (RSTPH, AMP or CAL high) | ≤ 0 | 0 | 0 | 0 | ns | S+X | met on the schematic |
-| ready_settled | largest excursion of OUT from its final value after READY, full light | ≤ 1 | 0.01067 | 0.05505 | 0.5634 | mV | S+X | met on the schematic |
+| ready_settled | largest excursion of OUT from its final value after READY, full light | ≤ 1 | 0.03001 | 0.06445 | 0.5929 | mV | S+X | met on the schematic |
 | wakeup_time_late | enable just after a clock edge to calibrated, settled sample, whole column | ≤ 12 | 10.6 | 10.6 | 10.6 | us | S+X | met on the schematic |
-| sample_error_late | first sample's error with enable just after a clock edge, whole column | ≤ 20 | 1.709 | 1.776 | 3.549 | mV | S+X | met on the schematic |
+| sample_error_late | first sample's error with enable just after a clock edge, whole column | ≤ 20 | 0.5185 | 0.7697 | 0.7697 | mV | S+X | met on the schematic |
 | reset_isolation_late | time during the pixels' reset with CS on a column, enable just after a clock edge | ≤ 0 | 0 | 0 | 0 | ns | S+X | met on the schematic |
-| ready_settled_late | largest excursion of OUT from its final value after READY, enable just after a clock edge | ≤ 1 | 0.01019 | 0.05487 | 0.5647 | mV | S+X | met on the schematic |
+| ready_settled_late | largest excursion of OUT from its final value after READY, enable just after a clock edge | ≤ 1 | 0.02963 | 0.06439 | 0.5941 | mV | S+X | met on the schematic |
 | reset_lead | rise of BIAS_EN to the pixels' reset, row timed from BIAS_EN | ≥ 0.3 | 0.3545 | 0.3546 | 0.3546 | us | S+X | met on the schematic |
 | reset_lead_late | rise of BIAS_EN to the pixels' reset, enable just after a clock edge | ≥ 0.3 | 0.3545 | 0.3546 | 0.3546 | us | S+X | met on the schematic |
 | reset_unbiased | time during the pixels' reset with BIAS_EN low | ≤ 0 | 0 | 0 | 0 | ns | S+X | met on the schematic |
 | reset_unbiased_late | time during the pixels' reset with BIAS_EN low, enable just after a clock edge | ≤ 0 | 0 | 0 | 0 | ns | S+X | met on the schematic |
-| wakeup_repeat | second wake-up's sample error against the first's, full light, 1.55 us apart | ≤ 1 | 0.00135 | 0.008105 | 0.08742 | mV | S+X | met on the schematic |
+| wakeup_repeat | second wake-up's sample error against the first's, full light, 1.55 us apart | ≤ 1 | 0.004259 | 0.009586 | 0.09183 | mV | S+X | met on the schematic |
 | overrange_clip | OUT for a pixel far beyond full scale, at least the full-scale level (no fold-back) | ≥ 1.3 | 1.618 | 1.8 | 1.979 | V | S+X | met on the schematic |
-| overrange_recovery | full-light sample error after an over-range frame against the one before it | ≤ 1 | 3.479e-05 | 8.019e-05 | 0.002275 | mV | S+X | met on the schematic |
-| mode_change_error | sample error after EN fell in the start window, SAR or sample, against a clean wake-up | ≤ 1 | 0.001275 | 0.001275 | 0.00369 | mV | S+X | met on the schematic |
+| overrange_recovery | full-light sample error after an over-range frame against the one before it | ≤ 1 | 6.07e-05 | 6.07e-05 | 0.002111 | mV | S+X | met on the schematic |
+| mode_change_error | sample error after EN fell in the start window, SAR or sample, against a clean wake-up | ≤ 1 | 0.001185 | 0.001185 | 0.01158 | mV | S+X | met on the schematic |
 | mode_change_ready | new rise of EN to READY after EN fell in the start window, SAR or sample | ≤ 12 | 10.5 | 10.5 | 10.5 | us | S+X | met on the schematic |
-| powerdown_delay | fall of EN to fall of BIAS_EN, without a clock edge | ≤ 20 | 3.953 | 3.956 | 3.96 | ns | S+X | met on the schematic |
+| powerdown_delay | fall of EN to fall of BIAS_EN, without a clock edge | ≤ 20 | 3.956 | 3.959 | 3.963 | ns | S+X | met on the schematic |
+| decision_error | largest error of the search's five decisions, |OUT - VCM| at the latch against the side decided, in trim steps | ≤ 0.25 | 0 | 0.1325 | 0.1325 |  | S+X | met on the schematic |
 | trim_limit_clear | end-of-range flag after calibration, every mismatch sample | ≤ 0 | 0 | 0 | 0 |  | S+X | met on the schematic |
-| pretrim_offset_mean | mean pre-trim output offset over 20 mismatch samples, the systematic part | ≥ -10 and ≤ 10 | 0.7252 | 1.455 | 1.954 | mV | S+X | met on the schematic |
-| pretrim_offset_sigma | sigma of the pre-trim output offset over 20 mismatch samples, against the 2.7 mV of the design budget | ≤ 2.7 | 2.522 | 2.589 | 2.668 | mV | S+X | met on the schematic (stretch) |
-| loop_phase_margin_cold_high | phase margin of the gain stage's own loop at ss, 1.98 V and -20 C, extracted OTA | ≥ 55 | 63.4 |  | 63.4 | deg | S+X | met on the schematic |
+| pretrim_offset_mean | mean pre-trim output offset over 20 mismatch samples, the systematic part | ≥ -10 and ≤ 10 | 1.277 | 2.009 | 2.481 | mV | S+X | met on the schematic |
+| pretrim_offset_sigma | sigma of the pre-trim output offset over 20 mismatch samples, against the 2.7 mV of the design budget | ≤ 2.7 | 2.263 | 2.325 | 2.392 | mV | S+X | met on the schematic (stretch) |
+| offset_after_cal_mean | mean signed output offset after calibration over 20 mismatch samples, within a quarter step of zero | ≥ -0.37 and ≤ 0.37 | -0.08129 | -0.08129 | 0.3486 | mV | S+X | met on the schematic |
+| offset_after_cal_tight | output-referred offset after calibration, worst of 20 mismatch samples, against the 1.5 mV aimed at | ≤ 1.5 | 0.8821 | 1.014 | 1.528 | mV | S+X | missed on the schematic (stretch) |
+| loop_phase_margin_cold_high | phase margin of the gain stage's own loop at ss, 1.98 V and -20 C, extracted OTA | ≥ 55 | 60.9 |  | 60.9 | deg | S+X | met on the schematic |
+| powerdown_current_fs | analog power-down current, whole column, at fs, 1.98 V and 85 C | ≤ 500 | 54.88 |  | 54.88 | nA | S+X | met on the schematic |
+| powerdown_current_fs_stretch | analog power-down current, whole column, at fs, 1.98 V and 85 C, against a fifth of the limit | ≤ 100 | 54.88 |  | 54.88 | nA | S+X | met on the schematic (stretch) |
 
-No binding row is unmet. The stretch row ota_dc_gain_typical is missed, because the OTA was sized to meet the binding gain row at fs_hot, and it gates nothing. The noise figure is an estimate from .noise runs of the reset and amplify phases, because ngspice has no periodic noise analysis and its devices are silent in transient. The active current is specified at tt alone and the power-down current at ff_hot alone.
+No binding or own row is unmet. The stretch row offset_after_cal_tight is missed at ff_hot by one sample (1.528 mV against 1.5 mV), and it gates nothing. The stretch row pretrim_offset_sigma is met in this draw of 20 samples, whose sigma is uncertain by about 16% (section 6). The noise figure is an estimate from .noise runs of the reset and amplify phases, because ngspice has no periodic noise analysis and its devices are silent in transient. The active current is specified at tt alone and the power-down current at ff_hot alone. The power-down current is worst at fs, 1.98 V and 85 °C, which the own row powerdown_current_fs holds.
 
 The row model_settling_agreement is the model's 0.1% settling time against the transistor step of the same run (section 5.5). The logic rows come from the controller's testbenches and its OpenROAD flow (section 5.4), which are run once, at no analog corner, and are listed under tt.
 
@@ -176,58 +183,69 @@ Figure 5.1 shows the settling of the 1 V output step at every corner. Settling i
 
 ![Gain-stage settling](gain_settling.png)
 
-*Figure 5.1. OUT at code 16 (top) and OUT less its final value at three trim codes (bottom, ±1 mV band shaded) against the time from the 50% rise of AMP, at every corner. Schematic with the extracted OTA and trim DAC (S+X), settle_mid.txt, settle_plus20.txt and settle_minus20.txt of the gain_settle testbench in the CI run of commit c93606a (`.ci/run` on a clean clone), drawn by `make plots`.*
+*Figure 5.1. OUT at code 16 (top) and OUT less its final value at three trim codes (bottom, ±1 mV band shaded) against the time from the 50% rise of AMP, at every corner. Schematic with the extracted OTA and trim DAC (S+X), settle_mid.txt, settle_plus20.txt and settle_minus20.txt of the gain_settle testbench in the signoff run of commit c434693 (`make signoff` in the working tree), drawn by `make plots`.*
 
 ### 5.3 Loop gain
 
-Figure 5.2 shows the loop gain of the gain stage's own feedback loop in both phases, broken at the OTA's output and measured by the two-run Middlebrook method. In the amplify phase the loop crosses 0 dB at 0.925 MHz with 93.45 degrees of margin at tt. In the reset phase CF is shorted and OUT carries CS as well as the next stage, so the loop crosses at 6.04 MHz with the smaller margin, which is the row loop_phase_margin at tt.
+Figure 5.2 shows the loop gain of the gain stage's own feedback loop in both phases, broken at the OTA's output and measured by the two-run Middlebrook method. In the amplify phase the loop crosses 0 dB at 0.941 MHz with 94.33 degrees of margin at tt. In the reset phase CF is shorted and OUT carries CS as well as the next stage, so the loop crosses at 6.27 MHz with the smaller margin, which is the row loop_phase_margin at tt.
 
 ![Loop gain](gain_loop.png)
 
-*Figure 5.2. Loop gain and phase of the amplify and the reset phase at tt, trim code 16. Schematic with the extracted OTA and trim DAC (S+X), loop_amplify.txt and loop_reset.txt of the gain_loop testbench in the CI run of commit c93606a (`.ci/run` on a clean clone), drawn by `make plots`.*
+*Figure 5.2. Loop gain and phase of the amplify and the reset phase at tt, trim code 16. Schematic with the extracted OTA and trim DAC (S+X), loop_amplify.txt and loop_reset.txt of the gain_loop testbench in the signoff run of commit c434693 (`make signoff` in the working tree), drawn by `make plots`.*
 
 ### 5.4 Controller logic
 
-The controller's self-checking testbench runs 357 wake-ups against a behavioural comparator that decides on the sign of the offset less the trim's correction, with a step of 1.6 mV at 25 °C proportional to absolute temperature. They cover every final code at −20, 25 and 85 °C, 200 random offsets from a fixed seed, offsets beyond both ends of the reach, a comparator stuck high and stuck low, and EN falling after each clock edge of the sequence and rising again. Every cycle is compared with the sequence of section 4. The Icarus reset test checks every output after each clock edge while RST_N is held low with EN high and low, and after its release. The kit's stock OpenROAD flow places and routes the controller on sky130hd with both libraries in the following table, a derate of 0.95 and 1.05 on cells and nets and the 200 ns clock. The figures of the CI run of commit c93606a are given in that table.
+The controller's self-checking testbench runs 357 wake-ups against a behavioural comparator that decides on the sign of the offset less the trim's correction, with a step of 1.6 mV at 25 °C proportional to absolute temperature. The trial's correction has the half unit in TRIMB and the sample's in TRIMA, and the sample's residual is checked against half a step. They cover every final code at −20, 25 and 85 °C, 200 random offsets from a fixed seed, offsets beyond both ends of the reach, a comparator stuck high and stuck low, and EN falling after each clock edge of the sequence and rising again. Every cycle is compared with the sequence of section 4. The Icarus reset test checks every output after each clock edge while RST_N is held low with EN high and low, and after its release. The kit's stock OpenROAD flow places and routes the controller on sky130hd with both libraries in the following table, a derate of 0.95 and 1.05 on cells and nets and the 200 ns clock. The figures of the signoff run of commit c434693 (`make signoff` in the working tree) are given in that table.
 
 | Corner | Library | Setup slack | Hold slack |
 |---|---|---|---|
-| slow | sky130_fd_sc_hd ss_100C_1v60 | 17.497 ns | 0.595 ns |
-| fast | sky130_fd_sc_hd ff_n40C_1v95 | 18.804 ns | 0.113 ns |
+| slow | sky130_fd_sc_hd ss_100C_1v60 | 17.488 ns | 0.570 ns |
+| fast | sky130_fd_sc_hd ff_n40C_1v95 | 18.799 ns | 0.103 ns |
 
-The testbench reported no failure, the reset test found no unknown output in 350 checks, and detailed routing ended with no violation. The routed controller has 220 cells (1,755 µm² of standard cells, of which 28 are flip-flops) and the flow took 84 s on two cores. The slow library lies beyond the 1.62 V and 85 °C corner, so its setup slack is pessimistic. The kit's fastest library stops at 1.95 V, so hold at 1.98 V is not timed.
+The testbench reported no failure, the reset test found no unknown output in 350 checks, and detailed routing ended with no violation. The routed controller has 238 cells (1,877 µm² of standard cells) and the flow took 129 s. The slow library lies beyond the 1.62 V and 85 °C corner, so its setup slack is pessimistic. The kit's fastest library stops at 1.95 V, so hold at 1.98 V is not timed.
 
 ### 5.5 Model agreement
 
-The Python model gives the 0.1% settling time of the gain stage from parameters that its command bench takes at each corner from an operating-point, AC and noise deck of the gain stage and from the netlist. The loop's DC gain, crossover, second pole and zero come from a fit to the AC loop gain between a third of the crossover and three times it, the feedback factor from the AC run, and the slew rate from a bench copy of the tail unit at the labelled TAIL net and the Miller capacitor. The bench then runs the transistor step at codes 16, 6 and 26 as the reference, and no parameter is taken from it. Both times run from the 50% rise of AMP to the last exit from ±1 mV of the run's own final value. The figures are given in the following table, typed out by `doc/results_table.py SPEC signoff/hailux.toml --model` from the spec folder of the CI run of commit c93606a. The error column is the worst of the three codes, which is the row model_settling_agreement.
+The Python model gives the 0.1% settling time of the gain stage from parameters that its command bench takes at each corner from an operating-point, AC and noise deck of the gain stage and from the netlist. The loop's DC gain, crossover, second pole and zero come from a fit to the AC loop gain between a third of the crossover and three times it, the feedback factor from the AC run, and the slew rate from a bench copy of the tail unit at the labelled TAIL net and the Miller capacitor. The bench then runs the transistor step at codes 16, 6 and 26 as the reference, and no parameter is taken from it. Both times run from the 50% rise of AMP to the last exit from ±1 mV of the run's own final value. The figures are given in the following table, typed out by `doc/results_table.py SPEC signoff/hailux.toml --model` from the spec folder of the signoff run of commit c434693 (`make signoff` in the working tree). The error column is the worst of the three codes, which is the row model_settling_agreement.
 
 | Corner | t_tran 16 (us) | t_model 16 (us) | t_tran 6 (us) | t_model 6 (us) | t_tran 26 (us) | t_model 26 (us) | error (%) | crossover (MHz) | pole 2 (MHz) | zero (MHz) | feedback | slew (V/us) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.252 | 1.299 | 1.294 | 1.398 | 1.24 | 1.329 | 8.088 | 0.9248 | 6.115 | 4.198 | 0.1653 | 5.831 |
-| ss_cold | 1.338 | 1.354 | 1.381 | 1.46 | 1.328 | 1.381 | 5.743 | 0.9311 | 12.65 | 4.705 | 0.1686 | 5.034 |
-| ff_hot | 1.165 | 1.247 | 1.205 | 1.341 | 1.152 | 1.28 | 11.36 | 0.9061 | 3.415 | 3.244 | 0.1611 | 6.775 |
-| fs_hot | 1.617 | 1.633 | 1.66 | 1.735 | 1.604 | 1.668 | 4.478 | 0.7228 | 6.921 | 4.067 | 0.1669 | 5.219 |
+| tt | 1.29 | 1.304 | 1.322 | 1.395 | 1.284 | 1.34 | 5.494 | 0.9409 | 5.342 | 3.6 | 0.1654 | 5.831 |
+| ss_cold | 1.363 | 1.357 | 1.396 | 1.455 | 1.36 | 1.391 | 4.193 | 0.9453 | 11.2 | 4.202 | 0.1687 | 5.034 |
+| ff_hot | 1.216 | 1.254 | 1.248 | 1.339 | 1.208 | 1.293 | 7.318 | 0.9235 | 2.686 | 2.48 | 0.1612 | 6.775 |
+| fs_hot | 1.638 | 1.633 | 1.674 | 1.726 | 1.63 | 1.674 | 3.101 | 0.7338 | 5.872 | 3.504 | 0.167 | 5.219 |
 
-The model is slower than the transistors at every corner and code, by 1.0% to 11.4%. Its slew rate is the first stage's, so the model holds only while the second stage, with 24 µA, slews well above it, as it does with the specified 1 pF on OUT.
+The model is within 0.5% of the transistors or slower than them at every corner and code, by up to 7.3%. Its slew rate is the first stage's, so the model holds only while the second stage, with 24 µA, slews well above it, as it does with the specified 1 pF on OUT.
 
 ## 6 Offset before and after calibration
 
 The pre-trim offset is measured over 20 fixed-seed mismatch samples at each corner on the channel's transistors. Its systematic part is the row pretrim_offset_mean and its spread the row pretrim_offset_sigma. The trim's reach covers mean ± 3 sigma of that spread with margin, as the row trim_reach shows, and no mismatch sample ended the search at either end of the range (row trim_limit_clear). After calibration the worst of the 20 samples at each corner is the row offset_after_cal.
 
-The column population is given by the Python model. `make population` draws 10,000 columns at each corner, with the mean and sigma of the pre-trim offset and of the comparator's offset, and the trim step, taken from the 20 mismatch samples of the same corner, and runs the controller's search on each column. Its figures from the CI run of commit c93606a are given in the following table (doc/population.rst), output-referred, in mV.
+The pre-trim sigma of 20 samples is uncertain by about 16% (one standard error), and another draw of 20 samples gave 3.36 mV at tt and 3.45 mV at fs_hot on an earlier netlist, against 2.59 and 2.67 mV in its own run. The stretch row pretrim_offset_sigma at 2.7 mV is therefore met or missed by the draw, and its pass in this run is not a property of the design. The figures of the signoff run of commit c434693 (`make signoff` in the working tree), with their uncertainty, are given in the following table, output-referred, in mV.
+
+| Corner | Pre-trim mean | Pre-trim sigma | Uncertainty of sigma | After calibration mean | Worst |
+|---|---|---|---|---|---|
+| tt | 2.009 | 2.325 | ±0.377 | −0.081 | −1.014 |
+| ss_cold | 1.595 | 2.367 | ±0.384 | 0.087 | −0.882 |
+| ff_hot | 2.481 | 2.263 | ±0.367 | 0.102 | 1.528 |
+| fs_hot | 1.277 | 2.392 | ±0.388 | 0.349 | 1.151 |
+
+The search ends on the highest code whose trial lies below the comparator's threshold, and the sample lies half a step above its last trial, so the offset after calibration lies within about half a step of the threshold on either side. Its mean at every corner lies within a quarter step of zero (row offset_after_cal_mean). The comparator's own threshold, taken at the last of five decisions 4.8 µs after autozero, stays within 0.45 mV (row comparator_offset), and no decision of the search in the channel lies more than 0.14 steps on the wrong side of its threshold (row decision_error).
+
+The column population is given by the Python model. `make population` draws 10,000 columns at each corner, with the pre-trim offset and the trim step of the 20 trim_range samples of the same corner, and with the decision threshold, the trials' scatter (the DAC's step errors and what OUT still moves at the latch) and the sample's shift over its last trial taken from the 20 calibrate samples. It runs the controller's search on each column. Its figures from the same run are given in the following table (doc/population.rst), output-referred, in mV.
 
 | Corner | Step | Before trim mean | Sigma | Worst | After calibration mean | Sigma | Worst | Beyond reach |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.638 | 1.420 | 2.580 | 11.711 | −0.868 | 0.504 | −2.219 | 0% |
-| ss_cold | 1.497 | 1.004 | 2.651 | 10.584 | −0.808 | 0.467 | −2.040 | 0% |
-| ff_hot | 1.802 | 1.960 | 2.518 | 11.875 | −0.913 | 0.539 | −2.233 | 0% |
-| fs_hot | 1.884 | 0.705 | 2.687 | 10.142 | −1.007 | 0.578 | −2.577 | 0% |
+| tt | 1.624 | 1.977 | 2.318 | 11.220 | −0.068 | 0.534 | 1.591 | 0% |
+| ss_cold | 1.482 | 1.543 | 2.322 | 10.183 | 0.194 | 0.476 | 1.554 | 0% |
+| ff_hot | 1.789 | 2.492 | 2.276 | 11.518 | 0.145 | 0.667 | 2.373 | 0% |
+| fs_hot | 1.871 | 1.306 | 2.418 | 11.543 | 0.187 | 0.690 | 2.428 | 0% |
 
-The search ends on the highest code whose output lies below the comparator's threshold, so the offset after calibration is one-sided, up to one step below that threshold, with a mean near minus half a step. The DAC's fixed half unit is on during the search as well, so it shifts the trim's range by a quarter step and does not centre the residual. The 20 transistor samples of the same run give a mean of −1.08 mV at tt and a worst of −3.53 mV at fs_hot, which the model does not reach, because it carries only the trim step and the comparator's threshold. Figure 6.1 shows the histograms.
+Every one of the 20 transistor samples of a corner lies inside the model's range at that corner, which `make population` fails on otherwise and tests/test_model.py checks on the run's figures. The model's worst lies beyond the transistors' at every corner, because it is taken over 500 times as many columns. Figure 6.1 shows the histograms.
 
 ![Offset population](offset_population.png)
 
-*Figure 6.1. Output-referred offset before trim and after calibration over 10,000 columns at each corner. Model (M), from `make population` on the spec folder of the CI run of commit c93606a (`.ci/run` on a clean clone), as recorded in doc/population.rst.*
+*Figure 6.1. Output-referred offset before trim and after calibration over 10,000 columns at each corner. Model (M), from `make population` on the spec folder of the signoff run of commit c434693 (`make signoff` in the working tree), as recorded in doc/population.rst.*
 
 ## 7 Over-range and mode changes
 
@@ -239,7 +257,7 @@ EN may fall at any point of the sequence. The channel then powers down at once, 
 
 ## 8 Power-down
 
-In power-down (EN low) every bias gate sits at its off rail and the reference current path is opened. The state of every output and the load on every input are given in the following table. The supply current in this state is the row powerdown_current, summed over VDDA and IREF.
+In power-down (EN low) every bias gate sits at its off rail, the reference current path is opened and a standard-Vt switch opens the OTA's output branch. The state of every output and the load on every input are given in the following table. The supply current in this state, summed over VDDA and IREF, is the row powerdown_current at ff_hot (18.49 nA) and the own row powerdown_current_fs at fs, 1.98 V and 85 °C (54.88 nA), where it is worst, both from the signoff run of commit c434693 (`make signoff` in the working tree) with the extracted OTA and DAC.
 
 | Pin | State in power-down |
 |---|---|
@@ -256,19 +274,19 @@ OUT is pulled down because a floating OUT rises toward VDDA on the output device
 
 ## 9 Drawn blocks
 
-The OTA and the trim DAC are drawn by one Magic script each (layout/ota.tcl, layout/trim_dac.tcl) from the kit's device generators. Each is judged in a configuration of its own. signoff/ota.toml simulates the extracted OTA, and signoff/trim_dac.toml the extracted trim DAC with the extracted OTA, and every other block of their testbenches is its schematic. The figures of the CI run of commit c93606a (`.ci/run` on a clean clone) are given in the following table.
+The OTA and the trim DAC are drawn by one Magic script each (layout/ota.tcl, layout/trim_dac.tcl) from the kit's device generators. Each is judged in a configuration of its own. signoff/ota.toml simulates the extracted OTA, and signoff/trim_dac.toml the extracted trim DAC with the extracted OTA, and every other block of their testbenches is its schematic. The figures of the signoff run of commit c434693 (`make signoff` in the working tree) are given in the following table.
 
 | Block | Area | Wiring capacitance | DRC | LVS | Row on the extraction (X) |
 |---|---|---|---|---|---|
-| ota | 18,508 µm² | 970 fF | no violation | 32 devices and 10 ports match | ota_dc_gain, met at every corner with the figures of section 5.1 |
-| trim_dac | 24,024 µm² | 2,255 fF | no violation | 140 devices and 11 ports match | trim_reach, met at its three corners with the figures of section 5.1 |
+| ota | 19,729 µm² | 1,012 fF | no violation | 33 devices and 10 ports match | ota_dc_gain, met at every corner with the figures of section 5.1 |
+| trim_dac | 25,889 µm² | 2,419 fF | no violation | 153 devices and 12 ports match | trim_reach, met at its three corners with the figures of section 5.1 |
 
 The input pair is a common centroid in two diffusion islands, with dummies tied to their own island's midpoint. The DAC's unit array places each bit symmetrically about its centre inside a ring of dummies. Density and antenna rules were not run.
 
 ![OTA layout](ota_layout.png)
 
-*Figure 9.1. OTA layout, drawn by layout/ota.tcl. Picture by doc/layout_png.py from build/layout/ota.gds, made again at commit 7d320d8 with the same bytes as the committed file.*
+*Figure 9.1. OTA layout, drawn by layout/ota.tcl. Picture by doc/layout_png.py from build/layout/ota.gds of commit c434693.*
 
 ![Trim DAC layout](trim_dac_layout.png)
 
-*Figure 9.2. Trim DAC layout, drawn by layout/trim_dac.tcl. Picture by doc/layout_png.py from build/layout/trim_dac.gds, made again at commit 7d320d8 with the same bytes as the committed file.*
+*Figure 9.2. Trim DAC layout, drawn by layout/trim_dac.tcl. Picture by doc/layout_png.py from build/layout/trim_dac.gds, made at commit a2d63e5 and again at commit c434693 with the same bytes.*
