@@ -90,8 +90,12 @@ def run_case(name):
 
 
 def parse(stdout):
-    """Figures by bench.name, and signoff's verdict for every row it judged."""
-    figures, rows, problems = {}, {}, []
+    """Figures by bench.name, and signoff's verdict for every row it judged.
+
+    signoff shortens a long line of figures, so a figure left off it is taken
+    from the line of a row that judges it.
+    """
+    figures, rows, values, problems = {}, {}, {}, []
     for line in stdout.splitlines():
         match = FIGURES.match(line)
         if match and "=" in match.group(3):
@@ -103,9 +107,13 @@ def parse(stdout):
         match = ROW.match(line)
         if match:
             rows[match.group(1)] = match.group(2)
+            values[match.group(1)] = match.group(3)
             continue
         if match is None and (" exited " in line or "error" in line.lower()):
             problems.append(line.strip())
+    for spec in entries(ROOT / "signoff" / "hailux.toml", "spec", ROOT):
+        if spec["name"] in values and "at" not in spec:
+            figures.setdefault(spec["figure"], values[spec["name"]])
     return figures, rows, problems
 
 

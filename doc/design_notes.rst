@@ -196,6 +196,20 @@ ff_hot (from 61.4) and 61.8 degrees at ss, 1.98 V and -20 C (from 63.4)
 (ota_ac, gain_settle, gain_loop). The stretch row of 90 dB at tt is met
 again. The drawn OTA grew from 18,508 to 19,729 um2.
 
+2.10 Settling from the real column at fs_hot
+--------------------------------------------
+
+gain_settle drives COL from a source through 20 kOhm. In the channel the
+column follower can only source current, so when CS moves from VREFC onto
+COL at the amplify edge, the line rises by about 150 mV and the 1.5 uA sink
+alone pulls it back, while the stage settles. The column_settle testbench
+(pixel, line and sink, with the channel at a forced trim code) gives 1.50,
+1.57, 1.44 and 1.91 us at code 16 (tt, ss_cold, ff_hot, fs_hot), 0.21 to
+0.27 us more than gain_settle at the same code, and 1.997 us at fs_hot at
+code 0. READY then follows settling by only 3 ns at fs_hot. The row
+column_settling is met, but without margin at fs_hot. A faster OTA at fs_hot
+or a stronger sink while AMP rises would restore it; neither was changed.
+
 3 Comparator and controller
 ===========================
 
@@ -272,6 +286,19 @@ A fixed photocurrent gave a full-light swing of 206 mV at ss_cold and 300 mV
 at ff_hot, where OUT then left its linear range. The bench photocurrent now
 fades out as the column reaches the swing asked for, so full light is the
 same 245 mV at every corner.
+
+4.5 Column droop taken for unsettled output
+-------------------------------------------
+
+With the light off, the full-light column keeps falling on the photodiode's
+dark current, by 0.16 mV/us at tt and 0.70 mV/us at ff_hot, and OUT follows
+it four times over. Taken against the value 3 us after the edge, OUT read
+2.64 us at ff_hot and 2.55 us at fs_hot in the first column_settle runs,
+although the stage had settled long before. The post script now reads the
+column's slope over the 0.5 us ahead of the amplify edge, with the light
+already off for 0.5 us, and takes OUT less four times that slope from the
+edge on. The slope read ahead of the edge agrees within 3% with the one at
+the end of the record, and ff_hot reads 1.51 us.
 
 5 Layout
 ========
@@ -381,6 +408,60 @@ With RST at a fixed bench time, an EN just after a clock edge moved BIAS_EN
 by 0.2 us against RST. The row reset is now timed from BIAS_EN as the
 channel's row driver would see it (0.35 us after it, 1.3 us long), and its
 lead is 0.355 us at both EN phases (wakeup, wakeup_late).
+
+6.6 Start-up kick that could stay on
+------------------------------------
+
+The kick of note 6.2 lasted a fixed resistor-capacitor time, which is short
+at ss, 1.62 V and -20 C with low resistors and capacitors, and there
+bias_startup read 1.87 us (crossings run of commit 31cc39f). The DAC's IBU,
+which had no kick, took 1.43 to 1.51 us at every corner. Ending the kick on
+IB2's level would not do, because IB2 settles 1.0 V below VDDA at ss_cold
+and 1.6 V at ff_hot. IB_OTA2 and IB_DAC now each have a kick that ends when
+a replica of the block's input diode, its gate on the output, sources more
+than one 0.5 uA reference unit, and the timer stays as a backstop. In every
+locked corner and crossing both replicas tripped before the timer ended.
+Three failures were met on the way.
+
+- Without a latch, the OTA's second stage pulled IB2 back up by about 10 mV
+  as it turned on at fs_hot, and the kick started again and drove the
+  second stage's current 20% past its final value. The trip now latches
+  until power-down.
+- The lvt replicas leaked 9 nA into the clamps on their sense nodes in
+  power-down at fs, 1.98 V and 85 C. They now draw from a node that is
+  opened in power-down.
+- With each reference unit switched off at its source, the floating source
+  node charged for microseconds after the trip, and NDIO, and IB_CMP with
+  it, drifted by 11 uV during the search. The switch now sits at the
+  drain, and IB_CMP stays within 0.1 uV of the old generator's.
+
+bias_startup now reads 0.94 to 1.09 us at the locked corners, 1.09 us at
+worst over the crossings (doc/crossings.rst) and 0.82 to 1.31 us with IREF
+20% low or high at the locked corners. The comparators trip late where the
+kicks are strongest, so IB_OTA2 and IB_DAC briefly run past their final
+currents, by up to 3.7 and 4.5 times at 1.98 V and -20 C, inside the start
+window. The own row bias_ratio_error holds each output's final current
+against IREF times its ratio. The mirror alone stays within 4.6% at every
+corner and 5.0% with IREF 20% low, while a kick held on gave 1054% at
+ss_cold and 1716% at ff_hot, where bias_startup still read 0.87 us.
+
+6.7 Last decision at tt differing between wake-ups
+--------------------------------------------------
+
+With the new generator, mode_change_error read 1.63 mV and wakeup_repeat
+1.62 mV at tt, against 1 mV, while both read 0.01 mV or less before. The
+wake-ups ended on codes 14 and 15, one step apart. At the last latch OUT lay
+0.020 mV below VCM in every wake-up, equal within 0.1 uV, but the latch
+inputs of the comparator differed by 0.23 mV (about 5 uV at its input)
+between the first wake-up and the second. They differed by as much with the
+old generator. The first trial's OUT differs between a wake-up from a long
+power-down and one that follows another wake-up (1.98 against 1.67 mV), and
+the comparator's floating storage keeps a trace of it through the search.
+At tt the last trial lies within a few uV of the comparator's threshold. The
+old generator left every wake-up on one side of it by about 3 uV at OUT,
+and with the new one the codes alternate (14, 15, 14, 15 in wakeup_repeat).
+Both rows stand in signoff/pending until the comparator forgets the first
+trial (design review, finding 23).
 
 7 Model
 =======
