@@ -18,8 +18,8 @@ VBLK  VBLK  0  {vdd}
 * ----------------------------------------------------------------------------
 * Reference current from a bench PMOS mirror
 * ----------------------------------------------------------------------------
-* iref may be moved by 20% either way to check the kicks' replicas.
-.param iref = 1u
+* iref (bench_sources.inc) may be moved by 20% either way to check the
+* kicks' replicas.
 IREFB RDIO  0  {iref}
 XMR1  RDIO  RDIO VBNCH VBNCH sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR2  ROUT  RDIO VBNCH VBNCH sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

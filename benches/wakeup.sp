@@ -12,8 +12,9 @@ wakeup: whole column from power-down to a calibrated full-light sample
 .include $ROOT/benches/lib/row_driver.inc
 .include $ROOT/benches/lib/column_rig.inc
 
-* EN rises at 0.45 us, halfway between a falling and a rising clock edge.
-VEN    en_s   0  pwl(0 0 0.45u 0 0.452u {dvdd})
+* EN rises 2.25 cycles in (0.45 us at 5 MHz), halfway between a falling and
+* a rising clock edge.
+VEN    en_s   0  pwl(0 0 {2.25/fclk} 0 {2.25/fclk + 2n} {dvdd})
 
 .include $ROOT/benches/lib/wakeup_run.inc
 

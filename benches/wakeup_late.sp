@@ -12,9 +12,10 @@ wakeup_late: whole-column wake-up with EN just after a clock edge
 .include $ROOT/benches/lib/row_driver.inc
 .include $ROOT/benches/lib/column_rig.inc
 
-* EN rises 8 ns after the clock edge at 0.5 us, past the synchroniser's
-* sampling point, so it waits a full cycle longer than in wakeup.
-VEN    en_s   0  pwl(0 0 0.508u 0 0.51u {dvdd})
+* EN rises 8 ns after the third rising clock edge (0.5 us at 5 MHz), past
+* the synchroniser's sampling point, so it waits a full cycle longer than in
+* wakeup.
+VEN    en_s   0  pwl(0 0 {2.5/fclk + 8n} 0 {2.5/fclk + 10n} {dvdd})
 
 .include $ROOT/benches/lib/wakeup_run.inc
 

@@ -5,12 +5,17 @@
 * ----------------------------------------------------------------------------
 * Reference current
 * ----------------------------------------------------------------------------
-* The ideal 1 uA feeds only the bench's own diode, on the bench's own
+* The ideal source feeds only the bench's own diode, on the bench's own
 * supply. The IP sees the drain of a long-channel mirror device through
-* 10 kOhm.
+* 10 kOhm. A deck that sets iref after its includes moves the reference
+* within the channel's range of 0.8 to 1.2 uA. signoff's --at puts its value
+* ahead of the deck, where the default below overrides it, so each variant
+* is a deck of its own.
+
+.param iref = 1u
 
 .subckt bench_iref IREF VBENCH
-IREFIDEAL  DIODE  0  1u
+IREFIDEAL  DIODE  0  {iref}
 XMDIODE  DIODE DIODE VBENCH VBENCH  sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMOUT    DRAIN DIODE VBENCH VBENCH  sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 RSOURCE  DRAIN IREF  10k

@@ -13,8 +13,12 @@ VBENCH vbench 0  {vdd}
 * ----------------------------------------------------------------------------
 * Clock, reset and enable
 * ----------------------------------------------------------------------------
-* 5 MHz clock with 2 ns edges through 100 Ohm
-VCLK   clk_s  0  pulse(0 {dvdd} 100n 2n 2n 98n 200n)
+* 5 MHz clock with 2 ns edges through 100 Ohm. A deck that sets fclk after
+* its includes runs the sequence at another clock (not --at, as for iref in
+* bench_sources.inc), and every bench time tied to the sequence is given in
+* cycles.
+.param fclk = 5e6
+VCLK   clk_s  0  pulse(0 {dvdd} {0.5/fclk} 2n 2n {0.5/fclk - 2n} {1/fclk})
 RCLK   clk_s  clk  100
 VRSTN  rstn_s 0  pwl(0 0 0.1u 0 0.102u {dvdd})
 RRSTN  rstn_s rst_n 1k
