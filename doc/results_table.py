@@ -142,6 +142,11 @@ def number(value):
     return "" if value is None else f"{value:.4g}"
 
 
+def table_line(cells):
+    """One Markdown table line, with the pipes inside each cell escaped."""
+    return "| " + " | ".join(str(cell).replace("|", "\\|") for cell in cells) + " |"
+
+
 # ----------------------------------------------------------------------------
 # README and datasheet forms
 # ----------------------------------------------------------------------------
@@ -151,9 +156,9 @@ def readme_table(rows, figures, status_of, corners):
              "|---|---|---|" + "---|" * len(corners) + "---|"]
     for row in rows:
         by_corner = corner_figures(row, figures.get(row["name"], {}), corners)
-        cells = " | ".join(number(by_corner[corner]) for corner in corners)
-        lines.append(f"| {row['name']} | {limit(row)} | {row.get('unit', '')} | {cells} | "
-                     f"{status_of.get(row['about'], '')} |")
+        lines.append(table_line([row["name"], limit(row), row.get("unit", "")]
+                                + [number(by_corner[corner]) for corner in corners]
+                                + [status_of.get(row["about"], "")]))
     return lines
 
 
@@ -165,8 +170,8 @@ def datasheet_table(rows, figures, netlists, status_of, corners, spec_folder, dr
         least, typical, greatest = spread(corner_figures(row, figures.get(name, {}), corners))
         bench = row["figure"].split(".")[0]
         mark = source_mark(bench, spec_folder, drawn, netlists[name]) if name in figures else ""
-        lines.append(f"| {name} | {row['about']} | {limit(row)} | {number(least)} | {number(typical)} | "
-                     f"{number(greatest)} | {row.get('unit', '')} | {mark} | {status_of.get(row['about'], '')} |")
+        lines.append(table_line([name, row["about"], limit(row), number(least), number(typical),
+                                 number(greatest), row.get("unit", ""), mark, status_of.get(row["about"], "")]))
     return lines
 
 
@@ -200,7 +205,7 @@ def model_table(spec_folder, corners):
              "|---|" + "---|" * len(MODEL_FIGURES)]
     for corner in corners:
         found = model_printout(spec_folder / "model" / corner / "command.log")
-        lines.append(f"| {corner} | " + " | ".join(number(found[name]) for name, _ in MODEL_FIGURES) + " |")
+        lines.append(table_line([corner] + [number(found[name]) for name, _ in MODEL_FIGURES]))
     return lines
 
 

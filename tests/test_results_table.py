@@ -238,3 +238,39 @@ def test_status_of_a_description_with_escaped_pipes(tmp_path):
     assert found["worst |a / b - 1| over the outputs"] == "met on the schematic"
     assert found["open-loop gain"] == "met on the schematic"
     assert found["model against transistors"] == "not measured"
+
+
+# ----------------------------------------------------------------------------
+# Pipes within a cell
+# ----------------------------------------------------------------------------
+
+RATIO_ROW = """
+[[spec]]
+name   = "ratio"
+figure = "ota_ac.ratio_pct"
+max    = 10
+unit   = "%"
+about  = "worst |a / b - 1| over the outputs"
+"""
+
+RATIO_STATUS = ("| worst \\|a / b - 1\\| over the outputs | at most 10 | 4.5 | % | ff_hot | 2.5 | 4.5 "
+                "| met on the schematic |\n")
+
+
+def cells_of(line):
+    return [cell.strip() for cell in results_table.CELL_RULE.split(line.strip().strip("|"))]
+
+
+def test_pipes_in_a_description_are_escaped_on_writing(tmp_path, capsys):
+    spec, config = make_run(tmp_path, values=VALUES + "ratio,tt,2.5,%,schematic\nratio,ff_hot,4.5,%,schematic\n")
+    config.write_text(CONFIG + RATIO_ROW)
+    (spec / "table.md").write_text(TABLE + RATIO_STATUS)
+
+    for form in ({"datasheet": True}, {}):
+        results_table.main(spec, config, **form)
+        lines = capsys.readouterr().out.strip().splitlines()
+        ratio = next(line for line in lines if line.startswith("| ratio |"))
+        assert len(cells_of(ratio)) == len(cells_of(lines[0]))
+        assert ratio.count("|") - ratio.count("\\|") == len(cells_of(lines[0])) + 1
+        assert cells_of(ratio)[-1] == "met on the schematic"
+        assert "4.5" in cells_of(ratio)

@@ -140,7 +140,7 @@ The Status column is the run's own. A configuration of kind models reports every
 | logic_route_violations | detailed-route violations | ≤ 0 | 0 | 0 | 0 |  | L | met |
 | chain_noise | readout-chain noise referred to the column input, without pixel reset noise, estimate from .noise | ≤ 300 | 200.3 | 225.6 | 251.9 | uV | S+X | met on the schematic (stretch) |
 | ota_dc_gain_typical | OTA open-loop DC gain at the typical corner | ≥ 90 | 92.56 | 92.56 | 92.56 | dB | S+X | met on the schematic (stretch) |
-| bias_ratio_error | worst |final bias current / (IREF x ratio) - 1| over the outputs; the mirror alone stays within 5%, a start-up kick left on adds over 1000% | ≤ 10 | 0.9281 | 2.775 | 4.508 | % | S+X | met on the schematic |
+| bias_ratio_error | worst \|final bias current / (IREF x ratio) - 1\| over the outputs; the mirror alone stays within 5%, a start-up kick left on adds over 1000% | ≤ 10 | 0.9281 | 2.775 | 4.508 | % | S+X | met on the schematic |
 | column_settling | gain stage 0.1% settling of the full-light sample from the real pixel, line and sink, trim codes 16, 0 and 31, less the column's droop, extracted OTA | ≤ 2 | 1.501 | 1.559 | 1.989 | us | S+X | met on the schematic |
 | column_headroom | column sink Vds - Vdsat at full light, Vdsat at least 4 UT | ≥ 0 | 167.9 | 415 | 676.6 | mV | S | met on the schematic |
 | trim_reach | pre-trim output offset over the trim's reach on its side, mean and 3 sigma | ≥ -0.75 and ≤ 0.75 | 0.3265 | 0.3499 | 0.3727 |  | S+X | met on the schematic |
@@ -163,7 +163,7 @@ The Status column is the run's own. A configuration of kind models reports every
 | mode_change_error | sample error after EN fell in the start window, SAR or sample, against a clean wake-up | ≤ 1 | 0.001185 | 0.001185 | 0.01158 | mV | S+X | met on the schematic |
 | mode_change_ready | new rise of EN to READY after EN fell in the start window, SAR or sample | ≤ 12 | 10.5 | 10.5 | 10.5 | us | S+X | met on the schematic |
 | powerdown_delay | fall of EN to fall of BIAS_EN, without a clock edge | ≤ 20 | 3.956 | 3.959 | 3.963 | ns | S+X | met on the schematic |
-| decision_error | largest error of the search's five decisions, |OUT - VCM| at the latch against the side decided, in trim steps | ≤ 0.25 | 0 | 0.1325 | 0.1325 |  | S+X | met on the schematic |
+| decision_error | largest error of the search's five decisions, \|OUT - VCM\| at the latch against the side decided, in trim steps | ≤ 0.25 | 0 | 0.1325 | 0.1325 |  | S+X | met on the schematic |
 | trim_limit_clear | end-of-range flag after calibration, every mismatch sample | ≤ 0 | 0 | 0 | 0 |  | S+X | met on the schematic |
 | pretrim_offset_mean | mean pre-trim output offset over 20 mismatch samples, the systematic part | ≥ -10 and ≤ 10 | 1.277 | 2.009 | 2.481 | mV | S+X | met on the schematic |
 | pretrim_offset_sigma | sigma of the pre-trim output offset over 20 mismatch samples, against the 2.7 mV of the design budget | ≤ 2.7 | 2.263 | 2.325 | 2.392 | mV | S+X | met on the schematic (stretch) |
