@@ -41,21 +41,38 @@ $(VENV)/installed: pyproject.toml
 # Main job and tests
 # ----------------------------------------------------------------------------
 
-wakeup: build
-	$(SIGNOFF) sim signoff/hailux.toml wakeup --corner tt
+# One line a step, because the first build and the run are silent for
+# minutes. The plot goes beside the run, never over the datasheet's.
+WAKEUP_RUN := build/signoff/hailux.sim.wakeup
+
+wakeup:
+	@echo "== environment: build/venv"
+	@$(MAKE) --no-print-directory -s venv
+	@echo "== controller: build/cosim (Verilator through vlnggen)"
+	@$(MAKE) --no-print-directory -s cosim
+	@echo "== layouts: build/layout/ota.gds and trim_dac.gds (Magic)"
+	@$(MAKE) --no-print-directory -s layout
+	@echo "== wake-up at tt: signoff sim signoff/hailux.toml wakeup --corner tt"
+	@$(SIGNOFF) sim signoff/hailux.toml wakeup --corner tt --out $(WAKEUP_RUN)
+	@echo "== wake-up plot"
+	@$(PYTHON) doc/plots.py $(WAKEUP_RUN)/spec --only wakeup --out $(WAKEUP_RUN)
 
 pytest: venv
 	$(PYTHON) -m pytest -q
 
 # The configurations run side by side, each with its own log, which is
 # printed whole once all have ended. Each may use every core, because the
-# drawn blocks' runs end early and would otherwise leave cores idle.
+# drawn blocks' runs end early and would otherwise leave cores idle. A line
+# is printed as each run ends.
 signoff: build
 	@mkdir -p build/logs
-	@for config in $(CONFIGS); do \
+	@start=$$(date +%s); for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    ( $(SIGNOFF) run $$config -j $(CORES) > build/logs/$$name.log 2>&1; \
-	      echo $$? > build/logs/$$name.rc ) & \
+	      status=$$?; echo $$status > build/logs/$$name.rc; \
+	      verdict=$$(grep -E '^SIGNOFF [A-Z]+' build/logs/$$name.log | tail -n 1); \
+	      minutes=$$(awk -v s=$$(( $$(date +%s) - start )) 'BEGIN { printf "%.1f", s / 60 }'); \
+	      echo "== $$name ended: exit $$status, $${verdict:-no verdict line}, $$minutes min" ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \

@@ -87,7 +87,7 @@ are given in the following table.
      - serious
      - The range is sized at -20 C and the residual at 85 C.
      - own row trim_reach (mean and 3 sigma of pre-trim offset over reach,
-       20 samples, every corner)
+       20 samples, at tt, ss_cold and ff_hot; fs_hot is not run)
    * - 8
      - Five SAR decisions leave a one-sided residual of up to one step, which
        with the old step and the comparator reaches 10.6 mV at 85 C.
@@ -116,7 +116,9 @@ are given in the following table.
        minutes on 8 cores against a 10 minute budget.
      - minor
      - Mismatch benches leave out the pixel and end right after the sample.
-     - calibrate run time in CI
+     - the calibrate runs' times in a signoff run's folders (about 50 s a
+       run at tt, commit c72978c), and the CI wall time of findings 16 and
+       36
    * - 12
      - The OTA noise sampled onto CS in the reset phase is the largest term,
        and an amplify-phase .noise run misses it.
@@ -281,7 +283,10 @@ that cover them are given in the following table.
      - minor
      - The three configurations run side by side, and the planted faults
        aim at short testbenches.
-     - the wall time that .ci/run prints
+     - the wall time that .ci/run prints: 1,773 s at commit 0fed070 on 8
+       cores, and 2,042 s for the same commit on 8 cores shared with other
+       runs, against the aim of 30 minutes (1,800 s), which the second run
+       misses
 
 7 Review of the first cut
 =========================
@@ -378,8 +383,9 @@ cases in the following table. None fails a row.
      - minor
      - None. With the specified 1 pF the second stage slews about four
        times faster (design note 7.4).
-     - model_settling_agreement (every corner), the planted fault
-       out_route_load_unit
+     - model_settling_agreement (every corner), and own row
+       model_phase_margin (tt), which the planted wire-load slip
+       out_route_load_unit_model fails
 
 9 Third review
 ==============
@@ -435,7 +441,10 @@ change of this section covers them yet.
        20-sample uncertainty, and the stretch row's pass or miss is stated
        as one draw's.
      - tests/test_model.py (every transistor sample inside the model's
-       range at its corner), make population
+       range at its corner) on the figures of the signoff run of commit
+       c434693 committed in tests/cases/population_inputs.json, so a
+       netlist change leaves it passing until make population is run on a
+       new signoff run; make population itself fails on a sample outside
    * - 26
      - Power-down was judged at ff_hot (66 nA), while fs at 1.98 V and 85 C
        drew 219 nA, most of it the OTA's lvt output pfets leaking into the
@@ -451,19 +460,20 @@ change of this section covers them yet.
      - serious
      - None yet. The upper devices move into two islands with end dummies
        when the OTA is drawn again.
-     - nothing yet
+     - nothing yet; pending row ota_layout_compact
    * - 28
      - The DAC's tap rings are strapped in li with four contacts in the
        whole block.
      - serious
      - None yet. Metal1 straps with contacts along every side, when the DAC
        is drawn again.
-     - nothing yet
+     - nothing yet; pending row trim_dac_layout_compact
    * - 29
      - The OTA uses 10.6% and the DAC 1.8% of their drawn area.
      - serious
      - None yet. Compact layouts with area goals.
-     - nothing yet
+     - nothing yet; pending rows ota_layout_compact and
+       trim_dac_layout_compact
    * - 30
      - bias_startup read 1.87 us at ss, 1.62 V, -20 C with low resistors and
        capacitors, and gain_settle drove COL from an ideal source, while the
@@ -480,7 +490,7 @@ change of this section covers them yet.
      - serious
      - None yet. Rows of supply rejection in both phases and of the code
        under ripple at the search's bit rate.
-     - nothing yet
+     - nothing yet; pending row supply_rejection
 
 Of the review's lesser notes, the dark reference column's storage capacitor
 is now stated in the datasheet as a requirement on the sensor. The others
@@ -522,13 +532,13 @@ built yet.
      - serious
      - None yet. A HOLD state and a T-switch whose middle node is held at
        VCM.
-     - nothing yet
+     - nothing yet; pending row held_sample
    * - 34
      - A trim code kept across power-down is used without any mark that a
        search completed it.
      - serious
      - None yet. A VALID bit with a cold wake-up unless it is set.
-     - nothing yet
+     - nothing yet; pending row warm_code_valid
    * - 35
      - A start-up kick that ends when IB_OTA2 crosses a fixed level never
        ends at one end of the corners, because IB_OTA2 settles 1.0 to 1.6 V
@@ -547,4 +557,5 @@ built yet.
      - calibrate keeps its sample. trim_range simulates codes 0, 16 and 31
        only, and the comparator's threshold search has its own testbench of
        the comparator and the bias generator alone.
-     - the wall time that .ci/run prints
+     - the wall time that .ci/run prints, as finding 16 (2,042 s in the
+       second of those runs, over the 1,800 s aim)
