@@ -174,23 +174,44 @@ Each planted fault is a patch in tests/faults that signoff applies to a copy of 
 | out_route_load_unit.patch | the wire load estimate on OUT typed as 15 pF for 15 fF | loop_phase_margin, 19.6 degrees at ff_hot |
 | sar_decision_level.patch | the search clears the trial bit on the wrong comparator level | logic_bench, 22258 failures |
 
-The wire-load slip moves the model's figures as well. With it, the model bench at tt (`signoff sim signoff/hailux.toml model --corner tt` on a patched copy of commit 8fa77b7) measured a crossover of 0.882 MHz and a second pole of 3.54 MHz against 0.925 and 6.12 MHz, the model gave 0.83 µs at code 16 against 1.30 µs, and it read 54.6% off the transistor step, which took 1.82 µs.
+In that run both circuit faults were judged on loop_phase_margin alone, so CI did not show the model moving under either. The wire-load slip is now planted a second time against the model, as the fault out_route_load_unit_model, which fails unless the own row model_phase_margin (the margin of the model's loop fitted to the amplify phase's AC loop gain, at least 85 degrees at tt) is missed. That row and fault are newer than the run above, so CI has not judged them yet. On commit e0630eb the model bench at tt (`signoff sim signoff/hailux.toml model --corner tt`, schematic with the extracted OTA and DAC) read a margin of 94.67 degrees on the clean copy and 75.76 degrees on a copy with the patch, whose second pole fell from 5.342 to 3.545 MHz and whose step the model missed by 55.3%.
 
 ## 4 Use
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its `vlnggen` script, Verilator, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3.11 or later, and `signoff`, the sign-off tool that judges every bench against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, which `make test` prints.
+The project needs the tools in the following table. The versions are those that each tool reported on the machine that ran the figures of this README.
 
-Run the main job, the whole column's wake-up and full-light sample at the typical corner. The Makefile makes its own Python environment in build/venv and builds the cosimulated controller and the layouts first:
+| Tool | Version | Used for |
+|---|---|---|
+| signoff | 1.6c | sign-off of each configuration in signoff/, with extraction, DRC and LVS of the drawn blocks |
+| ngspice | 45, with its `vlnggen` script | every testbench, and the controller's cosimulation through d_cosim |
+| Verilator | 5.046 | the controller's cosimulation library, built by `vlnggen` |
+| Icarus Verilog | 13.0 | logic_bench and logic_reset |
+| Yosys | 0.69 | synthesis in the OpenROAD flow |
+| Magic | 8.3.629 | the OTA and trim DAC layouts, and their extraction |
+| Netgen | 1.5.321 | LVS of the drawn blocks |
+| KLayout | 0.30.8 | DRC of the drawn blocks, and doc/layout_png.py |
+| OpenROAD | 26Q2, with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow) | logic_flow, the controller's place and route |
+| Python | 3.11.7 (3.11 or later), with numpy, scipy, matplotlib and pytest | measurements, model, tests and plots |
+
+The SKY130 PDK must lie under `$PDK_ROOT` (default /opt/pdk). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, which `make test` prints.
+
+`.ci/run` installs make, g++, python3-venv and time with apt, and `make` installs numpy, scipy, matplotlib and pytest into its own environment, build/venv, from pyproject.toml. Every other tool of the table, the flow scripts and the PDK must come with the machine, and `.ci/run` only checks that they are there before it runs `make test`.
+
+Run the main job, the whole column's wake-up and full-light sample at the typical corner:
 
     make wakeup
+
+It prints a line as it starts each step (the Python environment, the cosimulated controller, the layouts and the run) and ends by drawing the wake-up plot from the run's folder and printing the PNG's path. From a fresh clone it took WAKEUP_TIME on one core (measured on commit COMMIT), and it leaves build/venv, build/cosim, build/layout and the run in build/signoff/hailux.sim.wakeup, with the plot in build/signoff/hailux.sim.wakeup/wakeup.png. A second `make wakeup` rebuilds nothing and takes the run's time alone.
 
 Pass the tests (pytest, and `signoff run` on every configuration in signoff/, side by side):
 
     make test
 
-`.ci/run` installs the system packages that these need and runs `make test`. `make crossings` runs the shortest testbenches at the crossings of the ranges and writes doc/crossings.rst, outside CI.
+It takes about 30 minutes on 8 cores (the last CI run took 1,773 s). A line is printed as each configuration's run ends, with its exit status, verdict line and minutes, and the whole logs follow once all have ended. It leaves each configuration's log in build/logs and its report and spec folder in build/signoff/NAME. `make pytest` runs the tests alone, in 26 s on one core.
 
-The datasheet, doc/datasheet.md, gives the pins, operating conditions, results over the corners and plots of the channel. `make plots RUN=SPEC_FOLDER` draws its plots from a run's spec folder, and `make population RUN=SPEC_FOLDER RUN_NAME=...` draws 10,000 columns a corner from the model with the offset spread of that run's mismatch samples and writes doc/population.rst and doc/offset_population.png. Both read the spec folder of a finished `make test` by default.
+`make crossings` runs the shortest testbenches at the crossings of the ranges, two cases at a time, and writes doc/crossings.rst, outside CI. Its time was not measured for this README.
+
+The datasheet, doc/datasheet.md, gives the pins, operating conditions, results over the corners and plots of the channel. `make plots RUN=SPEC_FOLDER` draws its plots from the spec folder of a finished `make test`, and `make population RUN=SPEC_FOLDER RUN_NAME=...` draws 10,000 columns a corner from the model with the offset spread of that run's mismatch samples and writes doc/population.rst and doc/offset_population.png. Both read build/signoff/hailux/spec by default.
 
 ## 5 Layout of the repository
 

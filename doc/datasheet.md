@@ -104,6 +104,29 @@ The sensor's row driver must reset the pixel row by a flush inside the start win
 
 *Figure 4.1. Wake-up of the whole column at tt with a full-light pixel. The dashed line is 12 µs after the rise of EN. Schematic with the extracted OTA and trim DAC (S+X), wakeup.txt of the wakeup testbench in the signoff run of commit c434693 (`make signoff` in the working tree), drawn by `make plots`.*
 
+### 4.1 Use in a sensor
+
+The pixel integrates from the end of the row's reset. The sample's amplify edge comes 40 cycles after the rise of BIAS_EN (11 of the start, 2 of autozero, 25 of the search and 2 of the sample's reset). With the testbenches' row driver of section 4, which ends the reset 1.65 µs after the rise of BIAS_EN, the exposure up to the amplify edge is
+
+    T_exposure = 40 / f_CLK − 1.65 µs
+
+The row's reset must end before RSTPH rises at the end of the start window's 9 idle cycles, so its margin is 9 / f_CLK − 1.65 µs, which stays positive up to a clock of 5.45 MHz. Both are fixed by the cycle counts of rtl/hailux_ctrl.sv and the row driver's delays (benches/lib/row_driver.inc), and are given over the clock range in the following table.
+
+| CLK | Exposure to the amplify edge | Margin of the row's reset in the start window |
+|---|---|---|
+| 4.75 MHz | 6.77 µs | 245 ns |
+| 5.00 MHz | 6.35 µs | 150 ns |
+| 5.25 MHz | 5.97 µs | 64 ns |
+
+After READY the controller keeps AMP high until EN falls, so CS stays on COL and OUT keeps following OUT = VCM + 4 (VREFC − COL) + offset. Light that still falls on the pixel after the amplify edge, a new reset of the row or a change of SEL reaches OUT with a gain of four. The next stage must therefore take its sample at READY, before the sensor changes the row, and the exposure ends, in effect, at that sample. The testbenches end the light before the amplify edge, and the row ready_settled holds OUT within 1 mV of its final value from READY on under that condition.
+
+Supply ripple is not yet held by any row (signoff/pending, supply_rejection). Whole-column runs of the fourth design review on commit 0fed070 (schematic with the extracted OTA and trim DAC) put a 10 mV sine on every analog supply, pixels and both columns included, with the results in the following table. The comparator's decisions followed OUT in every case, so the error enters through the gain stage's supply path. Until that is mended, the figures of section 5 hold for supplies without such ripple.
+
+| Ripple | Final trim code moved by | Error of OUT |
+|---|---|---|
+| 10 mV at 1 MHz | 9 codes at tt, 6 at fs_hot | sample 10 to 16 mV off |
+| 10 mV at 250 kHz | 2 codes | mean after READY 11 to 14 mV off |
+
 ## 5 Electrical characteristics
 
 ### 5.1 Results
