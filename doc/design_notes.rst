@@ -619,6 +619,61 @@ latch's reset, and the steered half unit of note 2.9, both rows are met at
 every corner (wakeup_repeat 0.0096 mV and mode_change_error 0.0012 mV at tt,
 signoff run of commit c434693), so neither stands in signoff/pending.
 
+6.8 Start-up replicas tripped by the kick alone
+-----------------------------------------------
+
+With IREF arriving 0.4 us after EN, both replicas of note 6.6 latched on the
+kick alone, SENSE2 0.156 us and SENSE6 0.132 us after EN at ss_cold with
+0.4 nA flowing in IREF, and both kicks ended before the reference arrived.
+A replica compares the block's diode current against a reference unit, which
+carries nothing until IREF flows, while the kick has already pulled IB_OTA2
+and IB_DAC down to where the blocks' diodes carry the kick's current. The
+replicas latch at the same time whether IREF is on time or late, 0.066 to
+0.156 us after EN at the four corners, with at most 1.2 nA in IREF when it
+is late.
+
+The testbench bias_startup_late delays IREF by 0.4 us after EN and prints
+the trips, the reference current at each, the end of the timer and the
+start-up from EN and from IREF's arrival. No row reads it, and it runs with
+`signoff sim signoff/hailux.toml bias_startup_late --corner ss_cold`. Its
+start-up times, with the deck's iref_delay set to 0, 0.2 and 0.4 us, are
+given in the following table in us (schematic generator with the extracted
+OTA and trim DAC, circuits of commit e0630eb).
+
+=======   =======   ============   ============   ==========================
+Corner    On time   0.2 us late    0.4 us late    0.4 us late, from IREF
+=======   =======   ============   ============   ==========================
+tt        1.142                    1.740          1.271
+ss_cold   1.112     1.346          1.607          1.134
+ff_hot    1.162     1.529          1.888          1.423
+fs_hot    1.372     1.684          2.004          1.540
+=======   =======   ============   ============   ==========================
+
+The deck has no reference current before EN, so on time it reads 0.11 us
+more at ss_cold than bias_startup (0.998 us), whose bench mirror charges the
+IREF node while the input is open.
+
+Two circuits that let a replica trip only once the reference carries
+current were tried at ss_cold and not kept. In the first, a pfet with its
+gate on PDIO sat in series with each replica. It left SENSE2 untripped,
+because the few mV across it took the replica's 10% margin over the
+reference unit. In the second, a copy of the PMOS unit on PDIO charged a
+node that is clamped in power-down and switched the replicas' supply on
+once the reference flowed. In both the kicks ran until the timer ended them,
+about 0.32 us after EN, and start-up grew. bias_startup with IREF on time
+read 1.270 and 1.276 us against 0.998 us, and bias_startup_late read 1.422
+and 1.750 us against 1.607 us. The kick's longer overshoot is the likely
+cause, and it was not measured.
+
+The circuit is kept. The timer ends both kicks 0.18 to 0.35 us after EN
+whether or not a replica has tripped, so no kick stays on, and the final
+currents with IREF 0.4 us late equal those with IREF on time (ratio_error_pct
+0.93 to 4.51% over the corners in both). A late IREF costs start-up time
+only. From its arrival the outputs need 0.02 to 0.26 us more than on time,
+and at fs_hot IREF 0.4 us late gives 2.004 us from EN, just over the 2 us of
+the row bias_startup. IREF must therefore flow within 0.2 us of the rise of
+EN, which the datasheet states.
+
 7 Model
 =======
 

@@ -118,6 +118,8 @@ The row's reset must end before RSTPH rises at the end of the start window's 9 i
 | 5.00 MHz | 6.35 µs | 150 ns |
 | 5.25 MHz | 5.97 µs | 64 ns |
 
+IREF must flow within 0.2 µs of the rise of EN. The bias generator's start-up kicks end 0.18 to 0.35 µs after EN whether or not the reference has arrived, so a later IREF leaves the mirror to bring the bias currents in alone. With a 1 µA IREF 0.2 µs late the bias currents settled within 1.684 µs of EN at fs_hot, and with IREF 0.4 µs late within 2.004 µs, just over the 2 µs of the row bias_startup (bias_startup_late testbench, schematic generator with the extracted OTA and trim DAC, circuits of commit e0630eb; design note 6.8).
+
 After READY the controller keeps AMP high until EN falls, so CS stays on COL and OUT keeps following OUT = VCM + 4 (VREFC − COL) + offset. Light that still falls on the pixel after the amplify edge, a new reset of the row or a change of SEL reaches OUT with a gain of four. The next stage must therefore take its sample at READY, before the sensor changes the row, and the exposure ends, in effect, at that sample. The testbenches end the light before the amplify edge, and the row ready_settled holds OUT within 1 mV of its final value from READY on under that condition.
 
 Supply ripple is not yet held by any row (signoff/pending, supply_rejection). Whole-column runs of the fourth design review on commit 0fed070 (schematic with the extracted OTA and trim DAC) put a 10 mV sine on every analog supply, pixels and both columns included, with the results in the following table. The comparator's decisions followed OUT in every case, so the error enters through the gain stage's supply path. Until that is mended, the figures of section 5 hold for supplies without such ripple.
