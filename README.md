@@ -174,7 +174,7 @@ Each planted fault is a patch in tests/faults that signoff applies to a copy of 
 | out_route_load_unit.patch | the wire load estimate on OUT typed as 15 pF for 15 fF | loop_phase_margin, 19.6 degrees at ff_hot |
 | sar_decision_level.patch | the search clears the trial bit on the wrong comparator level | logic_bench, 22258 failures |
 
-In that run both circuit faults were judged on loop_phase_margin alone, so CI did not show the model moving under either. The wire-load slip is now planted a second time against the model, as the fault out_route_load_unit_model, which fails unless the own row model_phase_margin (the margin of the model's loop fitted to the amplify phase's AC loop gain, at least 85 degrees at tt) is missed. That row and fault are newer than the run above, so CI has not judged them yet. On commit e0630eb the model bench at tt (`signoff sim signoff/hailux.toml model --corner tt`, schematic with the extracted OTA and DAC) read a margin of 94.67 degrees on the clean copy and 75.76 degrees on a copy with the patch, whose second pole fell from 5.342 to 3.545 MHz and whose step the model missed by 55.3%.
+In that run both circuit faults were judged on loop_phase_margin alone, so CI did not show the model moving under either. The wire-load slip is now planted a second time, as the fault out_route_load_unit_model, which is caught only if the patch makes the model miss the own row model_phase_margin (the phase margin of the model's loop fitted to the amplify phase's AC loop gain, at least 85 degrees at tt). That row and fault are newer than the run above, so CI has not judged them yet. On commit e0630eb the model bench at tt (`signoff sim signoff/hailux.toml model --corner tt`, schematic with the extracted OTA and DAC) read a margin of 94.67 degrees on the clean copy and 75.76 degrees on a copy with the patch, whose second pole fell from 5.342 to 3.545 MHz and whose step the model missed by 55.3%.
 
 ## 4 Use
 
@@ -201,7 +201,18 @@ Run the main job, the whole column's wake-up and full-light sample at the typica
 
     make wakeup
 
-It prints a line as it starts each step (the Python environment, the cosimulated controller, the layouts and the run) and ends by drawing the wake-up plot from the run's folder and printing the PNG's path. From a fresh clone it took WAKEUP_TIME on one core (measured on commit COMMIT), and it leaves build/venv, build/cosim, build/layout and the run in build/signoff/hailux.sim.wakeup, with the plot in build/signoff/hailux.sim.wakeup/wakeup.png. A second `make wakeup` rebuilds nothing and takes the run's time alone.
+It prints a line as it starts each step (the Python environment, the cosimulated controller, the layouts and the run) and ends by drawing the wake-up plot from the run's folder and printing the PNG's path. The time of each step, from a fresh clone of commit 2db7ac9 on one core with pip's cache already filled, is given in the following table. The run is a single simulation, so more cores do not shorten it.
+
+| Step | Time | Leaves |
+|---|---|---|
+| Python environment | 30 s | build/venv |
+| Controller | 22 s | build/cosim/hailux_ctrl.so |
+| Layouts | 3 s | build/layout/ota.gds and trim_dac.gds |
+| Wake-up at tt, with the extraction of the OTA and trim DAC | 192 s | build/signoff/hailux.sim.wakeup, with each run's deck, log and wakeup.txt |
+| Plot | 4 s | build/signoff/hailux.sim.wakeup/wakeup.png |
+| Total | 251 s | |
+
+A second `make wakeup` rebuilds nothing and takes the run's time alone.
 
 Pass the tests (pytest, and `signoff run` on every configuration in signoff/, side by side):
 
