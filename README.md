@@ -178,7 +178,7 @@ In that run both circuit faults were judged on loop_phase_margin alone, so CI di
 
 ## 4 Use
 
-The project needs the tools in the following table. The versions are those that each tool reported on the machine that ran the figures of this README.
+The project needs the tools in the following table. The versions are those that each tool reported on the machine where the times of this section were measured.
 
 | Tool | Version | Used for |
 |---|---|---|
@@ -220,9 +220,9 @@ Pass the tests (pytest, and `signoff run` on every configuration in signoff/, si
 
 It takes about 30 minutes on 8 cores (the last CI run took 1,773 s). A line is printed as each configuration's run ends, with its exit status, verdict line and minutes, and the whole logs follow once all have ended. It leaves each configuration's log in build/logs and its report and spec folder in build/signoff/NAME. `make pytest` runs the tests alone, in 26 s on one core.
 
-`make crossings` runs the shortest testbenches at the crossings of the ranges, two cases at a time, and writes doc/crossings.rst, outside CI. Its time was not measured for this README.
+`make crossings` runs the shortest testbenches at the crossings of the ranges, two cases at a time, and writes doc/crossings.rst, outside CI.
 
-The datasheet, doc/datasheet.md, gives the pins, operating conditions, results over the corners and plots of the channel. `make plots RUN=SPEC_FOLDER` draws its plots from the spec folder of a finished `make test`, and `make population RUN=SPEC_FOLDER RUN_NAME=...` draws 10,000 columns a corner from the model with the offset spread of that run's mismatch samples and writes doc/population.rst and doc/offset_population.png. Both read build/signoff/hailux/spec by default.
+The datasheet, doc/datasheet.md, gives the pins, operating conditions, results over the corners and plots of the channel. `make plots RUN=SPEC_FOLDER` draws its plots from the spec folder of a finished `make test`, and `make population RUN=SPEC_FOLDER RUN_NAME=...` draws 10,000 columns a corner from the model with the offset spread of that run's mismatch samples and writes doc/population.rst and doc/offset_population.png. Both read build/signoff/hailux/spec by default. The times of `make crossings`, `make plots` and `make population` were not measured for this section.
 
 ## 5 Layout of the repository
 
