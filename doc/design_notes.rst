@@ -71,6 +71,110 @@ nine lit frames is below the simulator's resolution at every corner
 (column_frames, with both sinks on matched bench currents), and the own rows
 image_lag and reset_isolation hold both.
 
+1.6 Column kick recovered by the sink alone
+-------------------------------------------
+
+READY follows the sample's amplify edge by 10 clock cycles, 1.905 us at
+the fastest clock of 5.25 MHz, and the sample from the real column settled
+to 0.1% in 1.989 us at fs_hot with 1 uA and 5 MHz (note 2.13) and in
+2.293 us at fs_hot with IREF at 0.8 uA (column_settle deck at trim code 0,
+working tree of branch hx-settle before the mend). When CS moves from VREFC
+onto COL, the column line rises by about 158 mV and only the sink, 1.2 uA
+at that IREF, pulls it back, because the follower only sources. COL was
+still 25 mV above its level 0.3 us after the edge and 6.6 mV above it
+after 0.8 us, and OUT follows it four times over. The mend is note 1.9.
+
+1.7 Timed sink boost
+--------------------
+
+An ideal bench current of 8 uA on COL for the first 50 ns of the amplify
+phase, enough to take the kick away, shortened the settling at fs_hot,
+0.8 uA and code 0 only from 2.293 to 2.232 us. It pulled COL 178 mV below
+its level, which the follower then had to restore, and the slow part of
+the settling is not the kick's first slew but the last tens of mV of COL,
+where the sink and the follower together give little transconductance. An
+ideal source that sinks 100 uS times the excess of COL over its level
+before the edge, during the amplify phase only, gave 2.069 us, so a boost
+that answers the column's excess is worth about 0.22 us there, and a timed
+one is not pursued. It would also pull a dark column, which has no kick,
+70 to 85 mV low.
+
+1.8 Boost gate tied to the sink's mirror
+----------------------------------------
+
+A first kick-driven boost had three sink units whose gate floats on a
+capacitor from COL in the sample's amplify phase and is tied to IB_COL at
+all other times. The tie carried COL's swings into the column sink's own
+gate, so the sink lost about 15% of its current while the light moved COL, and
+COL's rise during the pixels' reset left the photodiode's soft-reset level
+about 60 mV higher. The dark column then sat 72 mV above VREFC in place of 14 mV
+(column_settle deck, fs_hot, 0.8 uA, working tree of branch hx-settle).
+A second form tied the gate to a diode of its own, fed from a copy of the
+unit current, but that diode's 0.13 uA could not hold the gate against the
+same swings. The dark column still rose by 31 mV, and the settling grew to
+2.67 us at full light and 2.18 us dark. The coupling capacitor is now
+switched away from COL outside the sample (note 1.9).
+
+1.9 Kick-driven sink boost
+--------------------------
+
+column_boost adds three sink units to the signal column. Their gate floats
+on a 200 fF capacitor from COL in the sample's amplify phase (AMP high, CAL
+low), so the units' weak-inversion current rises steeply with COL's excess
+over its level before the edge, and falls back to 0.5 uA as COL returns,
+with no tail. A dark column gets no kick and sees only the steady 0.5 uA.
+Outside the amplify phase the gate is tied to a
+diode of its own (four units fed through a pfet mirror), and the
+capacitor's far plate reaches COL only in the sample's reset and amplify
+phases and sits on VSSA elsewhere, so neither the pixels' reset nor the
+light moves the bias. A diode unit beside column_load's two takes a third
+of IB_COL, so column_load carries 1.0 uA and the column's total stays
+1.5 uA, as on the reference column, which has no boost. The controller's
+AMP, CAL and RSTPH drive the block, and it draws nothing in power-down.
+
+The following table gives the sample's settling with the boost and the
+tail of note 2.15 (column_settle and column_settle_range, working tree of
+branch hx-settle).
+
+========================================= ========= ======== =========
+Case                                      Settling  READY    Margin
+========================================= ========= ======== =========
+tt, 1 uA, 5 MHz, worst of codes 16, 0, 31 1.325 us  2.000 us 0.675 us
+ss_cold, same                             1.404 us  2.000 us 0.596 us
+ff_hot, same                              1.931 us  2.000 us 0.069 us
+fs_hot, same                              1.645 us  2.000 us 0.355 us
+fs_hot, 0.8 uA, 5.25 MHz, code 0          1.945 us  1.905 us -0.041 us
+fs_hot, 0.8 uA, 5.25 MHz, code 0, dark    1.697 us  1.905 us 0.208 us
+========================================= ========= ======== =========
+
+Without the boost, with the same tail, fs_hot took 1.922 us and the range's
+corner 2.218 us, so the boost gains about 0.28 us at fs_hot. The rows
+settle_margin at ff_hot, settle_margin_range and ready_settled_range
+(1.245 mV after READY, wakeup_range) stay unmet (note 1.10).
+
+1.10 Boost following the column's droop
+---------------------------------------
+
+The boost's floating gate also follows COL's slow droop from the
+photodiode's dark current, so its current falls as COL droops, and after
+the edge the column droops about a third slower than ahead of it (0.47
+against 0.70 mV/us at ff_hot). column_settle takes the droop out of OUT at
+the rate read ahead of the edge, so OUT seems to drift by about 0.9 mV/us
+after settling, and the 1 mV band is left about 1 us before the record
+ends. ff_hot, with the most dark current, read 1.931 us with the boost
+against 1.452 us without it. Against the column itself (OUT less four
+times VREFC at the edge less COL, no droop taken out) the stage settles
+faster with the boost, in 1.293 against 1.403 us at ff_hot, and in 2.027
+against 2.156 us at the range's corner (column_settle deck, code 0, working
+tree of branch hx-settle). A form that ties the gate again after about
+0.6 us from a current-charged delay tripped only after 1.5 us at ff_hot,
+and the gate, which had held the tie switch's charge since the edge, then
+stepped back to BD and moved COL by 1.4 mV, so the settling did not
+improve (1.944 us at ff_hot, 2.146 us at the range's corner). It is not part of the design.
+Settling at the range's corner needs about 0.15 us more than the boost and
+the tail of note 2.15 give, which the OTA's compensation (note 2.14) or one
+more sample cycle would have to provide.
+
 2 OTA and trim DAC
 ==================
 
@@ -288,7 +392,51 @@ code 0. READY then follows settling by only 3 ns at fs_hot. The row
 column_settling is met, but without margin at fs_hot. A faster OTA at fs_hot
 or a stronger sink while AMP rises would restore it; neither was changed. In the signoff run of commit c434693, with the
 steered half unit and the comparator of note 3.6, the worst is 1.989 us at
-fs_hot, 0.011 us before READY.
+fs_hot, 0.011 us before READY. Notes 1.9 and 2.15 give the settling after
+the mend of the operating range.
+
+2.14 Faster tail limited by the reset-phase margin
+--------------------------------------------------
+
+A faster amplify-phase loop needs more tail current, and the trim DAC's
+current must follow it to hold the step. At fs_hot with IREF at 0.8 uA and
+trim code 0, the sample from the real column settled in 2.293 us with the
+bias as it was, 2.119 us with IB_OTA1, IB_OTA2 and IB_DAC 1.15 times wider,
+1.985 us at 1.3 times and 1.851 us at 1.5 times (column_settle deck, working
+tree of branch hx-settle). Every step of the tail cost reset-phase margin,
+most at ss_cold and 1.98 V, where the nulling resistor's zero sits lowest.
+The following table gives the margins and gains of the trials (gain_loop
+and ota_ac, same working tree, widths relative to the units as they were).
+
+======== ======== ======== ================= ========= =============
+IB_OTA1  IB_OTA2  IB_DAC   ss_cold, 1.98 V   ff_hot    DC gain fs_hot
+======== ======== ======== ================= ========= =============
+1        1        1        60.9 deg          60.9 deg  80.5 dB
+1.06     1.06     1.06     56.4 deg          61.3 deg  80.0 dB
+1.12     1        1.12     49.4 deg          59.4 deg  80.6 dB
+1.12     1.25     1.12     53.0 deg          63.5 deg  78.3 dB
+1.25     1        1.25     37.9 deg          57.4 deg  80.8 dB
+1.25     1.1      1.25     38.4 deg          59.3 deg  79.8 dB
+1.25     1.5      1.25     42.0 deg          64.9 deg  76.0 dB
+1.5      1.25     1.5      not run           56.9 deg  78.6 dB
+2        1.5      2        not run           48.3 deg  77.4 dB
+======== ======== ======== ================= ========= =============
+
+A wider second stage wins back margin but costs DC gain at fs_hot, so no
+width above 1.06 holds both loop_phase_margin_cold_high (55 degrees) and
+ota_dc_gain (78 dB). The OTA's compensation, which would move this limit,
+is part of its layout and was not changed.
+
+2.15 Tail 6% faster
+-------------------
+
+IB_OTA1, IB_OTA2 and IB_DAC each use units 1.06 times as wide, so the tail
+runs 4.24 uA, the second stage about 25.4 uA and the DAC 1.06 uA. The
+reset-phase margin is 62.8 degrees at ss_cold, 56.4 degrees at ss_cold and
+1.98 V and 61.3 degrees at ff_hot (gain_loop), the DC gain 80.0 dB at
+fs_hot and 92.4 dB at tt (ota_ac), and gain_settle 1.626 us at fs_hot
+(working tree of branch hx-settle). With the sink boost of note 1.9 the
+sample settles as the table there gives.
 
 3 Comparator and controller
 ===========================

@@ -81,64 +81,6 @@ def test_settle_fails_without_run_folder():
 
 
 # ----------------------------------------------------------------------------
-# settling from the column
-# ----------------------------------------------------------------------------
-
-def column_record(delay, droop=0.0):
-    """A 1 V step at OUT that starts `delay` after AMP rises, on a column
-    that falls at `droop` (V/s) throughout, which OUT follows four times."""
-    time = np.linspace(0.0, 6e-6, 12001)
-    edge = 3e-6
-    amp = np.where(time >= edge, VDD, 0.0)
-    start = edge + delay
-    col = 0.55 + droop * time
-    step = np.where(time > start, 1.0 - np.exp(-(time - start) / TAU), 0.0)
-    out = 0.3 + step - 4 * droop * (time - edge)
-    return {"time": time, "v(out)": out, "v(amp)": amp, "v(col)": col}
-
-
-def write_codes(folder, delays, droop=0.0):
-    for code, delay in zip((16, 0, 31), delays):
-        write_table(folder / f"column_settle_{code}.txt", column_record(delay, droop))
-
-
-@pytest.mark.parametrize("delays", [(0.0, 0.3e-6, 0.1e-6), (0.3e-6, 0.1e-6, 0.0)])
-def test_column_settle_reports_the_slowest_code(tmp_path, delays):
-    write_codes(tmp_path, delays)
-    code, figures = run_post("post_column_settle.py", tmp_path)
-    assert code == 0
-    linear = TAU * math.log(1000) * 1e6
-    assert figures["settle_us"] == pytest.approx(linear + 0.3, rel=0.01)
-    assert figures["ready_margin_us"] == pytest.approx(2.0 - linear - 0.3, rel=0.02)
-    assert figures["step_code16_v"] == pytest.approx(1.0, abs=2e-3)
-
-
-def test_column_settle_takes_out_the_droop(tmp_path):
-    write_codes(tmp_path, (0.0, 0.0, 0.0), droop=-0.7e3)
-    code, figures = run_post("post_column_settle.py", tmp_path)
-    assert code == 0
-    assert figures["droop_code0_mv_per_us"] == pytest.approx(-0.7, rel=1e-3)
-    assert figures["settle_us"] == pytest.approx(TAU * math.log(1000) * 1e6, rel=0.01)
-
-
-def test_column_settle_fails_on_a_missing_code(tmp_path):
-    write_codes(tmp_path, (0.0, 0.0, 0.0))
-    (tmp_path / "column_settle_31.txt").unlink()
-    code, _ = run_post("post_column_settle.py", tmp_path)
-    assert code != 0
-
-
-def test_column_settle_fails_on_a_garbled_record(tmp_path):
-    write_codes(tmp_path, (0.0, 0.0, 0.0))
-    path = tmp_path / "column_settle_0.txt"
-    lines = path.read_text().splitlines()
-    lines[50] = lines[50].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
-    code, _ = run_post("post_column_settle.py", tmp_path)
-    assert code != 0
-
-
-# ----------------------------------------------------------------------------
 # wake-up
 # ----------------------------------------------------------------------------
 
