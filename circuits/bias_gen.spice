@@ -26,22 +26,22 @@ XMNL2    NMID2  NDIO  VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 
 XMNU2    NDIO   NDIO  NMID2  VSSA  sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * IB_OTA1, one unit 1.06 wide
-* The OTA's tail runs 4.24 uA for a faster sample. A wider tail cost more
-* reset-phase margin than the second stage can win back at ss_cold and
-* 1.98 V, where 1.12 left 49 degrees.
+* The OTA's tail runs 4.24 uA for a faster sample. A wider tail costs more
+* reset-phase margin at ss_cold and 1.98 V than a wider second stage can
+* win back within the DC gain at fs_hot.
 XMNL3    NMID3  NDIO  VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=1.06 l=4 nf=1 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
 XMNU3    IB_OTA1 NDIO  NMID3  VSSA  sky130_fd_pr__nfet_01v8 w=2.12 l=1 nf=1 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
 
-* IB_OTA2, two units 1.06 wide
-XMNL4    NMID4  NDIO  VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=1.06 l=4 nf=1 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
-XMNU4    IB_OTA2 NDIO  NMID4  VSSA  sky130_fd_pr__nfet_01v8 w=2.12 l=1 nf=1 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
-XMNL5    NMID5  NDIO  VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=1.06 l=4 nf=1 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
-XMNU5    IB_OTA2 NDIO  NMID5  VSSA  sky130_fd_pr__nfet_01v8 w=2.12 l=1 nf=1 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+* IB_OTA2
+XMNL4    NMID4  NDIO  VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNU4    IB_OTA2 NDIO  NMID4  VSSA  sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNL5    NMID5  NDIO  VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNU5    IB_OTA2 NDIO  NMID5  VSSA  sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* IB_DAC, two units 1.06 wide
+* IB_DAC, two units
 * The trim step scales with this current over the OTA pair's gm, and the
-* 4 uA tail needed twice the first cut's 0.5 uA for a 2 mV step. The units
-* follow the tail's width.
+* tail needs twice the first cut's 0.5 uA for a 2 mV step. The units are
+* 1.06 wide, as IB_OTA1's.
 XMNL6    NMID6  NDIO  VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=1.06 l=4 nf=1 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
 XMNU6    IB_DAC NDIO  NMID6  VSSA  sky130_fd_pr__nfet_01v8 w=2.12 l=1 nf=1 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
 XMNL10   NMID10 NDIO  VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=1.06 l=4 nf=1 ad=0.3074 as=0.3074 pd=2.7 ps=2.7

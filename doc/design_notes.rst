@@ -139,18 +139,20 @@ branch hx-settle).
 ========================================= ========= ======== =========
 Case                                      Settling  READY    Margin
 ========================================= ========= ======== =========
-tt, 1 uA, 5 MHz, worst of codes 16, 0, 31 1.325 us  2.000 us 0.675 us
-ss_cold, same                             1.404 us  2.000 us 0.596 us
-ff_hot, same                              1.931 us  2.000 us 0.069 us
-fs_hot, same                              1.645 us  2.000 us 0.355 us
-fs_hot, 0.8 uA, 5.25 MHz, code 0          1.945 us  1.905 us -0.041 us
-fs_hot, 0.8 uA, 5.25 MHz, code 0, dark    1.697 us  1.905 us 0.208 us
+tt, 1 uA, 5 MHz, worst of codes 16, 0, 31 1.321 us  2.000 us 0.679 us
+ss_cold, same                             1.399 us  2.000 us 0.601 us
+ff_hot, same                              1.937 us  2.000 us 0.063 us
+fs_hot, same                              1.639 us  2.000 us 0.361 us
+fs_hot, 0.8 uA, 5.25 MHz, code 0          1.938 us  1.905 us -0.033 us
+fs_hot, 0.8 uA, 5.25 MHz, code 0, dark    1.696 us  1.905 us 0.209 us
 ========================================= ========= ======== =========
 
-Without the boost, with the same tail, fs_hot took 1.922 us and the range's
-corner 2.218 us, so the boost gains about 0.28 us at fs_hot. The rows
-settle_margin at ff_hot, settle_margin_range and ready_settled_range
-(1.245 mV after READY, wakeup_range) stay unmet (note 1.10).
+In runs without the boost, and with IB_OTA2 1.06 wide as well, fs_hot took
+1.922 us, ff_hot 1.452 us and the range's corner 2.218 us (column_settle,
+and its deck at code 0 for the range), so the boost gains about 0.28 us at
+fs_hot. The rows settle_margin at ff_hot, settle_margin_range and
+ready_settled_range (1.199 mV after READY, wakeup_range) stay unmet
+(note 1.10).
 
 1.10 Boost following the column's droop
 ---------------------------------------
@@ -161,7 +163,7 @@ the edge the column droops about a third slower than ahead of it (0.47
 against 0.70 mV/us at ff_hot). column_settle takes the droop out of OUT at
 the rate read ahead of the edge, so OUT seems to drift by about 0.9 mV/us
 after settling, and the 1 mV band is left about 1 us before the record
-ends. ff_hot, with the most dark current, read 1.931 us with the boost
+ends. ff_hot, with the most dark current, read 1.937 us with the boost
 against 1.452 us without it. Against the column itself (OUT less four
 times VREFC at the edge less COL, no droop taken out) the stage settles
 faster with the boost, in 1.293 against 1.403 us at ff_hot, and in 2.027
@@ -392,8 +394,8 @@ code 0. READY then follows settling by only 3 ns at fs_hot. The row
 column_settling is met, but without margin at fs_hot. A faster OTA at fs_hot
 or a stronger sink while AMP rises would restore it; neither was changed. In the signoff run of commit c434693, with the
 steered half unit and the comparator of note 3.6, the worst is 1.989 us at
-fs_hot, 0.011 us before READY. Notes 1.9 and 2.15 give the settling after
-the mend of the operating range.
+fs_hot, 0.011 us before READY. Notes 1.9 and 2.15 give the settling with
+the sink boost and the faster tail.
 
 2.14 Faster tail limited by the reset-phase margin
 --------------------------------------------------
@@ -412,6 +414,7 @@ and ota_ac, same working tree, widths relative to the units as they were).
 IB_OTA1  IB_OTA2  IB_DAC   ss_cold, 1.98 V   ff_hot    DC gain fs_hot
 ======== ======== ======== ================= ========= =============
 1        1        1        60.9 deg          60.9 deg  80.5 dB
+1.06     1        1.06     55.3 deg          60.2 deg  80.6 dB
 1.06     1.06     1.06     56.4 deg          61.3 deg  80.0 dB
 1.12     1        1.12     49.4 deg          59.4 deg  80.6 dB
 1.12     1.25     1.12     53.0 deg          63.5 deg  78.3 dB
@@ -423,20 +426,34 @@ IB_OTA1  IB_OTA2  IB_DAC   ss_cold, 1.98 V   ff_hot    DC gain fs_hot
 ======== ======== ======== ================= ========= =============
 
 A wider second stage wins back margin but costs DC gain at fs_hot, so no
-width above 1.06 holds both loop_phase_margin_cold_high (55 degrees) and
-ota_dc_gain (78 dB). The OTA's compensation, which would move this limit,
+tail width above 1.06 holds both loop_phase_margin_cold_high (55 degrees)
+and ota_dc_gain (78 dB). The OTA's compensation, which would move this limit,
 is part of its layout and was not changed.
 
 2.15 Tail 6% faster
 -------------------
 
-IB_OTA1, IB_OTA2 and IB_DAC each use units 1.06 times as wide, so the tail
-runs 4.24 uA, the second stage about 25.4 uA and the DAC 1.06 uA. The
-reset-phase margin is 62.8 degrees at ss_cold, 56.4 degrees at ss_cold and
-1.98 V and 61.3 degrees at ff_hot (gain_loop), the DC gain 80.0 dB at
-fs_hot and 92.4 dB at tt (ota_ac), and gain_settle 1.626 us at fs_hot
-(working tree of branch hx-settle). With the sink boost of note 1.9 the
-sample settles as the table there gives.
+IB_OTA1 and IB_DAC each use units 1.06 times as wide, so the tail runs
+4.24 uA and the DAC's reference 1.06 uA, and the trim step follows the
+pair's gm. IB_OTA2 keeps its two units, because the wider second stage
+gave only 1.1 degrees more margin at ss_cold and 1.98 V for 1.5 uA of
+supply. The following table gives the rows it moves. The figures before
+come from the signoff run of commit c434693, except the margin at ss_cold
+and 1.98 V, which gain_loop gave on the working tree of branch hx-settle
+before the change, and those after come from that working tree.
+
+==================================== ============== ==================
+Row or figure                        Before         After
+==================================== ============== ==================
+loop_phase_margin_cold_high          60.9 deg       55.3 deg
+loop_phase_margin, ff_hot            60.9 deg       60.2 deg
+ota_dc_gain, fs_hot                  80.5 dB        80.6 dB
+gain_settling, fs_hot                1.694 us       1.619 us
+active_current, tt                   40.69 uA       42.12 uA
+==================================== ============== ==================
+
+bias_startup compares each output with the ratio of the 1.0 units, so
+bias_ratio_error now reads the 6% of IB_OTA1 and IB_DAC as error.
 
 3 Comparator and controller
 ===========================
