@@ -7,7 +7,8 @@ import sys
 
 from hailux.measure import crossing, reference_slope
 from hailux.post import report, run_dir, supply
-from hailux.sample import WINDOW, decision_errors, sample_error, sampled_reference, sar_decisions, trim_code
+from hailux.sample import (WINDOW, decision_errors, first_trial_distance, sample_above_trial, sample_error,
+                           sampled_reference, sar_decisions, trim_code)
 from hailux.waveform import column, read_wrdata
 
 
@@ -28,10 +29,13 @@ def main():
     # the trim as its own five trials give it
     decisions = sar_decisions(table, threshold)
     step, errors = decision_errors(decisions)
+    code = trim_code(table, threshold, start, stop)
+    first = first_trial_distance(decisions)
+    shift = sample_above_trial(decisions, code, offset)
 
     report("offset_mv", abs(offset) * 1e3)
     report("offset_signed_mv", offset * 1e3)
-    report("trim_code", trim_code(table, threshold, start, stop))
+    report("trim_code", code)
     report("trim_limit", limit)
     report("vrefc_v", vrefc)
     report("vrefc_slope_mv_per_us", slope * 1e3 * 1e-6)
@@ -43,6 +47,8 @@ def main():
     report("trim_step_mv", step * 1e3)
     report("decision_error_steps", max(errors) / step)
     report("offset_steps", offset / step)
+    report("first_trial_mv", first * 1e3)
+    report("half_shift_steps", shift / step)
 
 
 if __name__ == "__main__":

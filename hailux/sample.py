@@ -146,3 +146,63 @@ def decision_errors(decisions):
     errors = [abs(level) if (level > 0 and not decision["comp"]) or (level < 0 and decision["comp"]) else 0.0
               for level, decision in zip(levels, decisions)]
     return step, errors
+
+
+def first_trial_distance(decisions):
+    """Signed distance (V) of the first trial from the line through the later four.
+
+    The line is the least-squares fit of OUT - VCM at the later decisions
+    over their trial codes, evaluated at the first trial's code, so a first
+    trial that reads low gives a negative distance. The DAC's step errors
+    scatter every trial about such a line, and only a shift common to many
+    samples shows that OUT was still moving at the first latch.
+    """
+    try:
+        bits = [decision["bit"] for decision in decisions]
+        codes = np.array([decision["code"] for decision in decisions], dtype=float)
+        levels = np.array([decision["level"] for decision in decisions], dtype=float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise WaveformError(f"unreadable decisions: {error!r}") from error
+    if bits != list(range(TRIM_BITS - 1, -1, -1)):
+        raise WaveformError(f"decisions of bits {bits}, expected {TRIM_BITS - 1} down to 0")
+    if codes[0] != 1 << (TRIM_BITS - 1):
+        raise WaveformError(f"first trial at code {codes[0]:g}, expected {1 << (TRIM_BITS - 1)}")
+    if not np.all(np.isfinite(levels)):
+        raise WaveformError("a decision's level is not a number")
+    if np.unique(codes[1:]).size < 2:
+        raise WaveformError("the later trials hold fewer than two distinct codes")
+
+    slope, intercept = np.polyfit(codes[1:], levels[1:], 1)
+    return float(levels[0] - (slope * codes[0] + intercept))
+
+
+def sample_above_trial(decisions, final_code, level):
+    """The sample's OUT - VCM (V) less that of the trial at the final code.
+
+    The trial at the final code is the last one decided low, since every
+    later trial was cleared. `level` is the sample's error and `final_code`
+    the code read in the sample, which must be that trial's.
+    """
+    kept = [decision for decision in decisions if not decision["comp"]]
+    if not kept:
+        raise WaveformError("every trial was decided high, so no trial lies at the final code")
+    if kept[-1]["code"] != final_code:
+        raise WaveformError(f"the sample holds code {final_code}, but the last trial decided low "
+                            f"was at code {kept[-1]['code']}")
+    if not np.isfinite(level):
+        raise WaveformError("the sample's level is not a number")
+    return float(level - kept[-1]["level"])
+
+
+def clock_cycles(table, threshold):
+    """Rising clock edges from the rise of EN to the rise of READY.
+
+    With EN just after an edge this is the wake-up's length in cycles.
+    """
+    time = column(table, "time")
+    enable = crossing(time, column(table, "v(en)"), threshold, "rise")
+    ready = crossing(time, column(table, "v(ready)"), threshold, "rise", after=enable)
+    edges = crossings(time, column(table, "v(clk)"), threshold, "rise")
+    if not any(edge > ready for edge in edges):
+        raise WaveformError("the clock does not run through the rise of READY")
+    return sum(1 for edge in edges if enable < edge <= ready)

@@ -29,6 +29,9 @@ module hailux_ctrl (
     localparam int BIT_RESET       = 2;
     localparam int BIT_AMPLIFY     = 2;
     localparam int BIT_CYCLES      = BIT_RESET + BIT_AMPLIFY + 1;
+    localparam int FIRST_RESET     = 4;
+    localparam int FIRST_AMPLIFY   = 2;
+    localparam int FIRST_CYCLES    = FIRST_RESET + FIRST_AMPLIFY + 1;
     localparam int SAMPLE_RESET    = 2;
     localparam int SAMPLE_AMPLIFY  = 10;
     localparam int SAMPLE_CYCLES   = SAMPLE_RESET + SAMPLE_AMPLIFY;
@@ -77,6 +80,13 @@ module hailux_ctrl (
     logic [2:0] bit_index, bit_next;
     logic [4:0] trim_code, trim_next;
 
+    // Bit 4 has a trial of its own length
+    logic [3:0] bit_last, next_reset, next_last;
+
+    assign bit_last   = (bit_index == 3'd4) ? 4'(FIRST_CYCLES - 1) : 4'(BIT_CYCLES - 1);
+    assign next_reset = (bit_next  == 3'd4) ? 4'(FIRST_RESET)      : 4'(BIT_RESET);
+    assign next_last  = (bit_next  == 3'd4) ? 4'(FIRST_CYCLES - 1) : 4'(BIT_CYCLES - 1);
+
     always_comb begin
         phase_next = phase;
         count_next = count + 4'd1;
@@ -109,7 +119,7 @@ module hailux_ctrl (
 
             // COMP high means OUT above VCM, so the trial code is too high
             SAR: begin
-                if (count == 4'(BIT_CYCLES - 1)) begin
+                if (count == bit_last) begin
                     count_next = '0;
                     if (COMP) trim_next[bit_index] = 1'b0;
                     if (bit_index == 3'd0) begin
@@ -166,9 +176,9 @@ module hailux_ctrl (
     logic bias_d, rstph_d, amp_d, cal_d, az_d, latch_d, half_d, ready_d, limit_d;
 
     always_comb begin
-        in_reset   = (phase_next == SAR    && count_next <  4'(BIT_RESET))
+        in_reset   = (phase_next == SAR    && count_next <  next_reset)
                   || (phase_next == SAMPLE && count_next <  4'(SAMPLE_RESET));
-        in_amplify = (phase_next == SAR    && count_next >= 4'(BIT_RESET))
+        in_amplify = (phase_next == SAR    && count_next >= next_reset)
                   || (phase_next == SAMPLE && count_next >= 4'(SAMPLE_RESET))
                   || (phase_next == DONE);
 
@@ -182,7 +192,7 @@ module hailux_ctrl (
         // sit at a rail. With two cycles of autozero only, the preamp kept a
         // trace of that, and a cold wake-up ended one trim code from a warm one.
         az_d    = (phase_next == START) || (phase_next == AUTOZERO);
-        latch_d = (phase_next == SAR) && (count_next == 4'(BIT_CYCLES - 1));
+        latch_d = (phase_next == SAR) && (count_next == next_last);
 
         // The half unit leaves TRIMA for the whole search, so every trial
         // sits half a step below the sample at the same code. After its rise

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from hailux.sample import TRIM_BITS, decision_errors, sar_decisions
+from hailux.sample import TRIM_BITS, decision_errors, first_trial_distance, sample_above_trial, sar_decisions
 from hailux.waveform import WaveformError
 
 VDD = 1.8
@@ -146,3 +146,89 @@ def test_step_must_rise_with_the_code():
     decisions = [{"code": 16, "level": -1e-3, "comp": False}, {"code": 24, "level": -9e-3, "comp": False}]
     with pytest.raises(WaveformError):
         decision_errors(decisions)
+
+
+# ----------------------------------------------------------------------------
+# first_trial_distance
+# ----------------------------------------------------------------------------
+
+# Trials of a search that ends on code 22 visit 16, 24, 20, 22 and 23. This
+# scatter of the later four is orthogonal to a line over their codes, so
+# their fit passes exactly through the unscattered line.
+SCATTER = {24: 0.2e-3, 20: 0.2e-3, 22: -0.4e-3, 23: 0.0}
+
+
+def scattered(first_shift, final=22):
+    line = linear(final)
+    return lambda code: line(code) + (first_shift if code == 16 else SCATTER.get(code, 0.0))
+
+
+@pytest.mark.parametrize("shift", [-0.8e-3, 0.5e-3, 0.0])
+def test_first_trial_against_the_line_of_scattered_later_trials(shift):
+    decisions = sar_decisions(record(scattered(shift)), VDD / 2)
+    assert [decision["code"] for decision in decisions] == [16, 24, 20, 22, 23]
+    assert first_trial_distance(decisions) == pytest.approx(shift, abs=1e-9)
+
+
+def test_first_trial_distance_ignores_the_step_and_a_common_shift():
+    decisions = sar_decisions(record(scattered(-0.8e-3)), VDD / 2)
+    moved = [dict(decision, level=2 * decision["level"] - 1e-3) for decision in decisions]
+    assert first_trial_distance(moved) == pytest.approx(-1.6e-3, abs=1e-9)
+
+
+def test_first_trial_distance_needs_five_decisions():
+    decisions = sar_decisions(record(scattered(-0.8e-3)), VDD / 2)
+    with pytest.raises(WaveformError):
+        first_trial_distance(decisions[:4])
+    with pytest.raises(WaveformError):
+        first_trial_distance(decisions[1:])
+
+
+@pytest.mark.parametrize("garble", [
+    lambda decisions: [{key: value for key, value in decision.items() if key != "level"}
+                       for decision in decisions],
+    lambda decisions: [dict(decision, level=float("nan")) if decision["bit"] == 2 else decision
+                       for decision in decisions],
+    lambda decisions: decisions[::-1],
+    lambda decisions: [dict(decision, code=12) if decision["bit"] == 4 else decision
+                       for decision in decisions],
+    lambda decisions: [dict(decision, code=20) if decision["bit"] < 4 else decision
+                       for decision in decisions],
+])
+def test_first_trial_distance_fails_on_a_garbled_record(garble):
+    decisions = sar_decisions(record(scattered(-0.8e-3)), VDD / 2)
+    with pytest.raises(WaveformError):
+        first_trial_distance(garble(decisions))
+
+
+# ----------------------------------------------------------------------------
+# sample_above_trial
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("final, kept", [(22, 22), (13, 13), (16, 16)])
+def test_sample_above_the_trial_at_the_final_code(final, kept):
+    decisions = sar_decisions(record(linear(final)), VDD / 2)
+    trial = next(decision for decision in decisions if decision["code"] == kept)
+    assert not trial["comp"]
+    level = linear(final)(final) + 0.6 * STEP
+    assert sample_above_trial(decisions, final, level) == pytest.approx(0.6 * STEP, abs=1e-9)
+    assert sample_above_trial(decisions, final, trial["level"] - 0.2e-3) == pytest.approx(-0.2e-3, abs=1e-9)
+
+
+def test_sample_above_trial_needs_the_sample_on_that_trial_code():
+    decisions = sar_decisions(record(linear(22)), VDD / 2)
+    with pytest.raises(WaveformError):
+        sample_above_trial(decisions, 23, 0.0)
+
+
+def test_sample_above_trial_needs_a_trial_decided_low():
+    decisions = sar_decisions(record(linear(0)), VDD / 2)
+    assert all(decision["comp"] for decision in decisions)
+    with pytest.raises(WaveformError):
+        sample_above_trial(decisions, 0, 0.0)
+
+
+def test_sample_above_trial_fails_on_a_missing_level():
+    decisions = sar_decisions(record(linear(22)), VDD / 2)
+    with pytest.raises(WaveformError):
+        sample_above_trial(decisions, 22, float("nan"))

@@ -142,7 +142,11 @@ def test_column_settle_fails_on_a_garbled_record(tmp_path):
 # wake-up
 # ----------------------------------------------------------------------------
 
-def wakeup_record(ready_at, error_start, error=0.0):
+def wakeup_record(ready_at, error_start, error=0.0, first_level=None):
+    """A wake-up with a search ending on code 22, then the column's sample.
+
+    `first_level` gives OUT - VCM at each trial code, linear by default.
+    """
     time = np.linspace(0.0, 12e-6, 12001)
     enable = np.where(time >= 1e-6, VDD, 0.0)
     amp = np.where(time >= 8e-6, VDD, 0.0)
@@ -152,10 +156,14 @@ def wakeup_record(ready_at, error_start, error=0.0):
     settled = np.where(time > error_start, 1.0 - np.exp(-(time - error_start) / TAU), 0.0)
     out = 0.3 + error + 4 * (0.80 - 0.55) * settled
     reset = np.where((time >= 1.2e-6) & (time < 2.5e-6), VDD, 0.0)
+    search = decisions.search_columns(time, first_level or decisions.linear(22), first=2.8e-6)
+    out = np.where(time < 7.5e-6, search.pop("v(out)"), out)
+    clock = np.where((time - 0.1e-6) % 0.2e-6 < 0.1e-6, VDD, 0.0)
     return {"time": time, "v(en)": enable, "v(ready)": ready, "v(amp)": amp, "v(out)": out,
             "v(vcm)": np.full_like(time, 0.3), "v(vrefc)": vrefc, "v(col)": col,
             "v(rst)": reset, "v(rstph)": np.where((time >= 2.7e-6) & (time < 8e-6), VDD, 0.0),
-            "v(cal)": np.zeros_like(time), "v(bias_en)": np.where(time >= 0.8e-6, VDD, 0.0)}
+            "v(cal)": np.zeros_like(time), "v(bias_en)": np.where(time >= 0.8e-6, VDD, 0.0),
+            "v(clk)": clock, **search}
 
 
 def test_wakeup_reports_reset_overlap(tmp_path):

@@ -26,7 +26,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(en) v(ready) v(amp) v(out) v(vcm) v(vrefc) v(col) v(rst) v(rstph) v(cal) v(bias_en) v(trim_limit) v(d0) v(d1) v(d2) v(d3) v(d4)
+save v(en) v(ready) v(amp) v(out) v(vcm) v(vrefc) v(col) v(rst) v(rstph) v(cal) v(bias_en) v(trim_limit) v(d0) v(d1) v(d2) v(d3) v(d4) v(latch) v(comp) v(clk)
 tran 5n $&record_end 0 5n
-wrdata wakeup.txt v(en) v(ready) v(amp) v(out) v(vcm) v(vrefc) v(col) v(rst) v(rstph) v(cal) v(bias_en) v(trim_limit) v(d0) v(d1) v(d2) v(d3) v(d4)
+wrdata wakeup.txt v(en) v(ready) v(amp) v(out) v(vcm) v(vrefc) v(col) v(rst) v(rstph) v(cal) v(bias_en) v(trim_limit) v(d0) v(d1) v(d2) v(d3) v(d4) v(latch) v(comp) v(clk)
 .endc

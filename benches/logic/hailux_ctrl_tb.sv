@@ -16,17 +16,22 @@ module hailux_ctrl_tb;
     localparam int START_CYCLES    = 11;
     localparam int START_IDLE      = 9;
     localparam int AUTOZERO_CYCLES = 2;
+    localparam int FIRST_CYCLES    = 7;
+    localparam int FIRST_RESET     = 4;
     localparam int BIT_CYCLES      = 5;
     localparam int BIT_RESET       = 2;
     localparam int SAR_BITS        = 5;
     localparam int SAMPLE_CYCLES   = 12;
     localparam int SAMPLE_RESET    = 2;
-    localparam int READY_EDGE      = 53;
 
     localparam int AUTOZERO_EDGE = START_EDGE + START_CYCLES;
     localparam int SAR_EDGE      = AUTOZERO_EDGE + AUTOZERO_CYCLES;
-    localparam int SAMPLE_EDGE   = SAR_EDGE + SAR_BITS * BIT_CYCLES;
+    localparam int SAMPLE_EDGE   = SAR_EDGE + FIRST_CYCLES + (SAR_BITS - 1) * BIT_CYCLES;
     localparam int DONE_EDGE     = SAMPLE_EDGE + SAMPLE_CYCLES;
+
+    // A cold wake-up must stay within 12 us at 4.75 MHz, counted from EN
+    // just after an edge.
+    localparam int READY_BUDGET = 55;
 
     // ------------------------------------------------------------------------
     // Controller
@@ -142,9 +147,16 @@ module hailux_ctrl_tb;
         end else if (n < SAR_EDGE) begin
             p.az    = 1'b1;
             p.rstph = 1'b1;
+        end else if (n < SAR_EDGE + FIRST_CYCLES) begin
+            p.half  = 1'b0;
+            k       = n - SAR_EDGE;
+            p.rstph = k < FIRST_RESET;
+            p.amp   = k >= FIRST_RESET;
+            p.cal   = p.amp;
+            p.latch = k == FIRST_CYCLES - 1;
         end else if (n < SAMPLE_EDGE) begin
             p.half  = 1'b0;
-            k       = (n - SAR_EDGE) % BIT_CYCLES;
+            k       = (n - SAR_EDGE - FIRST_CYCLES) % BIT_CYCLES;
             p.rstph = k < BIT_RESET;
             p.amp   = k >= BIT_RESET;
             p.cal   = p.amp;
@@ -157,6 +169,14 @@ module hailux_ctrl_tb;
             p.ready = 1'b1;
         end
         return p;
+    endfunction
+
+    // Bit decided at edge n, or -1 where no decision falls
+    function automatic int decided_bit(input int n);
+        int m;
+        m = n - SAR_EDGE - FIRST_CYCLES;
+        if (m < 0 || n > SAMPLE_EDGE || m % BIT_CYCLES != 0) return -1;
+        return SAR_BITS - 1 - m / BIT_CYCLES;
     endfunction
 
     function automatic string show(input phases_t p);
@@ -177,6 +197,8 @@ module hailux_ctrl_tb;
     logic [4:0] previous_trim  = '0;
     logic       previous_half  = 1'b0;
     int         residual_checks = 0;
+    int         ready_edge = 0;
+    logic       previous_ready = 1'b0;
     int         bit_index, n;
     phases_t    seen, want;
     logic       limit;
@@ -184,6 +206,8 @@ module hailux_ctrl_tb;
 
     always @(negedge EN) begin
         edge_count     = 0;
+        ready_edge     = 0;
+        previous_ready = 1'b0;
         reference_code = '0;
         previous_trim  = '0;
         previous_half  = 1'b0;
@@ -193,9 +217,8 @@ module hailux_ctrl_tb;
         edge_count++;
         last_edge = edge_count;
         if (edge_count == START_EDGE) reference_code = 5'b10000;
-        if (edge_count > SAR_EDGE && edge_count <= SAMPLE_EDGE
-                && (edge_count - SAR_EDGE) % BIT_CYCLES == 0) begin
-            bit_index = SAR_BITS - (edge_count - SAR_EDGE) / BIT_CYCLES;
+        bit_index = decided_bit(edge_count);
+        if (bit_index >= 0) begin
             if (decide(reference_code, 1'b0)) reference_code[bit_index] = 1'b0;
             if (bit_index > 0) reference_code[bit_index - 1] = 1'b1;
         end
@@ -231,8 +254,10 @@ module hailux_ctrl_tb;
         if (READY && !AMP)           fail("READY high outside amplify");
         if ((RSTPH || AMP || AZ || LATCH || HALF || READY || TRIM_LIMIT || TRIM != 0) && !BIAS_EN)
             fail("an output high while BIAS_EN is low");
-        if (TRIM !== previous_trim && n != START_EDGE && n != 0
-                && !(n > SAR_EDGE && n <= SAMPLE_EDGE && (n - SAR_EDGE) % BIT_CYCLES == 0))
+        if (READY === 1'b1 && previous_ready !== 1'b1) ready_edge = n;
+        previous_ready = READY;
+
+        if (TRIM !== previous_trim && n != START_EDGE && n != 0 && decided_bit(n) < 0)
             fail($sformatf("edge %0d: TRIM moved outside a decision edge", n));
         if (HALF !== previous_half && n != START_EDGE && n != 0 && RSTPH !== 1'b1)
             fail($sformatf("edge %0d: HALF moved outside a reset phase", n));
@@ -246,6 +271,7 @@ module hailux_ctrl_tb;
 
     int seed = SEED;
     int wakeups = 0;
+    int longest_wakeup = 0;
 
     function automatic real uniform(input real low, input real high);
         return low + (high - low) * real'($random(seed) & 32'h7fff_ffff) / 2147483647.0;
@@ -264,6 +290,11 @@ module hailux_ctrl_tb;
         repeat (DONE_EDGE + 2) @(posedge CLK);
         #(uniform(1.0, PERIOD - 2.0));
         if (last_edge != DONE_EDGE + 2) fail($sformatf("run ended at edge %0d", last_edge));
+        if (ready_edge == 0)
+            fail("READY never rose");
+        else if (ready_edge > READY_BUDGET)
+            fail($sformatf("READY rose %0d cycles after EN, against %0d", ready_edge, READY_BUDGET));
+        longest_wakeup = (ready_edge > longest_wakeup) ? ready_edge : longest_wakeup;
         EN = 1'b0;
         #1 check_cleared();
         repeat (2) @(posedge CLK);
@@ -345,6 +376,7 @@ module hailux_ctrl_tb;
 
         $display("wake-ups run: %0d", wakeups);
         $display("sample residuals checked: %0d", residual_checks);
+        $display("cycles from EN to READY, longest: %0d", longest_wakeup);
         $display("failures = %0d", failures);
         $finish;
     end
