@@ -15,7 +15,7 @@ export PDK_ROOT ?= /opt/pdk
 # environment goes first on the path for every recipe.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv test pytest signoff wakeup pending crossings population plots clean
+.PHONY: all build venv test pytest signoff wakeup pending crossings second-draw population plots clean
 
 all: build
 
@@ -76,6 +76,17 @@ test: build pytest signoff pending
 
 crossings: build
 	$(PYTHON) doc/crossings.py
+
+# Calibration on a second mismatch draw, recorded in doc/second_draw.rst.
+# signoff sim exits non-zero when a row misses; the record still gets
+# written, and says where.
+SECOND_DRAW_SEED ?= 1
+SECOND_DRAW_RUN  := build/second_draw
+
+second-draw: build
+	-$(SIGNOFF) sim signoff/hailux.toml calibrate --corner tt,ss_cold,ff_hot,fs_hot \
+	    --samples 20 --seed $(SECOND_DRAW_SEED) --out $(SECOND_DRAW_RUN) -j $(CORES)
+	$(PYTHON) doc/second_draw.py $(SECOND_DRAW_RUN) --seed $(SECOND_DRAW_SEED)
 
 # Both read the spec folder of a finished signoff run of signoff/hailux.toml.
 # RUN is that folder and RUN_NAME how doc/population.rst names the run.
