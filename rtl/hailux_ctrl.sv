@@ -29,6 +29,11 @@ module hailux_ctrl (
     localparam int BIT_RESET       = 2;
     localparam int BIT_AMPLIFY     = 2;
     localparam int BIT_CYCLES      = BIT_RESET + BIT_AMPLIFY + 1;
+
+    // Bit 4's reset is longer because the half unit moves to TRIMB at its
+    // first edge, and OUT takes about 0.7 us to settle from that at ff_hot
+    // with IREF at 0.8 uA. What is left when the reset switch opens reaches
+    // the first trial with the noise gain of about five.
     localparam int FIRST_RESET     = 4;
     localparam int FIRST_AMPLIFY   = 2;
     localparam int FIRST_CYCLES    = FIRST_RESET + FIRST_AMPLIFY + 1;
@@ -80,7 +85,7 @@ module hailux_ctrl (
     logic [2:0] bit_index, bit_next;
     logic [4:0] trim_code, trim_next;
 
-    // Bit 4 has a trial of its own length
+    // Last count and reset length of the bit in the state and in the next state
     logic [3:0] bit_last, next_reset, next_last;
 
     assign bit_last   = (bit_index == 3'd4) ? 4'(FIRST_CYCLES - 1) : 4'(BIT_CYCLES - 1);
