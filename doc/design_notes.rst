@@ -272,7 +272,9 @@ offset_after_cal_tight (1.5 mV) in that sample alone. The first latch comes
 DAC's sink bias is still settling (note 2.10), and the preamp, slower since
 note 3.6, lags it. A longer first trial or an earlier first reset would
 recover the margin. Neither is made here, because every binding and own row
-is met and the wake-up has 1.4 us to spare against 12 us.
+is met and the wake-up has 1.4 us to spare against 12 us. Note 3.7
+finds the cause in the half unit's move at the edge into the search, and
+note 3.10 gives the mend, four reset cycles in bit 4.
 
 2.13 Settling from the real column at fs_hot
 --------------------------------------------
@@ -405,6 +407,133 @@ added capacitors and the switches' standard-Vt model shift the mismatch
 draws of every device that follows them in the netlist, the latch and the
 dark reference column among them, so a sample's latch and reference are not
 the same draw before and after. The controller's sequence needs no change.
+
+3.7 First trial stored while the half unit moves
+------------------------------------------------
+
+At IREF 0.8 uA and a 5.25 MHz clock, without mismatch, the first trial (code
+16) read 1.72 mV below the line through the later four trials at ff_hot and
+0.47 mV below it at fs_hot. At ff_hot with 1 uA and 5 MHz it read 0.98 mV
+low (calibrate variant decks, --samples 0, working tree of branch hx-trial at
+commit e0630eb). The edge that enters the search moves HALF, so the half
+unit leaves TRIMA for TRIMB while the reset switch is closed. In the ff_hot
+record at 0.8 uA and 5.25 MHz, OUT sat at +1.12 mV in reset before that edge,
+within 0.03 mV from 3.0 to 3.3 us, so the bias outputs had settled. After
+the edge OUT fell to +0.59 mV by the end of bit 4's reset, 0.39 us later,
+and reached its final +0.18 mV only about 0.7 us after the edge. The 0.4 mV
+still to come when the switch opened was not stored on CS and reached OUT
+with the noise gain of about five. OUT fell from 0.90 to 0.38 mV during the
+first amplify phase, where each later trial rose by 0.8 to 1.2 mV.
+
+The error is fixed when the reset switch opens, so a longer amplify phase
+does not help. The first trial's distance at ff_hot and fs_hot for each
+variant of bit 4 is given in the following table, in mV, at 0.8 uA and
+5.25 MHz.
+
+==========================================   ======   ======   ======
+Bit 4                                        Cycles   ff_hot   fs_hot
+==========================================   ======   ======   ======
+2 reset, 2 amplify (as was)                  53       -1.72    -0.47
+2 reset, 3 amplify                           54       -1.80    -0.60
+2 reset, 4 amplify                           55       -1.76    -0.66
+3 reset, 2 amplify                           54       -0.41    -0.50
+4 reset, 2 amplify                           55       -0.15    -0.38
+2 reset, 2 amplify, HALF at the start reset  53       -0.15    -0.20
+==========================================   ======   ======   ======
+
+The last variant moves HALF's fall four cycles earlier, to the edge where
+the reset of the start window begins, and leaves the comparator's autozero
+ending where it did. It removes the error as well, which shows that the half
+unit's move is the cause and not the end of autozero at the same edge. The
+settling also slows as IREF falls (-0.98 mV at 1 uA and 5 MHz against
+-1.72 mV at 0.8 uA and 5.25 MHz at ff_hot), which agrees with a node that
+the unit's own current of about 20 nA recharges when it changes sides.
+
+3.8 Bit 3's trial after the major carry at fs_hot
+-------------------------------------------------
+
+With four reset cycles in bit 4 the first trial still read 0.38 mV low at
+fs_hot at 0.8 uA and 5.25 MHz. There the search cleared bit 4, so the edge
+into bit 3 switched 24 units (bit 4 off, bit 3 on). OUT then fell by
+0.17 mV during that trial's amplify phase, while the trials at codes 12, 14
+and 15 rose by 0.8 to 0.9 mV. That trial, about 1 mV low, tilts the line
+through codes 8, 12, 14 and 15 so that it passes 0.3 mV high at code 16.
+One more reset cycle in bit 3 as well brought the first trial to -0.06 mV
+(scratch controller, 56 cycles), which the budget of 55 cycles does not
+allow. When bit 4 is kept, the edge into bit 3 switches only 8 units and
+the trial at code 24 reads high by less, so over mismatch samples that take
+both paths the effect partly cancels.
+
+3.9 Sample above half a step at ff_hot
+--------------------------------------
+
+At ff_hot with 1 uA and 5 MHz, without mismatch, the sample lay 0.65 steps
+above its last trial. With HALF left in TRIMB through the sample (scratch
+controller) it lay 0.13 steps above it, so the half unit moves the sample by
+0.52 steps and is sized right to within 4%. The other 0.13 steps (0.23 mV)
+come from the trials. OUT rose by 0.9 to 1.2 mV from 50 ns after each later
+trial's amplify edge to its latch, 0.35 us later, and by 0.23 to 0.28 mV
+more in the next 0.19 us, while the sample settles for 2 us. Every trial, and so the search's
+threshold, sits that much below the settled level, and the sample's
+residual is centred that much high. Longer amplify phases in bits 3 to 0
+would cost four cycles, beyond the budget of 55, and the drawn DAC is not
+changed, so the shift stays. calibrate prints it as half_shift_steps. On
+the fixed draw its mean over the 20 samples is 0.53, 0.57, 0.62 and 0.49
+steps at tt, ss_cold, ff_hot and fs_hot (note 3.10), so ff_hot is the
+corner where it shows.
+
+3.10 Four reset cycles in bit 4
+-------------------------------
+
+Bit 4 now has four reset cycles in place of two, so its trial is stored
+0.76 us after the half unit moves at 5.25 MHz. The other bits are
+unchanged. A cold wake-up takes 55 cycles from EN, just after an edge, to
+READY, 11.58 us at 4.75 MHz. The logic testbench counts them in every
+wake-up and fails one above 55. It ran 359 wake-ups with no failure, and the
+reset test made 350 checks with no unknown output. The OpenROAD flow placed
+256 cells (1,988 um2) with 17.50 ns of setup and 0.110 ns of hold slack and
+no routing violation (logic_bench, logic_reset and logic_flow, commit
+657ae3e). The calibrate testbench ends its record 58.5 cycles after its
+start, 2 cycles after READY as before. Moving HALF's fall to the start
+window's reset (note 3.7) would need no added cycle, but it changes the half
+unit's schedule, which is kept.
+
+The own row first_trial_mean holds the mean distance over the 20 samples
+within 0.2 mV at every corner. The calibrate figures on the fixed draw are
+given in the following table (calibrate, 20 samples a corner, commit
+657ae3e).
+
+=======   =====   =====   =====   ===========   ==========   ============   ============
+Corner    Mean    Sigma   Worst   First trial   Half shift   Mean before    Worst before
+=======   =====   =====   =====   ===========   ==========   ============   ============
+tt        -0.08   0.60    -1.01   -0.06         0.53         -0.08          1.01
+ss_cold   +0.09   0.50    -0.88   -0.09         0.57         +0.09          0.88
+ff_hot    +0.05   0.49    +0.92   -0.10         0.62         +0.10          1.53
+fs_hot    +0.04   0.66    -1.35   -0.09         0.49         +0.35          1.15
+=======   =====   =====   =====   ===========   ==========   ============   ============
+
+The offset (mean, sigma and signed worst) and the first trial's mean
+distance are in mV, the half shift's mean in trim steps. The last two
+columns are the mean and the worst magnitude from the signoff run of commit
+c434693, with two reset cycles in bit 4. Every mean lies within the quarter
+step of offset_after_cal_mean, and the worst of every corner within the
+1.5 mV of the stretch row offset_after_cal_tight, where ff_hot sample 8
+ended at 1.528 mV before. The worst at fs_hot is sample 9, which searched
+correctly: its trials at codes 15 and 16 lay 2.34 mV below and 0.18 mV
+above VCM, 1.26 steps apart at the DAC's major carry, and the sample ended
+on code 15 at -1.35 mV. The largest decision error is 0.13 steps (tt). The
+80 runs took 45.6 minutes on three cores of a shared machine, 113 s a run
+at tt against about 50 s on a lightly loaded core before (commit c72978c),
+and the record is 0.4 us longer.
+
+At 0.8 uA and 5.25 MHz the first trial reads 0.15 mV low at ff_hot and
+0.38 mV low at fs_hot, where bit 3's trial tilts the line (note 3.8).
+
+wakeup_repeat and mode_change hold EN high for 10.95 us in their first
+wake-up, timed for 53 cycles. With 55 cycles READY rises at 11.30 us and EN
+falls at 11.40 us, so no 200 ns sample window fits between READY and 100 ns
+before the fall, and the post script fails (wakeup_repeat, tt, commit
+39dc336: READY at 11.305 us). Their EN windows must grow by two cycles.
 
 4 Benches and measurements
 ==========================

@@ -11,6 +11,7 @@ import math
 import statistics
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 from hailux.config import entries
@@ -70,10 +71,17 @@ def sample_values(values, row, corner):
 
 
 def signed_offsets(spec, corner):
-    """Signed offset after calibration of every sample of a corner, in mV."""
+    """Signed offset after calibration of every sample of a corner, in mV.
+
+    A draw's samples are numbered from its seed, so the folders are found
+    by corner and counted.
+    """
+    folders = sorted(Path(spec, "calibrate").glob(f"{corner}_sample_*"))
+    if len(folders) != SAMPLES:
+        raise RecordError(f"{len(folders)} calibrate samples at {corner}, expected {SAMPLES}")
     offsets = []
-    for index in range(1, SAMPLES + 1):
-        log = Path(spec) / "calibrate" / f"{corner}_sample_{index}" / "post.log"
+    for folder in folders:
+        log = folder / "post.log"
         try:
             offsets.append(printed_in(log, ["offset_signed_mv"])["offset_signed_mv"])
         except PrintoutError as error:
@@ -152,25 +160,31 @@ def record(figures, seed, source, made_from):
     header = ["Corner", "Mean (mV)", "Sigma (mV)", "Worst (mV)", "First trial (mV)"]
     command = (f"signoff sim signoff/hailux.toml calibrate --corner {','.join(CORNERS)} "
                f"--samples {SAMPLES} --seed {seed}")
+    title = "Calibration on a second draw"
+    introduction = (
+        f"The calibrate testbench was run on a second draw of {SAMPLES} mismatch samples a corner "
+        f"(seed {seed}), with the OTA and the DAC extracted, on {made_from} "
+        f"(``{command}``, run folder {source}). doc/second_draw.py wrote this record from the "
+        "run's spec folder. The calibrated offset of each corner is given in the following "
+        "table, with the mean distance of the first trial from the line through the later four. "
+        "The worst is the sample of the largest magnitude, with its sign.")
+    verdict = " ".join([
+        verdicts(figures, "mean", mean_limits, f"mean of the calibrated offset (row {MEAN_ROW})"),
+        verdicts(figures, "first", first_limits, f"mean first trial (row {FIRST_ROW})")])
     lines = [
         ".. " + "=" * 76,
         ".. second_draw.rst  Calibration on a second mismatch draw",
         ".. " + "=" * 76,
         "",
-        "=" * 34,
-        "Calibration on a second draw",
-        "=" * 34,
+        "=" * len(title),
+        title,
+        "=" * len(title),
         "",
-        f"The calibrate testbench was run on a second draw of {SAMPLES} mismatch samples a corner "
-        f"(seed {seed}), with the OTA and the DAC extracted, on {made_from} "
-        f"(`{command}`, run folder {source}). doc/second_draw.py wrote this record from the "
-        "run's spec folder. The calibrated offset of each corner is given in the following "
-        "table, with the mean distance of the first trial from the line through the later four.",
+        textwrap.fill(introduction, 78, break_on_hyphens=False, break_long_words=False),
         "",
         table(header, rows),
         "",
-        verdicts(figures, "mean", mean_limits, f"mean of the calibrated offset (row {MEAN_ROW})"),
-        verdicts(figures, "first", first_limits, f"mean first trial (row {FIRST_ROW})"),
+        textwrap.fill(verdict, 78, break_on_hyphens=False, break_long_words=False),
         "",
     ]
     return "\n".join(lines)

@@ -30,12 +30,14 @@ def first_of(corner):
     return {"tt": -0.05, "ss_cold": 0.1, "ff_hot": -0.31, "fs_hot": 0.02}[corner]
 
 
-def write_run(folder, offsets=offsets_of, first=first_of, skip_log=None):
+def write_run(folder, offsets=offsets_of, first=first_of, skip_log=None, first_sample=10001, drop=None):
     spec = folder / "spec"
     lines = ["row,where,value,unit,netlist"]
     for corner in CORNERS:
         values = offsets(corner)
-        for index, value in enumerate(values, start=1):
+        for index, value in enumerate(values, start=first_sample):
+            if (corner, index) == drop:
+                continue
             log = spec / "calibrate" / f"{corner}_sample_{index}" / "post.log"
             log.parent.mkdir(parents=True, exist_ok=True)
             if (corner, index) != skip_log:
@@ -63,7 +65,7 @@ def test_record_says_where_a_corner_misses(tmp_path):
     write_run(tmp_path)
     output = tmp_path / "second_draw.rst"
     assert second_draw.main([str(tmp_path), "--seed", "3", "--output", str(output)]) == 0
-    text = output.read_text()
+    text = " ".join(output.read_text().split())
     mean_ff = statistics.fmean(offsets_of("ff_hot"))
     assert f"misses -0.37 to +0.37 mV at ff_hot ({mean_ff:+.3f} mV)." in text
     assert "misses -0.20 to +0.20 mV at ff_hot (-0.310 mV)." in text
@@ -72,9 +74,19 @@ def test_record_says_where_a_corner_misses(tmp_path):
 
 
 def test_record_fails_on_a_missing_sample(tmp_path):
-    write_run(tmp_path, skip_log=("fs_hot", 12))
+    write_run(tmp_path, skip_log=("fs_hot", 10012))
     assert second_draw.main([str(tmp_path), "--seed", "3", "--output", str(tmp_path / "out.rst")]) != 0
     assert not (tmp_path / "out.rst").exists()
+
+
+def test_record_fails_on_a_corner_short_of_samples(tmp_path):
+    write_run(tmp_path, drop=("ss_cold", 10005))
+    assert second_draw.main([str(tmp_path), "--seed", "3", "--output", str(tmp_path / "out.rst")]) != 0
+
+
+def test_record_reads_the_fixed_draw_numbering(tmp_path):
+    write_run(tmp_path, first_sample=1)
+    assert second_draw.main([str(tmp_path), "--seed", "3", "--output", str(tmp_path / "out.rst")]) == 0
 
 
 def test_record_fails_when_the_samples_disagree_with_the_judged_mean(tmp_path):
