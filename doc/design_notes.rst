@@ -449,11 +449,13 @@ loop_phase_margin_cold_high          60.9 deg       55.3 deg
 loop_phase_margin, ff_hot            60.9 deg       60.2 deg
 ota_dc_gain, fs_hot                  80.5 dB        80.6 dB
 gain_settling, fs_hot                1.694 us       1.619 us
-active_current, tt                   40.69 uA       42.12 uA
+active_current, tt, with the boost   40.69 uA       42.12 uA
 ==================================== ============== ==================
 
-bias_startup compares each output with the ratio of the 1.0 units, so
-bias_ratio_error now reads the 6% of IB_OTA1 and IB_DAC as error.
+The amplify-phase crossover at fs_hot is 0.774 MHz (gain_loop), and the
+trim step 1.658 mV at tt (trim_range, nominal). bias_startup compares each
+output with the ratio of the 1.0 units, so bias_ratio_error now reads the
+6% of IB_OTA1 and IB_DAC as error (8.4 to 8.7% at the four corners).
 
 3 Comparator and controller
 ===========================
