@@ -13,7 +13,7 @@ calibrate: wake-up calibration against the dark reference column, mismatch
 
 VEN    en_s   0  pwl(0 0 0.45u 0 0.452u {dvdd})
 
-* The record ends 2.5 cycles after READY, with the sample read over its last
+* The record ends 2 cycles after READY, and the sample is read over its last
 * 200 ns.
 .csparam record_end = {58.5/fclk}
 

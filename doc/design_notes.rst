@@ -526,8 +526,23 @@ on code 15 at -1.35 mV. The largest decision error is 0.13 steps (tt). The
 at tt against about 50 s on a lightly loaded core before (commit c72978c),
 and the record is 0.4 us longer.
 
+On a second draw of 20 samples (seed 1, doc/second_draw.rst) the mean
+offset is +0.03, +0.03, +0.24 and +0.02 mV at tt, ss_cold, ff_hot and
+fs_hot, the worst 1.18 mV (ff_hot), and the first trial's mean -0.200,
+-0.198, -0.198 and -0.154 mV, inside the row's 0.2 mV by only 0.1 to 2 uV at
+the first three corners. Each sample's distance scatters by 0.37 to 0.46 mV
+(one sigma) with the DAC's step errors, so a mean of 20 is uncertain by
+about 0.09 mV, and over both draws the distance averages -0.14 mV. Most of
+that lean is bit 3's trial (note 3.8), which reads low after the edge that
+clears bit 4 and high, by less, after the one that keeps it.
+
 At 0.8 uA and 5.25 MHz the first trial reads 0.15 mV low at ff_hot and
-0.38 mV low at fs_hot, where bit 3's trial tilts the line (note 3.8).
+0.38 mV low at fs_hot, where bit 3's trial tilts the line (note 3.8). The
+whole-column wake-up at that point (a scratch copy of wakeup with both
+parameters set) gives -0.16 mV at ff_hot and -0.40 mV at fs_hot, and 55
+cycles from EN to READY at both. The nominal wake-up at tt gives -0.11 mV,
+55 cycles, 10.85 us to READY and a sample error of 0.77 mV (wakeup, tt,
+commit 0f26b2d).
 
 wakeup_repeat and mode_change hold EN high for 10.95 us in their first
 wake-up, timed for 53 cycles. With 55 cycles READY rises at 11.30 us and EN
