@@ -165,10 +165,11 @@ end
 
 * Final currents against IREF times each output's ratio. A kick left on
 * adds a few uA to its output, far beyond the mirror's own error.
+* IB_OTA1 and IB_DAC come from units 1.06 times as wide as the others.
 let rcol  = abs(icol/(0.5*iref_on)  - 1)
-let rota1 = abs(iota1/(0.5*iref_on) - 1)
+let rota1 = abs(iota1/(0.53*iref_on) - 1)
 let rota2 = abs(iota2/iref_on - 1)
-let rdac  = abs(idac/iref_on  - 1)
+let rdac  = abs(idac/(1.06*iref_on) - 1)
 let rcmp  = abs(icmp/iref_on  - 1)
 let rworst = rcol
 let rworst = (rworst + rota1 + abs(rworst - rota1))/2

@@ -153,9 +153,9 @@ end
 
 * Final currents against IREF times each output's ratio
 let rcol  = abs(icol/(0.5*iref_on)  - 1)
-let rota1 = abs(iota1/(0.5*iref_on) - 1)
+let rota1 = abs(iota1/(0.53*iref_on) - 1)
 let rota2 = abs(iota2/iref_on - 1)
-let rdac  = abs(idac/iref_on  - 1)
+let rdac  = abs(idac/(1.06*iref_on) - 1)
 let rcmp  = abs(icmp/iref_on  - 1)
 let rworst = rcol
 let rworst = (rworst + rota1 + abs(rworst - rota1))/2
