@@ -17,7 +17,7 @@ RECORDS = ("16", "0", "31")
 
 # Clock cycles from the sample's amplify edge to READY. The controller's
 # SAMPLE_AMPLIFY localparam gives the same count, which a test compares.
-SAMPLE_AMPLIFY = 10
+SAMPLE_AMPLIFY = 11
 
 
 def ready_delay(clock_mhz):

@@ -30,15 +30,18 @@ module hailux_ctrl (
     localparam int BIT_AMPLIFY     = 2;
     localparam int BIT_CYCLES      = BIT_RESET + BIT_AMPLIFY + 1;
 
-    // Bit 4's reset is longer because the half unit moves to TRIMB at its
-    // first edge, and OUT takes about 0.7 us to settle from that at ff_hot
-    // with IREF at 0.8 uA. What is left when the reset switch opens reaches
-    // the first trial with the noise gain of about five.
-    localparam int FIRST_RESET     = 4;
-    localparam int FIRST_AMPLIFY   = 2;
-    localparam int FIRST_CYCLES    = FIRST_RESET + FIRST_AMPLIFY + 1;
+    // Bit 3's reset is longer. Where bit 4 is cleared, its trial follows the
+    // search's largest switch of DAC units (bit 4 off, bit 3 on, 24 units),
+    // and at fs_hot with IREF at 0.8 uA OUT was still moving when the reset
+    // switch opened, which tilted the later trials' line by 0.3 mV.
+    localparam int CARRY_BIT       = 3;
+    localparam int CARRY_RESET     = 3;
+    localparam int CARRY_CYCLES    = CARRY_RESET + BIT_AMPLIFY + 1;
     localparam int SAMPLE_RESET    = 2;
-    localparam int SAMPLE_AMPLIFY  = 10;
+    // READY follows the sample's amplify edge by 11 cycles, which leave the
+    // sample from a full-light column settled at fs_hot with IREF at 0.8 uA
+    // and a 5.25 MHz clock.
+    localparam int SAMPLE_AMPLIFY  = 11;
     localparam int SAMPLE_CYCLES   = SAMPLE_RESET + SAMPLE_AMPLIFY;
 
     localparam logic [4:0] TRIM_MID = 5'b10000;
@@ -88,9 +91,9 @@ module hailux_ctrl (
     // Last count and reset length of the bit in the state and in the next state
     logic [3:0] bit_last, next_reset, next_last;
 
-    assign bit_last   = (bit_index == 3'd4) ? 4'(FIRST_CYCLES - 1) : 4'(BIT_CYCLES - 1);
-    assign next_reset = (bit_next  == 3'd4) ? 4'(FIRST_RESET)      : 4'(BIT_RESET);
-    assign next_last  = (bit_next  == 3'd4) ? 4'(FIRST_CYCLES - 1) : 4'(BIT_CYCLES - 1);
+    assign bit_last   = (bit_index == 3'(CARRY_BIT)) ? 4'(CARRY_CYCLES - 1) : 4'(BIT_CYCLES - 1);
+    assign next_reset = (bit_next  == 3'(CARRY_BIT)) ? 4'(CARRY_RESET)      : 4'(BIT_RESET);
+    assign next_last  = (bit_next  == 3'(CARRY_BIT)) ? 4'(CARRY_CYCLES - 1) : 4'(BIT_CYCLES - 1);
 
     always_comb begin
         phase_next = phase;
@@ -200,11 +203,14 @@ module hailux_ctrl (
         latch_d = (phase_next == SAR) && (count_next == next_last);
 
         // The half unit leaves TRIMA for the whole search, so every trial
-        // sits half a step below the sample at the same code. After its rise
-        // with BIAS_EN it moves only on edges that enter a reset phase,
-        // because a trim change after the reset switch opens reaches OUT
-        // with the noise gain of about five.
-        half_d  = (phase_next != OFF) && (phase_next != SAR);
+        // sits half a step below the sample at the same code. It moves only on
+        // edges that enter a reset phase, because a trim change after the
+        // reset switch opens reaches OUT with the noise gain of about five.
+        // It leaves at the start window's reset, six cycles before the first
+        // trial is stored: moved at the first trial's own reset, it had OUT
+        // still 0.4 mV short of its level when the switch opened.
+        half_d  = (phase_next == START && count_next < 4'(START_IDLE))
+               || (phase_next == SAMPLE) || (phase_next == DONE);
         ready_d = (phase_next == DONE);
 
         // A search that ends on either end code had a stuck comparator or an

@@ -73,7 +73,7 @@ def test_cycle_count_matches_the_controller():
     assert post.SAMPLE_AMPLIFY == int(found[0])
 
 
-@pytest.mark.parametrize("clock_mhz, ready_us", [(5.0, 2.0), (5.25, 1.9048), (4.75, 2.1053)])
+@pytest.mark.parametrize("clock_mhz, ready_us", [(5.0, 2.2), (5.25, 2.0952), (4.75, 2.3158)])
 def test_ready_follows_the_clock(clock_mhz, ready_us):
     assert post.ready_delay(clock_mhz) * 1e6 == pytest.approx(ready_us, abs=1e-4)
 
@@ -105,9 +105,9 @@ def test_reports_the_slowest_code(tmp_path, delays):
     code, figures = run_post(tmp_path)
     assert code == 0
     assert figures["settle_us"] == pytest.approx(LINEAR_US + 0.3, rel=0.01)
-    assert figures["ready_us"] == pytest.approx(2.0, abs=1e-4)
-    assert figures["ready_margin_us"] == pytest.approx(2.0 - LINEAR_US - 0.3, rel=0.02)
-    assert figures["margin_code16_us"] == pytest.approx(2.0 - LINEAR_US - 1e6 * delays[0], rel=0.02)
+    assert figures["ready_us"] == pytest.approx(2.2, abs=1e-4)
+    assert figures["ready_margin_us"] == pytest.approx(2.2 - LINEAR_US - 0.3, rel=0.02)
+    assert figures["margin_code16_us"] == pytest.approx(2.2 - LINEAR_US - 1e6 * delays[0], rel=0.02)
     assert figures["step_code16_v"] == pytest.approx(1.0, abs=2e-3)
 
 
@@ -115,8 +115,8 @@ def test_margin_at_a_faster_clock(tmp_path):
     write_run(tmp_path, (0.1e-6, 0.1e-6, 0.1e-6), clock_mhz=5.25)
     code, figures = run_post(tmp_path)
     assert code == 0
-    assert figures["ready_us"] == pytest.approx(1.9048, abs=1e-3)
-    assert figures["ready_margin_us"] == pytest.approx(1.9048 - LINEAR_US - 0.1, abs=0.01)
+    assert figures["ready_us"] == pytest.approx(2.0952, abs=1e-3)
+    assert figures["ready_margin_us"] == pytest.approx(2.0952 - LINEAR_US - 0.1, abs=0.01)
 
 
 @pytest.mark.parametrize("delays", [(0.0, 0.25e-6), (0.25e-6, 0.0)])
@@ -124,9 +124,9 @@ def test_named_records_dark_and_light(tmp_path, delays):
     write_run(tmp_path, delays, records=("0", "dark_0"), clock_mhz=5.25)
     code, figures = run_post(tmp_path, "0", "dark_0")
     assert code == 0
-    assert figures["margin_code0_us"] == pytest.approx(1.9048 - LINEAR_US - 1e6 * delays[0], abs=0.01)
-    assert figures["margin_dark_code0_us"] == pytest.approx(1.9048 - LINEAR_US - 1e6 * delays[1], abs=0.01)
-    assert figures["ready_margin_us"] == pytest.approx(1.9048 - LINEAR_US - 0.25, abs=0.01)
+    assert figures["margin_code0_us"] == pytest.approx(2.0952 - LINEAR_US - 1e6 * delays[0], abs=0.01)
+    assert figures["margin_dark_code0_us"] == pytest.approx(2.0952 - LINEAR_US - 1e6 * delays[1], abs=0.01)
+    assert figures["ready_margin_us"] == pytest.approx(2.0952 - LINEAR_US - 0.25, abs=0.01)
     assert "settle_code16_us" not in figures
 
 

@@ -29,8 +29,8 @@ VBENCH vbench 0  {vdd}
 * CS on neither column, timed by the row driver in absolute time. The stage
 * then holds CS on VREFC in reset from 10 cycles on, and the sample's
 * amplify edge, where AMP rises as RSTPH falls, comes at 25 cycles (5.0 us
-* at 5 MHz). The controller would raise READY 10 cycles later. The record
-* runs 15 cycles past the edge, so the final value is taken 5 cycles after
+* at 5 MHz). The controller would raise READY 11 cycles later. The record
+* runs 15 cycles past the edge, so the final value is taken 4 cycles after
 * READY.
 VEN    en_s    0  pwl(0 0 0.1u 0 0.103u {dvdd})
 REN    en_s    en    1k

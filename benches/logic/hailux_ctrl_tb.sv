@@ -16,17 +16,18 @@ module hailux_ctrl_tb;
     localparam int START_CYCLES    = 11;
     localparam int START_IDLE      = 9;
     localparam int AUTOZERO_CYCLES = 2;
-    localparam int FIRST_CYCLES    = 7;
-    localparam int FIRST_RESET     = 4;
     localparam int BIT_CYCLES      = 5;
     localparam int BIT_RESET       = 2;
+    localparam int CARRY_BIT       = 3;
+    localparam int CARRY_RESET     = 3;
     localparam int SAR_BITS        = 5;
-    localparam int SAMPLE_CYCLES   = 12;
+    localparam int SAR_CYCLES      = SAR_BITS * BIT_CYCLES + CARRY_RESET - BIT_RESET;
+    localparam int SAMPLE_CYCLES   = 13;
     localparam int SAMPLE_RESET    = 2;
 
     localparam int AUTOZERO_EDGE = START_EDGE + START_CYCLES;
     localparam int SAR_EDGE      = AUTOZERO_EDGE + AUTOZERO_CYCLES;
-    localparam int SAMPLE_EDGE   = SAR_EDGE + FIRST_CYCLES + (SAR_BITS - 1) * BIT_CYCLES;
+    localparam int SAMPLE_EDGE   = SAR_EDGE + SAR_CYCLES;
     localparam int DONE_EDGE     = SAMPLE_EDGE + SAMPLE_CYCLES;
 
     // A cold wake-up must stay within 12 us at 4.75 MHz, counted from EN
@@ -133,38 +134,57 @@ module hailux_ctrl_tb;
         logic bias_en, rstph, amp, cal, az, latch, half, ready;
     } phases_t;
 
+    // Reset cycles of a bit's trial
+    function automatic int reset_cycles(input int bit_number);
+        return bit_number == CARRY_BIT ? CARRY_RESET : BIT_RESET;
+    endfunction
+
+    // Cycles of a bit's trial and the edge at which it starts
+    function automatic int trial_cycles(input int bit_number);
+        return reset_cycles(bit_number) + BIT_CYCLES - BIT_RESET;
+    endfunction
+
+    function automatic int trial_start(input int bit_number);
+        int first = SAR_EDGE;
+        for (int b = SAR_BITS - 1; b > bit_number; b--) first += trial_cycles(b);
+        return first;
+    endfunction
+
+    // Bit whose trial runs at edge n of the search, or -1 outside it
+    function automatic int search_bit(input int n);
+        for (int b = SAR_BITS - 1; b >= 0; b--)
+            if (n >= trial_start(b) && n < trial_start(b) + trial_cycles(b)) return b;
+        return -1;
+    endfunction
+
     // The stage stays in amplify through each bit's latch cycle, so OUT holds
-    // while the comparator decides.
+    // while the comparator decides. The half unit leaves TRIMA with the start
+    // window's reset and returns with the sample's.
     function automatic phases_t schedule(input int n);
-        int k;
+        int k, bit_number;
         phases_t p = '0;
         if (n < START_EDGE) return p;
         p.bias_en = 1'b1;
-        p.half    = 1'b1;
         if (n < AUTOZERO_EDGE) begin
             p.az    = 1'b1;
             p.rstph = (n - START_EDGE) >= START_IDLE;
+            p.half  = !p.rstph;
         end else if (n < SAR_EDGE) begin
             p.az    = 1'b1;
             p.rstph = 1'b1;
-        end else if (n < SAR_EDGE + FIRST_CYCLES) begin
-            p.half  = 1'b0;
-            k       = n - SAR_EDGE;
-            p.rstph = k < FIRST_RESET;
-            p.amp   = k >= FIRST_RESET;
-            p.cal   = p.amp;
-            p.latch = k == FIRST_CYCLES - 1;
         end else if (n < SAMPLE_EDGE) begin
-            p.half  = 1'b0;
-            k       = (n - SAR_EDGE - FIRST_CYCLES) % BIT_CYCLES;
-            p.rstph = k < BIT_RESET;
-            p.amp   = k >= BIT_RESET;
-            p.cal   = p.amp;
-            p.latch = k == BIT_CYCLES - 1;
+            bit_number = search_bit(n);
+            k          = n - trial_start(bit_number);
+            p.rstph    = k < reset_cycles(bit_number);
+            p.amp      = !p.rstph;
+            p.cal      = p.amp;
+            p.latch    = k == trial_cycles(bit_number) - 1;
         end else if (n < DONE_EDGE) begin
+            p.half  = 1'b1;
             p.rstph = (n - SAMPLE_EDGE) < SAMPLE_RESET;
             p.amp   = !p.rstph;
         end else begin
+            p.half  = 1'b1;
             p.amp   = 1'b1;
             p.ready = 1'b1;
         end
@@ -173,10 +193,11 @@ module hailux_ctrl_tb;
 
     // Bit decided at edge n, or -1 where no decision falls
     function automatic int decided_bit(input int n);
-        int m;
-        m = n - SAR_EDGE - FIRST_CYCLES;
-        if (m < 0 || n > SAMPLE_EDGE || m % BIT_CYCLES != 0) return -1;
-        return SAR_BITS - 1 - m / BIT_CYCLES;
+        int bit_number;
+        if (n <= SAR_EDGE || n > SAMPLE_EDGE) return -1;
+        bit_number = search_bit(n - 1);
+        if (n != trial_start(bit_number) + trial_cycles(bit_number)) return -1;
+        return bit_number;
     endfunction
 
     function automatic string show(input phases_t p);
