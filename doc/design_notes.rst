@@ -175,7 +175,55 @@ stepped back to BD and moved COL by 1.4 mV, so the settling did not
 improve (1.944 us at ff_hot, 2.146 us at the range's corner). It is not part of the design.
 Settling at the range's corner needs about 0.15 us more than the boost and
 the tail of note 2.15 give, which the OTA's compensation (note 2.14) or one
-more sample cycle would have to provide.
+more sample cycle would have to provide. Note 1.12 adds the cycle.
+
+1.11 Boost gate leaking to its bias
+-----------------------------------
+
+To keep the boost's gate from following the droop, a leak of about 1 MOhm
+(five nfets w 0.42 l 20 in series, gates on VDDA) was placed from BD to BG,
+so that BG would return to its bias with a time constant near 0.3 us. The
+0.1% settling at ff_hot grew from 1.937 to 2.304 us (column_settle, ff_hot,
+working tree of commit 0ad0811 with the leak added). The leak turns the
+kick's boost into a decaying pulse, and the column's last tens of mV are
+then recovered by the sink alone with the leak's time constant. It is not
+part of the design. The droop's effect on the boost stays, and the nominal
+margin at ff_hot is the one row of the operating range left short, as
+note 1.12 gives.
+
+1.12 Eleven amplify cycles before READY
+---------------------------------------
+
+The boost (note 1.9), the tail of note 2.15 and the attempts of notes 1.7,
+1.8, 1.10 and 1.11 left the sample at the range's corner 0.033 us short of
+READY, so READY now follows the sample's amplify edge by 11 cycles in place
+of 10, and the search's bit 3 takes one more reset cycle while bit 4 keeps
+two (note 3.11). The cold wake-up takes 55 cycles from EN just after an
+edge to READY, 11.58 us at 4.75 MHz. The settling margins are given in the
+following table (column_settle, column_settle_range and wakeup_range,
+commit 3d71f45).
+
+========================================== ========= ======== =========
+Case                                       Settling  READY    Margin
+========================================== ========= ======== =========
+tt, 1 uA, 5 MHz, worst of codes 16, 0, 31  1.321 us  2.200 us 0.879 us
+ss_cold, same                              1.399 us  2.200 us 0.801 us
+ff_hot, same                               1.937 us  2.200 us 0.263 us
+fs_hot, same                               1.639 us  2.200 us 0.561 us
+fs_hot, 0.8 uA, 5.25 MHz, code 0           1.938 us  2.095 us 0.157 us
+fs_hot, 0.8 uA, 5.25 MHz, code 0, dark     1.696 us  2.095 us 0.400 us
+========================================== ========= ======== =========
+
+At the range's corner the whole-column wake-up's largest excursion after
+READY is 0.572 mV against the row's 1 mV (1.199 mV with 10 cycles), and the
+pixels' reset never overlaps a phase with CS on a column. The nominal
+margin at ff_hot, 0.263 us against 0.3 us, is what the boost's droop
+following leaves (note 1.10). In the whole-column wake-up at ff_hot, whose
+error is taken against COL itself, OUT moves by 0.012 mV after READY
+(wakeup_range at ff_hot, same commit), so the shortfall is the column's
+own level moving with the boost's current, about 0.9 mV/us at OUT, and
+not the stage's settling. The row settle_margin stands in signoff/pending
+with that figure.
 
 2 OTA and trim DAC
 ==================
@@ -455,9 +503,10 @@ active_current, tt, with the boost   40.69 uA       42.12 uA
 ==================================== ============== ==================
 
 The amplify-phase crossover at fs_hot is 0.774 MHz (gain_loop), and the
-trim step 1.658 mV at tt (trim_range, nominal). bias_startup compares each
-output with the ratio of the 1.0 units, so bias_ratio_error now reads the
-6% of IB_OTA1 and IB_DAC as error (8.4 to 8.7% at the four corners).
+trim step 1.658 mV at tt (trim_range, nominal). bias_startup first
+compared each output with the ratio of the 1.0 units, so bias_ratio_error
+read the 6% of IB_OTA1 and IB_DAC as error (8.4 to 8.7% at the four
+corners). It now takes 0.53 and 1.06 times IREF for those two outputs.
 
 3 Comparator and controller
 ===========================

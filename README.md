@@ -38,20 +38,20 @@ The output follows OUT = VCM + 4 (VREFC − COL) + offset, with VCM = 0.30 V. Th
 
 ## 2 Wake-up sequence
 
-The controller runs from a 5 MHz clock. EN low powers every block down at once, without a clock, and the rise of EN passes two flip-flops before any state or output flip-flop sees it. The sequence, in cycles of 200 ns, is given in the following table.
+The controller runs from a 5 MHz clock, and its figures hold from 4.75 to 5.25 MHz. EN low powers every block down at once, without a clock, and the rise of EN passes two flip-flops before any state or output flip-flop sees it. The sequence, in cycles of 200 ns at 5 MHz, is given in the following table.
 
 | Step | Cycles | Action |
 |---|---|---|
 | Synchronise | 3 | EN crosses two flip-flops, and the state leaves power-down on the third edge |
-| Start | 11 | BIAS_EN high, TRIM at 10000, AZ high; for 9 cycles CS is on neither column (pixel reset window), then 2 cycles of reset on VREFC |
+| Start | 11 | BIAS_EN high, TRIM at 10000, AZ high; for 9 cycles CS is on neither column (pixel reset window), then 2 cycles of reset on VREFC, in which HALF moves the half unit into TRIMB |
 | Autozero | 2 | comparator inputs on VCM, preamp offset stored, AZ falls at the end |
-| SAR, 5 bits | 25 | each bit: trial code, 2 reset, 2 amplify with CS on VREFC, then 1 cycle to latch and decide, still in amplify |
-| Sample | 12 | 2 reset on VREFC, then amplify on COL, READY after 10 cycles |
-| Total | 53 | 10.6 µs at most, 10.45 µs for EN halfway between clock edges |
+| SAR, 5 bits | 26 | each bit: trial code, 2 reset (3 in bit 3), 2 amplify with CS on VREFC, then 1 cycle to latch and decide, still in amplify |
+| Sample | 13 | 2 reset on VREFC, then amplify on COL, READY after 11 cycles |
+| Total | 55 | 11.0 µs at most at 5 MHz (10.85 µs for EN halfway between clock edges), 11.58 µs at 4.75 MHz |
 
 AZ is held high through the start window, so the preamp forgets the rail that OUT sat at while the stage was open, and a wake-up does not depend on the one before it. TRIM_LIMIT rises with the sample phase when the search ended at code 0 or 31, which marks a stuck comparator, an offset beyond the trim's reach, or one within a step of either end of it. The trim code is not kept across power-down.
 
-The search ends on the highest code whose trial lies below the comparator's threshold. HALF steers the DAC's half unit into TRIMB from the first trial's reset to the end of the search and into TRIMA from the sample's first reset on, so the sample lies half a step above its last trial and the residual lies within half a trim step of the threshold on either side. HALF changes only on edges that enter a reset phase, because a trim current that changes after the reset switch has opened is not stored on CS and reaches OUT with the noise gain of about five (doc/design_notes.rst, note 2.9).
+The search ends on the highest code whose trial lies below the comparator's threshold. HALF steers the DAC's half unit into TRIMB from the start window's reset to the end of the search and into TRIMA from the sample's first reset on, so the sample lies half a step above its last trial and the residual lies within half a trim step of the threshold on either side. HALF changes only on edges that enter a reset phase, because a trim current that changes after the reset switch has opened is not stored on CS and reaches OUT with the noise gain of about five (doc/design_notes.rst, note 2.9). It moves at the start window's reset, six cycles before the first trial is stored, because OUT needs about 0.7 µs to settle from the move at ff_hot with IREF at 0.8 µA (note 3.11).
 
 The pixel row, with its own reset drain VRST, is reset by a flush: VRST is held low for the first 0.3 µs of a 1.3 µs RST pulse, and the soft reset then runs for 1 µs. RST must be high only while BIAS_EN is high, at least 0.3 µs after BIAS_EN rises, and while RSTPH, AMP and CAL are low, which the start window provides. The testbenches' row driver starts RST 0.35 µs after BIAS_EN and ends it at once if BIAS_EN falls.
 
