@@ -496,7 +496,11 @@ no routing violation (logic_bench, logic_reset and logic_flow, commit
 657ae3e). The calibrate testbench ends its record 58.5 cycles after its
 start, 2 cycles after READY as before. Moving HALF's fall to the start
 window's reset (note 3.7) would need no added cycle, but it changes the half
-unit's schedule, which is kept.
+unit's schedule, which is kept. On the fixed draw at ff_hot and fs_hot that
+variant, with two reset cycles in bit 4, gave the same figures within
+0.01 mV: mean offsets of +0.045 and +0.053 mV, worsts of 0.92 and 1.34 mV
+and first-trial means of -0.104 and -0.100 mV (scratch controller, commit
+7898888 otherwise).
 
 The own row first_trial_mean holds the mean distance over the 20 samples
 within 0.2 mV at every corner. The calibrate figures on the fixed draw are
