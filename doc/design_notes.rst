@@ -498,7 +498,7 @@ start, 2 cycles after READY as before. Moving HALF's fall to the start
 window's reset (note 3.7) would need no added cycle, but it changes the half
 unit's schedule, which is kept. On the fixed draw at ff_hot and fs_hot that
 variant, with two reset cycles in bit 4, gave the same figures within
-0.01 mV: mean offsets of +0.045 and +0.053 mV, worsts of 0.92 and 1.34 mV
+0.02 mV: mean offsets of +0.045 and +0.053 mV, worsts of 0.92 and 1.34 mV
 and first-trial means of -0.104 and -0.100 mV (scratch controller, commit
 7898888 otherwise).
 
