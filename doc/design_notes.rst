@@ -769,6 +769,38 @@ wake-up, timed for 53 cycles. With 55 cycles READY rises at 11.30 us and EN
 falls at 11.40 us, so no 200 ns sample window fits between READY and 100 ns
 before the fall, and the post script fails (wakeup_repeat, tt, commit
 39dc336: READY at 11.305 us). Their EN windows must grow by two cycles.
+The controller of this note is superseded by that of note 3.11.
+
+3.11 Half unit moved at the start window's reset
+------------------------------------------------
+
+Four reset cycles in bit 4 (note 3.10) left the first trial 0.38 mV low at
+fs_hot with 0.8 uA and 5.25 MHz, because bit 3's trial after the DAC's
+major carry still tilted the line (note 3.8), and they left no cycle for
+the sample, which needed one more (note 1.12). The controller now moves the
+half unit into TRIMB at the edge that enters the start window's reset, six
+cycles before the first trial's reset switch opens, which note 3.7 showed
+removes the first trial's error at no cost in cycles. Bit 4 keeps its two
+reset cycles, bit 3 gets three, and the sample eleven amplify cycles, so a
+cold wake-up still takes 55 cycles from EN just after an edge. HALF still
+moves only on edges that enter a reset phase. The logic testbench follows
+the schedule bit by bit and ran 359 wake-ups with no failure, 4,965
+residual checks and 55 cycles at the longest, and the reset test found no
+unknown output (logic_bench, logic_reset, commit 3d71f45). The whole-column
+wake-up at 0.8 uA and 5.25 MHz gives the first trial's distance in the
+following table (wakeup_range, commit 3d71f45).
+
+=======   ===========   ======================
+Corner    First trial   Excursion after READY
+=======   ===========   ======================
+tt        -0.085 mV     0.050 mV
+ss_cold   -0.109 mV     0.099 mV
+ff_hot    -0.028 mV     0.012 mV
+fs_hot    -0.011 mV     0.572 mV
+=======   ===========   ======================
+
+wakeup_repeat and mode_change now time EN in cycles of the bench clock,
+with each wake-up's EN window two cycles longer than before.
 
 4 Benches and measurements
 ==========================
