@@ -559,3 +559,171 @@ built yet.
        the comparator and the bias generator alone.
      - the wall time that .ci/run prints, as finding 16 (2,042 s in the
        second of those runs, over the 1,800 s aim)
+
+11 Fourth review
+================
+
+After the calibration work, the channel was run again from a clean clone
+and read as a whole. One reviewer read the circuits, benches and
+controller and ran column_settle and wakeup variants at fs_hot, and a
+second followed the README as a new user and the datasheet as an
+integrator. The stress runs of the design (a second mismatch draw, ripple
+on every supply, a fast clock, the reference current, mismatch at two
+crossings, over-range light and EN events) were repeated on the landed
+design. The findings and their outcome are given in the following table.
+Finding 40 concerns the supply rejection, which no change of this section
+covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - READY came 0.011 us after the real-column sample settled to 0.1% at
+       fs_hot, and before it with IREF 10% low or the clock 1% fast; the
+       settling bench took READY as a fixed 2.0 us.
+     - serious
+     - A sink boost on the signal column driven by the column's own kick
+       (column_boost, design note 1.9), the OTA's tail and the DAC's
+       reference 6% stronger (note 2.15), and READY 11 cycles after the
+       sample's amplify edge (note 1.12). The settling bench takes READY
+       from the controller's cycle count and the bench clock.
+     - settle_margin (column_settle, every corner, at least 0.3 us; missed
+       at ff_hot and pending with its figure), settle_margin_range and
+       settle_margin_range_dark (column_settle_range at fs_hot, 0.8 uA,
+       5.25 MHz, at least 0.1 us), ready_settled_range and
+       reset_isolation_range (wakeup_range at fs_hot, 0.8 uA, 5.25 MHz)
+   * - 38
+     - The first trial read 0.7 to 1 mV low at ff_hot and fs_hot, so the
+       calibrated offset's mean leaned +0.4 to +0.6 mV on a second draw;
+       the half unit put the sample up to 1.21 mV above its last trial at
+       ff_hot.
+     - serious
+     - The cause was the half unit's move at the first trial's reset
+       (note 3.7). HALF now moves at the start window's reset, and bit 3,
+       which follows the DAC's major carry, has three reset cycles (notes
+       3.8 and 3.11). The half unit's excess over half a step comes from
+       later trials that still rise at their latch (note 3.9) and is not
+       mended. calibrate prints it as half_shift_steps.
+     - first_trial_mean (calibrate, 20 samples, every corner, within
+       0.2 mV), first_trial_range (wakeup_range at ff_hot and fs_hot, 0.8
+       uA, 5.25 MHz), offset_after_cal_mean, make second-draw
+       (doc/second_draw.rst, outside CI)
+   * - 39
+     - Both circuit faults failed only loop_phase_margin, and the README's
+       model figures for the wire-load fault came from a hand run on an
+       older commit.
+     - serious
+     - An own row on the phase margin of the model's fitted loop at tt,
+       and the wire-load fault planted a second time against it.
+     - model_phase_margin with the fault out_route_load_unit_model, in
+       CI's faults check
+   * - 40
+     - A 10 mV sine at 1 MHz on every analog supply moved the final code
+       by 9 at tt and 6 at fs_hot and the sample by 10 to 16 mV.
+     - serious
+     - None yet. Rejection rows in both phases and a mend of the stage's
+       supply path.
+     - nothing yet (signoff/pending, supply_rejection)
+   * - 41
+     - doc/results_table.py wrote the descriptions of bias_ratio_error and
+       decision_error with bare pipes, so both datasheet rows split.
+     - moderate
+     - Every cell is escaped on writing, and both rows were typed out
+       again.
+     - tests/test_results_table.py (a row with pipes, its cells counted
+       against the header)
+   * - 42
+     - Coverage cells of this table named runs and corners that do not
+       run, and CI's wall time was not set against the 30-minute aim.
+     - moderate
+     - The cells of findings 7, 16, 25 and 36 name what runs, with the
+       measured wall times.
+     - this table, read against signoff/hailux.toml
+   * - 43
+     - signoff/pending and the datasheet omitted supply ripple and the
+       layout findings, and the datasheet gave no exposure window, no
+       behaviour of OUT after READY and no clock or IREF range.
+     - moderate
+     - Own pending rows for findings 27 to 29, 31, 33 and 34, and the
+       datasheet's section 4.1 and its operating range.
+     - signoff/pending, doc/datasheet.md
+   * - 44
+     - The README omitted tools and times, and make wakeup was silent for
+       minutes.
+     - moderate
+     - The tool list with versions, what .ci/run installs and checks, the
+       commands' times, a line for each step of make wakeup with the
+       wake-up plot at its end, and a line as each configuration of make
+       test ends.
+     - README section 4, make wakeup on a fresh clone
+   * - 45
+     - With IREF 0.4 us late at ss_cold the start-up replicas latched on
+       the kick alone, and start-up took 1.58 us.
+     - minor
+     - None in the circuit. Two replicas gated by the reference slowed
+       the start-up with IREF on time (note 6.8). The backstop timer ends
+       both kicks within 0.35 us of EN, and the datasheet asks for IREF
+       within 0.2 us of EN, where start-up takes 1.684 us at fs_hot.
+     - bias_startup_late, run by hand with signoff sim (no row reads it)
+
+12 Review of the plan for the operating range
+=============================================
+
+One reviewer read the plan's section on the operating range against the
+landed controller, benches and records, by hand calculation. Each finding
+changed the plan before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 46
+     - 12 us at 4.75 MHz allows 57 cycles, and a first-trial mend in every
+       bit would have added five.
+     - serious
+     - A budget of 55 cycles cold, the first trial's mend at no cost in
+       cycles (HALF moved earlier), one cycle for bit 3 and one for the
+       sample.
+     - logic_bench (fails any wake-up above 55 cycles), wakeup_cycles_late
+       (every corner)
+   * - 47
+     - DAC step errors scatter the trials by 0.2 to 0.4 mV, so a bound of
+       0.2 mV on each sample's first trial fails with settled trials.
+     - serious
+     - The row holds the mean over 20 samples, and calibrate prints each
+       sample's distance.
+     - first_trial_mean, tests/test_decisions.py (a known record with a
+       low first trial and scattered later ones)
+   * - 48
+     - The clock and IREF ranges were tested one axis at a time, so the
+       joint point at fs_hot was never run.
+     - serious
+     - Rows at fs_hot with IREF 0.8 uA and the clock at 5.25 MHz together.
+     - settle_margin_range, settle_margin_range_dark, ready_settled_range,
+       reset_isolation_range, first_trial_range
+   * - 49
+     - The first trial's cause is timed in microseconds and slows as IREF
+       falls, so a mend sized at 5 MHz and 1 uA leaves the lean at 0.8 uA.
+     - serious
+     - The mend was sized at ff_hot and fs_hot with 0.8 uA and 5.25 MHz
+       (note 3.7).
+     - first_trial_range
+   * - 50
+     - The new rows would push CI past its budget.
+     - serious
+     - The range's rows run at fs_hot alone, the first trial's at ff_hot
+       and fs_hot, the model's row at tt, and the second draw in a make
+       target.
+     - the CI budget table of README section 4.1 and the wall time that
+       .ci/run prints

@@ -8,7 +8,7 @@ The circuits are hand-written ngspice netlists on the SKY130 PDK, the controller
 
 ```
              VDDA
-  PD ──┤ pixel3t ├── COL ──┬── column_load
+  PD ──┤ pixel3t ├── COL ──┬── column_load, column_boost
    (VRST, RST, SEL)        │
                            ▼
   VREFC ─────────────▶ sc_network ── X ──▶ ota ──────────┬── OUT ──▶ next stage (1 pF)
@@ -26,14 +26,15 @@ The output follows OUT = VCM + 4 (VREFC − COL) + offset, with VCM = 0.30 V. Th
 | Block | File | Content |
 |---|---|---|
 | pixel3t | circuits/pixel3t.spice | lvt reset and follower, select switch, own reset drain for a flushed reset |
-| column_load | circuits/column_load.spice | weak-inversion 1.5 µA sink, switched off at its gate |
+| column_load | circuits/column_load.spice | weak-inversion sink, 1.0 µA of the column's 1.5 µA, switched off at its gate |
+| column_boost | circuits/column_boost.spice | 0.5 µA of sink units whose gate floats on a capacitor from COL in the sample's amplify phase, so the column's kick turns them on hard |
 | bias_gen | circuits/bias_gen.spice | composite-cascode mirror from IREF, start-up kick on IB_OTA2, IREF opened in power-down |
 | ota | circuits/ota.spice, layout/ota.tcl | composite-cascode lvt pair and second stage, Miller capacitor with nulling resistor, OUT pulled to VSSA in power-down; drawn |
 | trim_dac | circuits/trim_dac.spice, layout/trim_dac.tcl | 5-bit binary current steering with a steered half unit and common-mode cancellation; drawn |
 | sc_network | circuits/sc_network.spice | CS (4 × 250 fF) and CF on MIM, switches and their drivers |
 | comparator | circuits/comparator.spice | preamp with output offset storage, latch, hold stage |
 | gain_stage | circuits/gain_stage.spice | parent of ota, trim_dac and sc_network |
-| hailux_channel | circuits/hailux_channel.spice | parent of bias_gen, column_load, gain_stage and comparator |
+| hailux_channel | circuits/hailux_channel.spice | parent of bias_gen, column_load, column_boost, gain_stage and comparator |
 | hailux_ctrl | rtl/hailux_ctrl.sv | SAR and sequencer, half-unit steering HALF, end-of-range flag TRIM_LIMIT |
 
 ## 2 Wake-up sequence

@@ -6,7 +6,7 @@ Hailux is a self-calibrating readout channel for one column of a duty-cycled, al
 
 The output follows OUT = VCM + 4 (VREFC − COL) + offset. A dark pixel gives OUT near VCM, and full light gives OUT near VCM + 1 V.
 
-The IP consists of two parts. The analog channel (hailux_channel) holds the bias generator, the column sink, the gain stage with its OTA and trim DAC, and the comparator. The controller (hailux_ctrl) is synthesisable SystemVerilog and runs the wake-up sequence and the SAR search. The pixel array, the sensor's row driver and the dark reference column are outside the IP.
+The IP consists of two parts. The analog channel (hailux_channel) holds the bias generator, the column sink with its boost, the gain stage with its OTA and trim DAC, and the comparator. The controller (hailux_ctrl) is synthesisable SystemVerilog and runs the wake-up sequence and the SAR search. The pixel array, the sensor's row driver and the dark reference column are outside the IP.
 
 ## 2 Pins
 
@@ -18,7 +18,7 @@ The ports of hailux_channel are listed in the following table. Digital inputs co
 |---|---|---|---|---|
 | VDDA | supply | input | 1.62 to 1.98 V | analog supply |
 | VSSA | ground | input | 0 V | analog ground |
-| IREF | analog | input | VSSA to VDDA | 1 µA reference current into the bias generator, opened in power-down |
+| IREF | analog | input | VSSA to VDDA | reference current into the bias generator, 1 µA (0.8 to 1.2 µA), opened in power-down |
 | EN | digital | input | VSSA to VDDA | bias enable, from BIAS_EN |
 | COL | analog | input | VREFC − 0.25 V to VREFC | column line of the active pixel, loaded by the channel's sink |
 | VREFC | analog | input | VSSA to VDDA | dark reference column |
@@ -39,7 +39,7 @@ The ports of hailux_ctrl are listed in the following table. All are digital and 
 
 | Pin | Type | Direction | Description |
 |---|---|---|---|
-| CLK | digital | input | 5 MHz clock |
+| CLK | digital | input | clock, 5 MHz (4.75 to 5.25 MHz) |
 | RST_N | digital | input | asynchronous reset, active low |
 | EN | digital | input | channel enable, asynchronous power-down when low |
 | COMP | digital | input | comparator result |
@@ -47,7 +47,7 @@ The ports of hailux_ctrl are listed in the following table. All are digital and 
 | RSTPH, AMP, CAL | digital | output | gain-stage phases |
 | AZ, LATCH | digital | output | comparator autozero and decision |
 | TRIM[4:0] | digital | output | trim code, to D4 to D0 |
-| HALF | digital | output | half unit of the trim, to DH, low through the search |
+| HALF | digital | output | half unit of the trim, to DH, low from the start window's reset through the search |
 | READY | digital | output | the sample on OUT is calibrated and settled |
 | TRIM_LIMIT | digital | output | the search ended at code 0 or 31 |
 
@@ -84,19 +84,19 @@ Every figure at a corner is taken at one of the corners in the following table. 
 
 ## 4 Wake-up sequence
 
-A rise of EN starts the sequence in the following table, in cycles of the 200 ns clock.
+A rise of EN starts the sequence in the following table, in clock cycles (200 ns at 5 MHz).
 
 | Step | Cycles | Action |
 |---|---|---|
 | Synchronise | 3 | EN crosses two flip-flops, and the state leaves power-down on the third edge |
-| Start | 11 | BIAS_EN high, TRIM at 10000 and AZ high, CS on neither column for 9 cycles (pixel reset window), then 2 cycles of reset on VREFC |
+| Start | 11 | BIAS_EN high, TRIM at 10000 and AZ high, CS on neither column for 9 cycles (pixel reset window), then 2 cycles of reset on VREFC with HALF low |
 | Autozero | 2 | comparator inputs on VCM, preamp offset stored, AZ falls at the end |
-| SAR | 25 | HALF low, per bit a trial code, 2 cycles of reset, 2 of amplify with CS on VREFC, 1 to latch and decide |
-| Sample | 12 | HALF high, 2 cycles of reset on VREFC, then amplify on COL, READY after 10 cycles |
+| SAR | 26 | HALF low, per bit a trial code, 2 cycles of reset (3 in bit 3), 2 of amplify with CS on VREFC, 1 to latch and decide |
+| Sample | 13 | HALF high, 2 cycles of reset on VREFC, then amplify on COL, READY after 11 cycles |
 
-The 53 cycles end in READY. The time from the rise of EN to a settled sample is given by the rows wakeup_time (EN halfway between clock edges) and wakeup_time_late (EN just after a clock edge) in section 5.1. AZ stays high through the start window, so the preamp forgets the rail at which OUT sat while the stage was open. TRIM_LIMIT rises with the sample phase when the search ended at code 0 or 31, which marks a stuck comparator or an offset beyond the trim's reach. The trim code is not kept across power-down.
+The 55 cycles end in READY, 11.58 µs after EN at 4.75 MHz. The time from the rise of EN to a settled sample is given by the rows wakeup_time (EN halfway between clock edges) and wakeup_time_late (EN just after a clock edge) in section 5.1. AZ stays high through the start window, so the preamp forgets the rail at which OUT sat while the stage was open. TRIM_LIMIT rises with the sample phase when the search ended at code 0 or 31, which marks a stuck comparator or an offset beyond the trim's reach. The trim code is not kept across power-down.
 
-HALF is high from the rise of BIAS_EN, low from the edge that enters the search to its end, and high again from the sample's first reset. Every trial therefore lies half a step below the sample at the same code, and the sample's residual lies within half a step of the comparator's threshold. HALF changes only on edges that enter a reset phase, because a trim current that changes after the reset switch has opened is not stored on CS and reaches OUT with the noise gain of about five.
+HALF is high from the rise of BIAS_EN, low from the edge that enters the start window's reset to the end of the search, and high again from the sample's first reset. Every trial therefore lies half a step below the sample at the same code, and the sample's residual lies within half a step of the comparator's threshold. HALF changes only on edges that enter a reset phase, because a trim current that changes after the reset switch has opened is not stored on CS and reaches OUT with the noise gain of about five.
 
 The sensor's row driver must reset the pixel row by a flush inside the start window. VRST is held low for the first 0.3 µs of a 1.3 µs RST pulse, and the soft reset then runs for 1 µs. RST must be high only while BIAS_EN is high, at least 0.3 µs after BIAS_EN rises, and while RSTPH, AMP and CAL are low. The testbenches' row driver starts RST 0.35 µs after BIAS_EN rises and ends it at once if BIAS_EN falls.
 
@@ -106,17 +106,17 @@ The sensor's row driver must reset the pixel row by a flush inside the start win
 
 ### 4.1 Use in a sensor
 
-The pixel integrates from the end of the row's reset. The sample's amplify edge comes 40 cycles after the rise of BIAS_EN (11 of the start, 2 of autozero, 25 of the search and 2 of the sample's reset). With the testbenches' row driver of section 4, which ends the reset 1.65 µs after the rise of BIAS_EN, the exposure up to the amplify edge is
+The pixel integrates from the end of the row's reset. The sample's amplify edge comes 41 cycles after the rise of BIAS_EN (11 of the start, 2 of autozero, 26 of the search and 2 of the sample's reset). With the testbenches' row driver of section 4, which ends the reset 1.65 µs after the rise of BIAS_EN, the exposure up to the amplify edge is
 
-    T_exposure = 40 / f_CLK − 1.65 µs
+    T_exposure = 41 / f_CLK − 1.65 µs
 
 The row's reset must end before RSTPH rises at the end of the start window's 9 idle cycles, so its margin is 9 / f_CLK − 1.65 µs, which stays positive up to a clock of 5.45 MHz. Both are fixed by the cycle counts of rtl/hailux_ctrl.sv and the row driver's delays (benches/lib/row_driver.inc), and are given over the clock range in the following table.
 
 | CLK | Exposure to the amplify edge | Margin of the row's reset in the start window |
 |---|---|---|
-| 4.75 MHz | 6.77 µs | 245 ns |
-| 5.00 MHz | 6.35 µs | 150 ns |
-| 5.25 MHz | 5.97 µs | 64 ns |
+| 4.75 MHz | 6.98 µs | 245 ns |
+| 5.00 MHz | 6.55 µs | 150 ns |
+| 5.25 MHz | 6.16 µs | 64 ns |
 
 IREF must flow within 0.2 µs of the rise of EN. The bias generator's start-up kicks end 0.18 to 0.35 µs after EN whether or not the reference has arrived, so a later IREF leaves the mirror to bring the bias currents in alone. With a 1 µA IREF 0.2 µs late the bias currents settled within 1.684 µs of EN at fs_hot, and with IREF 0.4 µs late within 2.004 µs, just over the 2 µs of the row bias_startup (bias_startup_late testbench, schematic generator with the extracted OTA and trim DAC, circuits of commit e0630eb; design note 6.8).
 
