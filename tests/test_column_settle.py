@@ -13,6 +13,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from records import write_table
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post_column_settle.py"
 TAU = 0.2e-6
@@ -22,13 +24,6 @@ LINEAR_US = TAU * math.log(1000) * 1e6
 _spec = importlib.util.spec_from_file_location("post_column_settle", SCRIPT)
 post = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(post)
-
-
-def write_table(path, columns):
-    names = list(columns)
-    table = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in table]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def column_record(delay, droop=0.0):

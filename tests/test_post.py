@@ -12,6 +12,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from records import write_table
+
 from hailux.post import PrintoutError, printed
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,13 +23,6 @@ VDD = 1.8
 _spec = importlib.util.spec_from_file_location("test_decisions", ROOT / "tests" / "test_decisions.py")
 decisions = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(decisions)
-
-
-def write_table(path, columns):
-    names = list(columns)
-    table = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in table]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def run_post(script, folder):
