@@ -508,6 +508,23 @@ compared each output with the ratio of the 1.0 units, so bias_ratio_error
 read the 6% of IB_OTA1 and IB_DAC as error (8.4 to 8.7% at the four
 corners). It now takes 0.53 and 1.06 times IREF for those two outputs.
 
+2.16 Reset-phase margin at the top of the IREF range
+----------------------------------------------------
+
+With IREF at 1.2 uA, the top of the operating range, the gain stage's
+reset-phase margin falls to 48.9 degrees at ss_cold and 41.7 degrees at
+ss, 1.98 V and -20 C, against the 55 degrees of loop_phase_margin, while
+tt, ff_hot and fs_hot keep 58.8 to 65.9 degrees (gain_loop with IREF at
+1.2 uA, working tree of commit cbbe3c9). The reset-phase crossover at
+ss_cold rises from 8.2 to 11.3 MHz (9.4 to 12.6 MHz at 1.98 V) as every
+bias current rises with IREF, closer to the stage's higher poles, whose
+cause in the OTA was not isolated here. The design before the tail's 6% (note 2.15) gave 48.8 degrees at
+1.98 V, so the tail made an existing shortfall worse. The own row
+loop_phase_margin_iref_high (testbench gain_loop_range) holds the case
+and stands in signoff/pending. The mend is in the OTA's compensation, a
+nulling resistor that tracks the second stage or a smaller tail at high
+IREF, and the OTA is drawn, so it was not changed here.
+
 3 Comparator and controller
 ===========================
 

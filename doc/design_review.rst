@@ -711,7 +711,9 @@ changed the plan before it was built.
      - serious
      - Rows at fs_hot with IREF 0.8 uA and the clock at 5.25 MHz together.
      - settle_margin_range, settle_margin_range_dark, ready_settled_range,
-       reset_isolation_range, first_trial_range
+       reset_isolation_range, first_trial_range, and at the other end of
+       the range loop_phase_margin_iref_high (IREF 1.2 uA at ss_cold,
+       missed and pending, design note 2.16)
    * - 49
      - The first trial's cause is timed in microseconds and slows as IREF
        falls, so a mend sized at 5 MHz and 1 uA leaves the lean at 0.8 uA.

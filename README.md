@@ -223,6 +223,8 @@ It takes about 30 minutes on 8 cores (the last CI run took 1,773 s). A line is p
 
 `make crossings` runs the shortest testbenches at the crossings of the ranges, two cases at a time, and writes doc/crossings.rst, outside CI.
 
+`make second-draw` runs calibrate on a second draw of 20 mismatch samples (seed 1) at the four corners and writes doc/second_draw.rst, outside CI. Its 80 runs took 40 minutes on four cores of this machine, while other runs used the other cores.
+
 The datasheet, doc/datasheet.md, gives the pins, operating conditions, results over the corners and plots of the channel. `make plots RUN=SPEC_FOLDER` draws its plots from the spec folder of a finished `make test`, and `make population RUN=SPEC_FOLDER RUN_NAME=...` draws 10,000 columns a corner from the model with the offset spread of that run's mismatch samples and writes doc/population.rst and doc/offset_population.png. Both read build/signoff/hailux/spec by default. The times of `make crossings`, `make plots` and `make population` were not measured for this section.
 
 ## 5 Layout of the repository

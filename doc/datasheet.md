@@ -82,6 +82,16 @@ Every figure at a corner is taken at one of the corners in the following table. 
 | ff_hot | ff | 1.98 V | 85 °C | low |
 | fs_hot | fast n, slow p | 1.62 V | 85 °C | high |
 
+### 3.3 Clock and reference range
+
+The channel is specified for a clock from 4.75 to 5.25 MHz and an IREF from 0.8 to 1.2 µA, together. The sequence is counted in cycles while the bias and the column settle in microseconds and slow as IREF falls, so the slowest point is fs_hot with IREF at 0.8 µA and the clock at 5.25 MHz, where READY comes 2.095 µs after the sample's amplify edge. The rows held there are given in the following table, from the CI run of commit cbbe3c9 (schematic with the extracted OTA and trim DAC). Each is a testbench that sets both values after its includes.
+
+| Row | Limit | Corner | Figure |
+|---|---|---|---|
+@@RANGE_ROWS@@
+
+At 4.75 MHz the 55 cycles from EN to READY take 11.58 µs, within the 12 µs of the wake-up (row wakeup_cycles_late counts them at every corner). The top of the IREF range is not met yet. With IREF at 1.2 µA the gain stage's reset-phase margin is 48.9° at ss_cold and 41.7° at ss, 1.98 V and −20 °C, against 55° (row loop_phase_margin_iref_high, in signoff/pending; design note 2.16), so at cold the channel must be fed no more than the nominal 1 µA until the OTA's compensation is mended. The bias start-up was not run at 0.8 or 1.2 µA in this work.
+
 ## 4 Wake-up sequence
 
 A rise of EN starts the sequence in the following table, in clock cycles (200 ns at 5 MHz).
