@@ -6,7 +6,6 @@
 
 Xbias   VDDA VSSA IREF EN IB_COL IB_OTA1 IB_OTA2 IB_DAC IB_CMP    bias_gen
 Xload   COL IB_COL EN VSSA                                       column_load
-Xboost  VDDA VSSA COL IB_COL EN RSTPH AMP CAL                    column_boost
 Xstage  VDDA VSSA COL VREFC VCM OUT RSTPH AMP CAL EN IB_OTA1 IB_OTA2 IB_DAC D0 D1 D2 D3 D4 DH gain_stage
 Xcmp    VDDA VSSA OUT VCM IB_CMP EN AZ LATCH COMP                comparator
 

@@ -225,6 +225,43 @@ own level moving with the boost's current, about 0.9 mV/us at OUT, and
 not the stage's settling. The row settle_margin stands in signoff/pending
 with that figure.
 
+1.13 Boost removed for the calibrated offset at ff_hot
+------------------------------------------------------
+
+In the CI run of commit cbbe3c9, with the boost of note 1.9, the mean of the
+calibrated offset over the fixed draw at ff_hot was +0.400 mV, against the
++-0.37 mV of offset_after_cal_mean, which the channel before had met
+(+0.102 mV), and the half unit lay 0.655 steps above the last trial there.
+calibrate at ff_hot over the same 20 samples gave +0.086 mV with the boost's
+instance removed, +0.401 mV with bit 3's third reset cycle undone, and
++0.44 mV (14 of the 20 samples) with the bias of note 2.15 undone (working
+trees of commit b82c9bf), so the boost moves the calibrated sample at
+ff_hot, by a path that was not isolated in the time there was. The boost
+is removed from the channel, and the settling margins of the operating
+range are not met without it. Its figures before removal are those of notes
+1.9 and 1.12.
+The settling without the boost, with the tail of note 2.15 and eleven
+sample cycles, is given in the following table (column_settle,
+column_settle_range and wakeup_range, working tree of commit 87551d8 with
+the boost removed). settle_margin at fs_hot and settle_margin_range stand
+in signoff/pending with these figures.
+
+========================================== ========= ======== =========
+Case                                       Settling  READY    Margin
+========================================== ========= ======== =========
+tt, 1 uA, 5 MHz, worst of codes 16, 0, 31  1.496 us  2.200 us 0.704 us
+ss_cold, same                              1.557 us  2.200 us 0.643 us
+ff_hot, same                               1.447 us  2.200 us 0.753 us
+fs_hot, same                               1.916 us  2.200 us 0.284 us
+fs_hot, 0.8 uA, 5.25 MHz, code 0           2.198 us  2.095 us -0.103 us
+fs_hot, 0.8 uA, 5.25 MHz, code 0, dark     1.270 us  2.095 us 0.825 us
+========================================== ========= ======== =========
+
+At that corner the whole-column wake-up's largest excursion after READY is
+0.957 mV against the row's 1 mV, with no overlap of the pixels' reset and
+a phase with CS on a column, and the first trial lies -0.011 mV from the
+later trials' line there and -0.028 mV at ff_hot (wakeup_range).
+
 2 OTA and trim DAC
 ==================
 

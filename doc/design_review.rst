@@ -588,16 +588,18 @@ covers.
        fs_hot, and before it with IREF 10% low or the clock 1% fast; the
        settling bench took READY as a fixed 2.0 us.
      - serious
-     - A sink boost on the signal column driven by the column's own kick
-       (column_boost, design note 1.9), the OTA's tail and the DAC's
-       reference 6% stronger (note 2.15), and READY 11 cycles after the
-       sample's amplify edge (note 1.12). The settling bench takes READY
-       from the controller's cycle count and the bench clock.
-     - settle_margin (column_settle, every corner, at least 0.3 us; missed
-       at ff_hot and pending with its figure), settle_margin_range and
-       settle_margin_range_dark (column_settle_range at fs_hot, 0.8 uA,
-       5.25 MHz, at least 0.1 us), ready_settled_range and
-       reset_isolation_range (wakeup_range at fs_hot, 0.8 uA, 5.25 MHz)
+     - The OTA's tail and the DAC's reference 6% stronger (design note
+       2.15) and READY 11 cycles after the sample's amplify edge (note
+       1.12). A sink boost driven by the column's own kick (note 1.9)
+       shortened the settling but moved the calibrated offset's mean at
+       ff_hot beyond its row, and was removed (note 1.13), so the margins
+       are not met yet. The settling bench takes READY from the
+       controller's cycle count and the bench clock.
+     - settle_margin (column_settle, every corner, at least 0.3 us),
+       settle_margin_range and settle_margin_range_dark (column_settle_range
+       at fs_hot, 0.8 uA, 5.25 MHz, at least 0.1 us), ready_settled_range
+       and reset_isolation_range (wakeup_range at fs_hot, 0.8 uA,
+       5.25 MHz); those missed stand in signoff/pending with their figures
    * - 38
      - The first trial read 0.7 to 1 mV low at ff_hot and fs_hot, so the
        calibrated offset's mean leaned +0.4 to +0.6 mV on a second draw;

@@ -8,7 +8,7 @@ The circuits are hand-written ngspice netlists on the SKY130 PDK, the controller
 
 ```
              VDDA
-  PD ──┤ pixel3t ├── COL ──┬── column_load, column_boost
+  PD ──┤ pixel3t ├── COL ──┬── column_load
    (VRST, RST, SEL)        │
                            ▼
   VREFC ─────────────▶ sc_network ── X ──▶ ota ──────────┬── OUT ──▶ next stage (1 pF)
@@ -26,15 +26,14 @@ The output follows OUT = VCM + 4 (VREFC − COL) + offset, with VCM = 0.30 V. Th
 | Block | File | Content |
 |---|---|---|
 | pixel3t | circuits/pixel3t.spice | lvt reset and follower, select switch, own reset drain for a flushed reset |
-| column_load | circuits/column_load.spice | weak-inversion sink, 1.0 µA of the column's 1.5 µA, switched off at its gate |
-| column_boost | circuits/column_boost.spice | 0.5 µA of sink units whose gate floats on a capacitor from COL in the sample's amplify phase, so the column's kick turns them on hard |
+| column_load | circuits/column_load.spice | weak-inversion 1.5 µA sink, switched off at its gate |
 | bias_gen | circuits/bias_gen.spice | composite-cascode mirror from IREF, start-up kick on IB_OTA2, IREF opened in power-down |
 | ota | circuits/ota.spice, layout/ota.tcl | composite-cascode lvt pair and second stage, Miller capacitor with nulling resistor, OUT pulled to VSSA in power-down; drawn |
 | trim_dac | circuits/trim_dac.spice, layout/trim_dac.tcl | 5-bit binary current steering with a steered half unit and common-mode cancellation; drawn |
 | sc_network | circuits/sc_network.spice | CS (4 × 250 fF) and CF on MIM, switches and their drivers |
 | comparator | circuits/comparator.spice | preamp with output offset storage, latch, hold stage |
 | gain_stage | circuits/gain_stage.spice | parent of ota, trim_dac and sc_network |
-| hailux_channel | circuits/hailux_channel.spice | parent of bias_gen, column_load, column_boost, gain_stage and comparator |
+| hailux_channel | circuits/hailux_channel.spice | parent of bias_gen, column_load, gain_stage and comparator |
 | hailux_ctrl | rtl/hailux_ctrl.sv | SAR and sequencer, half-unit steering HALF, end-of-range flag TRIM_LIMIT |
 
 ## 2 Wake-up sequence
@@ -155,27 +154,19 @@ The model is within 0.5% of the transistors or slower than them at every corner 
 
 ### 3.3 Controller logic
 
-The controller's self-checking testbench (benches/logic/hailux_ctrl_tb.sv) runs 357 wake-ups against a behavioural comparator that decides on the sign of the offset less the trim's correction, with the half unit in TRIMB through the search and in TRIMA in the sample. They cover every final code at -20, 25 and 85 °C, 200 random offsets, offsets beyond both ends of the reach, a stuck comparator, and EN falling after each clock edge of the sequence. It checked the sample's residual against half a step 4,607 times and HALF against its schedule, and reported no failure. The Icarus reset test made 350 checks of every output through and after RST_N low and found no unknown value. The OpenROAD flow (flow/run_flow.sh, the stock flow on sky130hd with the slow and fast libraries, a 5% derate and the 5 MHz clock) placed and routed 238 cells (1,877 µm²) in 129 s. Its figures are given in the following table.
-
-| Corner | Library | Setup slack | Hold slack |
-|---|---|---|---|
-| slow | ss_100C_1v60 | 17.488 ns | 0.570 ns |
-| fast | ff_n40C_1v95 | 18.799 ns | 0.103 ns |
-
-Detailed routing ended with no violation. The kit's fastest library stops at 1.95 V, so hold at 1.98 V is not timed (doc/design_review.rst, finding 21).
+The figures of this section come from the CI run of commit cbbe3c9, whose controller, testbenches and flow equal the final ones. The controller's self-checking testbench (benches/logic/hailux_ctrl_tb.sv) runs 359 wake-ups against a behavioural comparator that decides on the sign of the offset less the trim's correction, with the half unit in TRIMB through the search and in TRIMA in the sample. They cover every final code at -20, 25 and 85 °C, 200 random offsets, offsets beyond both ends of the reach, a stuck comparator, and EN falling after each clock edge of the sequence. It checked the sample's residual against half a step 4,965 times, HALF against its schedule and the cycles from EN to READY against 55 (55 at the longest), and reported no failure. The Icarus reset test made 350 checks of every output through and after RST_N low and found no unknown value. The OpenROAD flow (flow/run_flow.sh, the stock flow on sky130hd with the slow and fast libraries, a 5% derate and the 5 MHz clock) placed and routed 244 cells (1,952 µm²), with a setup slack of 17.443 ns and a hold slack of 0.104 ns, the worst of the slow and fast corners, and detailed routing ended with no violation. The kit's fastest library stops at 1.95 V, so hold at 1.98 V is not timed (doc/design_review.rst, finding 21).
 
 ### 3.4 Planted faults
 
-Each planted fault is a patch in tests/faults that signoff applies to a copy of the project, and every one was caught in that run, as listed in the following table.
+Each planted fault is a patch in tests/faults that signoff applies to a copy of the project. In the CI run of commit cbbe3c9 every one was caught, as listed in the following table.
 
-| Patch | Slip | Caught by |
+| Fault | Slip | Caught by |
 |---|---|---|
 | ota_pair_finger.patch | one lower pair finger of the OTA layout wired to the other side | lvs in signoff/ota.toml |
-| bias_ota2_unit.patch | one mirror unit of IB_OTA2 left out | loop_phase_margin, 47.1 degrees at ff_hot |
-| out_route_load_unit.patch | the wire load estimate on OUT typed as 15 pF for 15 fF | loop_phase_margin, 19.6 degrees at ff_hot |
-| sar_decision_level.patch | the search clears the trial bit on the wrong comparator level | logic_bench, 22258 failures |
-
-In that run both circuit faults were judged on loop_phase_margin alone, so CI did not show the model moving under either. The wire-load slip is now planted a second time, as the fault out_route_load_unit_model, which is caught only if the patch makes the model miss the own row model_phase_margin (the phase margin of the model's loop fitted to the amplify phase's AC loop gain, at least 85 degrees at tt). That row and fault are newer than the run above, so CI has not judged them yet. On commit e0630eb the model bench at tt (`signoff sim signoff/hailux.toml model --corner tt`, schematic with the extracted OTA and DAC) read a margin of 94.67 degrees on the clean copy and 75.76 degrees on a copy with the patch, whose second pole fell from 5.342 to 3.545 MHz and whose step the model missed by 55.3%.
+| bias_ota2_unit.patch | one mirror unit of IB_OTA2 left out | loop_phase_margin, 46.2 degrees at ff_hot |
+| out_route_load_unit.patch | the wire load estimate on OUT typed as 15 pF for 15 fF | loop_phase_margin, 19.0 degrees at ff_hot |
+| out_route_load_unit.patch, planted again as out_route_load_unit_model | the same slip | model_phase_margin, the phase margin of the model's loop fitted to the amplify phase's AC loop gain, 75.3 degrees at tt against at least 85 (95.2 without the slip) |
+| sar_decision_level.patch | the search clears the trial bit on the wrong comparator level | logic_bench, 23,819 failures |
 
 ## 4 Use
 
@@ -226,6 +217,34 @@ It takes about 30 minutes on 8 cores (the last CI run took 1,773 s). A line is p
 `make second-draw` runs calibrate on a second draw of 20 mismatch samples (seed 1) at the four corners and writes doc/second_draw.rst, outside CI. Its 80 runs took 40 minutes on four cores of this machine, while other runs used the other cores.
 
 The datasheet, doc/datasheet.md, gives the pins, operating conditions, results over the corners and plots of the channel. `make plots RUN=SPEC_FOLDER` draws its plots from the spec folder of a finished `make test`, and `make population RUN=SPEC_FOLDER RUN_NAME=...` draws 10,000 columns a corner from the model with the offset spread of that run's mismatch samples and writes doc/population.rst and doc/offset_population.png. Both read build/signoff/hailux/spec by default. The times of `make crossings`, `make plots` and `make population` were not measured for this section.
+
+### 4.1 CI budget
+
+One CI run's simulation work is the sum over every configuration of run count times run time. The single-run times in the following table were measured at tt with `signoff sim ... --corner tt -j 1`, one run at a time on one core held for it, while the other cores of the same 8-core machine ran other work, so they are not idle-core figures. The benches as they stood at commit 0fed070 were measured that way, and the benches that this work added or changed (calibrate, column_settle, column_settle_range, wakeup, wakeup_late, wakeup_range, mode_change and wakeup_repeat) on commit 3d71f45, with three or four runs side by side on cores held for them.
+
+| Configuration | Bench | Runs | s a run | CPU-min |
+|---|---|---|---|---|
+| hailux | calibrate | 80 | 97 | 129 |
+| hailux | trim_range | 80 | 33 | 44 |
+| hailux | comparator_offset | 80 | 25 | 33 |
+| hailux | wakeup_repeat | 4 | 611 | 41 |
+| hailux | mode_change | 4 | 469 | 31 |
+| hailux | wakeup, wakeup_late | 8 | 190 | 25 |
+| hailux | wakeup_range (new) | 2 | 180 | 6 |
+| hailux | column_transfer | 1 | 660 | 11 |
+| hailux | column_settle | 4 | 160 | 11 |
+| hailux | column_settle_range (new) | 1 | 80 | 1 |
+| hailux | gain_settle | 4 | 158 | 11 |
+| hailux | model, and its new fault at tt | 5 | 125 | 10 |
+| hailux | supply | 3 | 105 | 5 |
+| hailux | gain_loop (5, and 8 fault reruns), gain_loop_range (new, 2) | 15 | 16 | 4 |
+| hailux | bias_startup, column_headroom, noise, column_frames, ota_ac | 20 | 41, 26, 20, 8, 16 | 4 |
+| hailux | logic_flow, logic_bench, logic_reset, logic fault | 4 | 158, 2, 1, 2 | 3 |
+| trim_dac | trim_range | 60 | 33 | 33 |
+| ota | ota_ac, layout checks and fault | 4 | 16 | 1 |
+| | total | | | about 403 |
+
+@@CI_BUDGET@@
 
 ## 5 Layout of the repository
 

@@ -6,7 +6,7 @@ Hailux is a self-calibrating readout channel for one column of a duty-cycled, al
 
 The output follows OUT = VCM + 4 (VREFC − COL) + offset. A dark pixel gives OUT near VCM, and full light gives OUT near VCM + 1 V.
 
-The IP consists of two parts. The analog channel (hailux_channel) holds the bias generator, the column sink with its boost, the gain stage with its OTA and trim DAC, and the comparator. The controller (hailux_ctrl) is synthesisable SystemVerilog and runs the wake-up sequence and the SAR search. The pixel array, the sensor's row driver and the dark reference column are outside the IP.
+The IP consists of two parts. The analog channel (hailux_channel) holds the bias generator, the column sink, the gain stage with its OTA and trim DAC, and the comparator. The controller (hailux_ctrl) is synthesisable SystemVerilog and runs the wake-up sequence and the SAR search. The pixel array, the sensor's row driver and the dark reference column are outside the IP.
 
 ## 2 Pins
 
@@ -84,11 +84,16 @@ Every figure at a corner is taken at one of the corners in the following table. 
 
 ### 3.3 Clock and reference range
 
-The channel is specified for a clock from 4.75 to 5.25 MHz and an IREF from 0.8 to 1.2 µA, together. The sequence is counted in cycles while the bias and the column settle in microseconds and slow as IREF falls, so the slowest point is fs_hot with IREF at 0.8 µA and the clock at 5.25 MHz, where READY comes 2.095 µs after the sample's amplify edge. The rows held there are given in the following table, from the CI run of commit cbbe3c9 (schematic with the extracted OTA and trim DAC). Each is a testbench that sets both values after its includes.
+The channel is specified for a clock from 4.75 to 5.25 MHz and an IREF from 0.8 to 1.2 µA, together. The sequence is counted in cycles while the bias and the column settle in microseconds and slow as IREF falls, so the slowest point is fs_hot with IREF at 0.8 µA and the clock at 5.25 MHz, where READY comes 2.095 µs after the sample's amplify edge. The rows held there are given in the following table, from `signoff sim` runs of column_settle_range, wakeup_range and gain_loop_range on the final circuits (working tree of commit 87551d8 with the column boost removed, schematic with the extracted OTA and trim DAC). Each is a testbench that sets IREF and the clock after its includes.
 
 | Row | Limit | Corner | Figure |
 |---|---|---|---|
-@@RANGE_ROWS@@
+| settle_margin_range | ≥ 0.1 µs | fs_hot, 0.8 µA, 5.25 MHz | −0.103 µs, missed (signoff/pending) |
+| settle_margin_range_dark | ≥ 0.1 µs | fs_hot, 0.8 µA, 5.25 MHz | 0.825 µs |
+| ready_settled_range | ≤ 1 mV | fs_hot, 0.8 µA, 5.25 MHz | 0.957 mV |
+| reset_isolation_range | ≤ 0 ns | fs_hot, 0.8 µA, 5.25 MHz | 0 ns |
+| first_trial_range | within ±0.2 mV | ff_hot and fs_hot, 0.8 µA, 5.25 MHz | −0.028 and −0.011 mV |
+| loop_phase_margin_iref_high | ≥ 55° | ss_cold at 1.62 and 1.98 V, 1.2 µA | 48.9° and 41.7°, missed (signoff/pending) |
 
 At 4.75 MHz the 55 cycles from EN to READY take 11.58 µs, within the 12 µs of the wake-up (row wakeup_cycles_late counts them at every corner). The top of the IREF range is not met yet. With IREF at 1.2 µA the gain stage's reset-phase margin is 48.9° at ss_cold and 41.7° at ss, 1.98 V and −20 °C, against 55° (row loop_phase_margin_iref_high, in signoff/pending; design note 2.16), so at cold the channel must be fed no more than the nominal 1 µA until the OTA's compensation is mended. The bias start-up was not run at 0.8 or 1.2 µA in this work.
 
