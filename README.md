@@ -124,7 +124,7 @@ Every binding and own row is met. The stretch row offset_after_cal_tight is miss
 
 The rows from bias_ratio_error on are the project's own: each bias output's final current against IREF times its ratio, settling from the real pixel, line and sink at trim codes 16, 0 and 31, sink saturation at full light (against the larger of BSIM's vdsat and 4 UT), the trim's reach over mismatch, the comparator's threshold at the last of five decisions, the flushed reset's reference drift, lag and reset window, the settling of OUT from READY on, the same wake-up with EN just after a clock edge, two wake-ups against each other, over-range clipping and recovery, EN falling in each phase, the largest decision error of the search in the channel, the end-of-range flag, the pre-trim offset's mean and spread, the calibrated offset's mean and a 1.5 mV worst, the phase margin at ss, 1.98 V and -20 C (kept for the cold, high-supply crossings, doc/design_notes.rst, note 2.7), and the power-down current at fs, 1.98 V and 85 °C, where it is worst.
 
-READY comes 10 clock cycles, 2.0 µs, after the sample's amplify edge, and the sample from the real column has settled to 0.1% within 1.501 to 1.989 µs of that edge (row column_settling), so READY has a margin of 0.011 µs at fs_hot and 0.37 to 0.50 µs at the other corners. The power-down current is worst at fs, 1.98 V and 85 °C, at 54.88 nA (row powerdown_current_fs), against 18.49 nA at ff_hot.
+READY now comes 11 clock cycles after the sample's amplify edge (2.2 µs at 5 MHz). The rows that this work added or moved, and the design after the table's run, are given in section 3.5.
 
 ### 3.1 Drawn blocks
 
@@ -168,6 +168,22 @@ Each planted fault is a patch in tests/faults that signoff applies to a copy of 
 | out_route_load_unit.patch, planted again as out_route_load_unit_model | the same slip | model_phase_margin, the phase margin of the model's loop fitted to the amplify phase's AC loop gain, 75.3 degrees at tt against at least 85 (95.2 without the slip) |
 | sar_decision_level.patch | the search clears the trial bit on the wrong comparator level | logic_bench, 23,819 failures |
 
+### 3.5 Operating range and first trial
+
+The table of section 3 comes from the design before the clock and reference range were held. Since then the controller moves the half unit at the start window's reset, gives bit 3 three reset cycles and the sample eleven amplify cycles (55 cycles from EN to READY), the OTA's tail and the DAC's reference are 6% stronger, and the testbenches run the clock and IREF as parameters. The CI run of commit cbbe3c9 had, besides these, a sink boost on the signal column, and met every row but two: offset_after_cal_mean at ff_hot (+0.400 mV against ±0.37 mV) and settle_margin at ff_hot (0.263 µs against 0.3 µs). The boost moved the calibrated offset, so it was removed (doc/design_notes.rst, note 1.13). The rows of this work on the final circuits are given in the following table (`signoff sim` on the working tree of commit 87551d8 with the boost removed, schematic with the extracted OTA and trim DAC).
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| settle_margin, every corner | ≥ 0.3 µs | 0.704, 0.643, 0.753, 0.284 µs (tt, ss_cold, ff_hot, fs_hot) | missed at fs_hot, pending |
+| settle_margin_range, fs_hot, 0.8 µA, 5.25 MHz | ≥ 0.1 µs | −0.103 µs | missed, pending |
+| settle_margin_range_dark, same | ≥ 0.1 µs | 0.825 µs | met |
+| ready_settled_range, same | ≤ 1 mV | 0.957 mV | met |
+| reset_isolation_range, same | ≤ 0 ns | 0 ns | met |
+| first_trial_range, ff_hot and fs_hot, same | within ±0.2 mV | −0.028 and −0.011 mV | met |
+| loop_phase_margin_iref_high, ss_cold at 1.62 and 1.98 V, 1.2 µA | ≥ 55° | 48.9° and 41.7° | missed, pending |
+
+The logic rows and wakeup_cycles_late (55 cycles at every corner) come from the CI run of commit cbbe3c9, whose controller is the final one.
+
 ## 4 Use
 
 The project needs the tools in the following table. The versions are those that each tool reported on the machine where the times of this section were measured.
@@ -210,7 +226,7 @@ Pass the tests (pytest, and `signoff run` on every configuration in signoff/, si
 
     make test
 
-It takes about 30 minutes on 8 cores (the last CI run took 1,773 s). A line is printed as each configuration's run ends, with its exit status, verdict line and minutes, and the whole logs follow once all have ended. It leaves each configuration's log in build/logs and its report and spec folder in build/signoff/NAME. `make pytest` runs the tests alone, in 26 s on one core.
+It took about 73 minutes on 8 cores in the last CI run (section 4.1). A line is printed as each configuration's run ends, with its exit status, verdict line and minutes, and the whole logs follow once all have ended. It leaves each configuration's log in build/logs and its report and spec folder in build/signoff/NAME. `make pytest` runs the tests alone, in 26 s on one core.
 
 `make crossings` runs the shortest testbenches at the crossings of the ranges, two cases at a time, and writes doc/crossings.rst, outside CI.
 
@@ -244,7 +260,7 @@ One CI run's simulation work is the sum over every configuration of run count ti
 | ota | ota_ac, layout checks and fault | 4 | 16 | 1 |
 | | total | | | about 403 |
 
-@@CI_BUDGET@@
+The CI run of commit cbbe3c9 on this 8-core machine, the last of this work, took about 73 minutes from start to end (signoff/hailux.toml alone 69.8 minutes) and 535 CPU-minutes (user and system time of every process that `make test` waited for, as .ci/run prints it, builds and pytest included). Both are far over the aim of 200 CPU-minutes and 35 minutes on 8 cores, and on a 2-core machine the same work would take about 4.5 hours, beyond CI's 120 minutes. The same benches took 2 to 2.5 times the single-run times measured for commit c434693 (calibrate 33 s a run there, wakeup 66 s), so most of the growth from about 173 CPU-minutes is this machine's speed, and the runs added here (wakeup_range, column_settle_range, gain_loop_range, the model's fault and two more cycles in every cosimulated record) add about 20 CPU-minutes. The excess is not met by dropping rows or samples and stays open.
 
 ## 5 Layout of the repository
 
