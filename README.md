@@ -170,7 +170,7 @@ Each planted fault is a patch in tests/faults that signoff applies to a copy of 
 
 ### 3.5 Operating range and first trial
 
-The table of section 3 comes from the design before the clock and reference range were held. Since then the controller moves the half unit at the start window's reset, gives bit 3 three reset cycles and the sample eleven amplify cycles (55 cycles from EN to READY), the OTA's tail and the DAC's reference are 6% stronger, and the testbenches run the clock and IREF as parameters. The CI run of commit cbbe3c9 had, besides these, a sink boost on the signal column, and met every row but two: offset_after_cal_mean at ff_hot (+0.400 mV against ±0.37 mV) and settle_margin at ff_hot (0.263 µs against 0.3 µs). The boost moved the calibrated offset, so it was removed (doc/design_notes.rst, note 1.13). The rows of this work on the final circuits are given in the following table (`signoff sim` on the working tree of commit 87551d8 with the boost removed, schematic with the extracted OTA and trim DAC).
+The table of section 3 comes from the design before the clock and reference range were held. Since then the controller moves the half unit at the start window's reset, gives bit 3 three reset cycles and the sample eleven amplify cycles (55 cycles from EN to READY), the OTA's tail and the DAC's reference are 6% stronger, and the testbenches run the clock and IREF as parameters. The CI run of commit cbbe3c9 had, besides these, a sink boost on the signal column, and met every row but two: offset_after_cal_mean at ff_hot (+0.400 mV against ±0.37 mV) and settle_margin at ff_hot (0.263 µs against 0.3 µs). The boost moved the calibrated offset, so it was removed (doc/design_notes.rst, note 1.13). The rows of this work on the final circuits are given in the following table, with the four corners in the order tt, ss_cold, ff_hot, fs_hot (`signoff sim` on the working tree of commit 87551d8 with the boost removed, calibrate with its 20 fixed-seed samples, schematic with the extracted OTA and trim DAC).
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
@@ -181,6 +181,10 @@ The table of section 3 comes from the design before the clock and reference rang
 | reset_isolation_range, same | ≤ 0 ns | 0 ns | met |
 | first_trial_range, ff_hot and fs_hot, same | within ±0.2 mV | −0.028 and −0.011 mV | met |
 | loop_phase_margin_iref_high, ss_cold at 1.62 and 1.98 V, 1.2 µA | ≥ 55° | 48.9° and 41.7° | missed, pending |
+| first_trial_mean, 20 samples, every corner | within ±0.2 mV | 0.008, −0.033, −0.012, 0.066 mV | met |
+| offset_after_cal_mean, 20 samples, every corner | within ±0.37 mV | −0.027, 0.098, 0.086, −0.056 mV | met |
+| offset_after_cal, worst of 20 | ≤ 10 mV | 1.062, 0.878, 0.966, 1.455 mV | met, and the 1.5 mV of offset_after_cal_tight at every corner |
+| decision_error, worst of 20 | ≤ 0.25 step | 0.138, 0.153, 0, 0.038 | met |
 
 The logic rows and wakeup_cycles_late (55 cycles at every corner) come from the CI run of commit cbbe3c9, whose controller is the final one.
 
