@@ -261,6 +261,10 @@ At that corner the whole-column wake-up's largest excursion after READY is
 0.957 mV against the row's 1 mV, with no overlap of the pixels' reset and
 a phase with CS on a column, and the first trial lies -0.011 mV from the
 later trials' line there and -0.028 mV at ff_hot (wakeup_range).
+On the fixed draw the calibrated offset's mean is -0.027, +0.098, +0.086
+and -0.056 mV at tt, ss_cold, ff_hot and fs_hot, its worst 1.455 mV
+(fs_hot), and the first trial's mean lies within 0.07 mV of the line
+(calibrate, 20 samples, same working tree).
 
 2 OTA and trim DAC
 ==================
