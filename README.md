@@ -185,6 +185,8 @@ The table of section 3 comes from the design before the clock and reference rang
 | offset_after_cal_mean, 20 samples, every corner | within ±0.37 mV | −0.027, 0.098, 0.086, −0.056 mV | met |
 | offset_after_cal, worst of 20 | ≤ 10 mV | 1.062, 0.878, 0.966, 1.455 mV | met, and the 1.5 mV of offset_after_cal_tight at every corner |
 | decision_error, worst of 20 | ≤ 0.25 step | 0.138, 0.153, 0, 0.038 | met |
+| active_current, tt | ≤ 60 µA | 41.23 µA (40.69 µA before the 6% tail and DAC) | met |
+| bias_startup, bias_ratio_error, column_headroom, powerdown rows | as section 3 | 1.231 µs, 4.51 %, 167.9 mV, 18.49 and 54.88 nA at their worst corners | met |
 
 The logic rows and wakeup_cycles_late (55 cycles at every corner) come from the CI run of commit cbbe3c9, whose controller is the final one.
 
