@@ -4,16 +4,13 @@
 
 import importlib.util
 import math
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from records import write_table
+from records import run_script, write_table
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post_column_settle.py"
@@ -47,14 +44,7 @@ def write_run(folder, delays, records=("16", "0", "31"), clock_mhz=5.0, droop=0.
 
 
 def run_post(folder, *records):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
-    result = subprocess.run([sys.executable, str(SCRIPT), *records], cwd=ROOT,
-                            env=environment, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    return run_script(SCRIPT, folder, VDD, *records)
 
 
 # ----------------------------------------------------------------------------

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from records import write_table
+from records import run_script, write_table
 
 from hailux.post import PrintoutError, printed
 
@@ -26,14 +26,7 @@ _spec.loader.exec_module(decisions)
 
 
 def run_post(script, folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=ROOT,
-                            env=environment, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    return run_script(ROOT / "benches" / script, folder, VDD)
 
 
 def step_record(delay, amplitude=1.0):
