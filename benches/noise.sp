@@ -8,11 +8,10 @@ noise: readout-chain noise at the column input, estimate from .noise
 * reaches OUT with the gain of four, as a column signal would. The noise of
 * the amplify phase is sampled at OUT by the next stage. Both are integrated
 * from 1 kHz, below which the calibration at each wake-up removes the drift,
-* to 1 GHz, and summed in power at the column input. The pixel's own reset
-* noise is left out, so PD is held through a noiseless 1 TOhm.
+* to 1 GHz, and summed in power at the column input. The pixels' own reset
+* noise is left out, because their PD nodes float after the reset.
 
 .include $ROOT/benches/lib/bench_sources.inc
-.include $ROOT/benches/lib/column_line.inc
 
 .param rst_on = 1
 .param shift  = 0
@@ -25,7 +24,7 @@ VBENCH vbench 0  {vdd}
 VEN    en_s   0  {vdd}
 REN    en_s   en 1k
 XIREF  iref vbench bench_iref
-XBIAS  vdda 0 iref en ib_col ib_ota1 ib_ota2 ib_dac ib_cmp bias_gen
+XBIAS  vdda 0 iref en ibcol ib_ota1 ib_ota2 ib_dac ib_cmp bias_gen
 XDCMP  ib_cmp ib_cmp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ comparator's diode
 
 * ----------------------------------------------------------------------------
@@ -46,22 +45,9 @@ VDH    dh_s    0  {vdd}
 RDH    dh_s    dh    1k
 
 * ----------------------------------------------------------------------------
-* Active and reference pixels on their columns
+* Active and reference columns
 * ----------------------------------------------------------------------------
-VSEL   sel     0  {vdd}
-VRST   rst     0  0
-VHOLD  hold    0  dc 1.2 ac 1
-RHOLD  hold    pd   1T noisy=0
-RHOLDR hold    pdr  1T noisy=0
-XPIX   vdda 0 vdda rst sel pd pixtop pixel3t
-XPD    0 pd sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
-XLINE  pixtop col vdda 0 column_line
-XLOAD  col ib_col en 0 column_load
-XPIXR  vbench 0 vbench rst sel pdr reftop pixel3t
-XPDR   0 pdr sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
-XLINER reftop vrefc vbench 0 column_line
-XIREFR ibref vbench bench_iref_half
-XLOADR vrefc ibref vbench 0 column_load
+.include $ROOT/benches/lib/read_columns.inc
 
 * ----------------------------------------------------------------------------
 * Gain stage leaf blocks, wired as in the gain stage
@@ -80,10 +66,15 @@ XNEXT  out vdda bench_next_stage
 set num_threads=1
 option sparse
 
+* The active pixel's photodiode is left out of both figures, with its reset
+* noise. Its dark current's shot noise on a node that floats from 1 kHz
+* gave 0.98 mV at OUT (tt), while in the channel PD floats for about 10 us
+* and gathers far less than one electron of it.
+
 * reset phase, X against VREFC
-noise v(x, vrefc) vhold dec 20 1k 1g
+noise v(x, vrefc) vpd dec 20 1k 1g 1
 setplot noise2
-let reset_sampled = onoise_total
+let reset_sampled = sqrt(onoise_total^2 - "onoise_total_d.xpd.dsky130_fd_pr__diode_pw2nd_05v5"^2)
 setplot const
 let reset_sampled_uv = 1e6 * noise2.reset_sampled
 
@@ -91,9 +82,9 @@ let reset_sampled_uv = 1e6 * noise2.reset_sampled
 alterparam rst_on = 0
 alterparam shift = 0.9
 reset
-noise v(out) vhold dec 20 1k 1g
+noise v(out) vpd dec 20 1k 1g 1
 setplot noise4
-let amplify_out = onoise_total
+let amplify_out = sqrt(onoise_total^2 - "onoise_total_d.xpd.dsky130_fd_pr__diode_pw2nd_05v5"^2)
 setplot const
 let amplify_out_uv = 1e6 * noise4.amplify_out
 

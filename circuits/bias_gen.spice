@@ -26,9 +26,8 @@ XMNL2    NMID2  NDIO  VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 
 XMNU2    NDIO   NDIO  NMID2  VSSA  sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * IB_OTA1, one unit 1.06 wide
-* The OTA's tail runs 4.24 uA for a faster sample. A wider tail costs more
-* reset-phase margin at ss_cold and 1.98 V than a wider second stage can
-* win back within the DC gain at fs_hot.
+* The OTA's tail runs 4.24 uA for a faster sample (design notes 2.14 and
+* 2.15).
 XMNL3    NMID3  NDIO  VSSA   VSSA  sky130_fd_pr__nfet_01v8 w=1.06 l=4 nf=1 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
 XMNU3    IB_OTA1 NDIO  NMID3  VSSA  sky130_fd_pr__nfet_01v8 w=2.12 l=1 nf=1 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
 

@@ -86,12 +86,15 @@ XMCUT   OUT   ENB   POUT  VDDA  sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=20 ad=23.
 * ----------------------------------------------------------------------------
 * Miller compensation
 * ----------------------------------------------------------------------------
-* About 0.7 pF with the 4 uA tail. The 34 kOhm nulling resistor puts the
-* zero in the left half plane near the reset-phase second pole. A longer
-* resistor moves the zero below the reset crossover at ss_cold, where the
-* resistor corner is high, and the margin there falls below 50 degrees.
+* About 0.7 pF with the 4.24 uA tail. Above its zero the nulling resistor
+* holds the OTA's gain near gm1 Rz, which the reset phase sees with a
+* feedback factor near one, so a long resistor lets the reset loop cross over
+* on the higher poles. 27 um (27.8 kOhm at tt, 30.0 kOhm at ss_cold) keeps
+* the reset crossover at 7.5 MHz or less at ss, 1.98 V and -20 C, where the
+* 38 um resistor gave 11.4 MHz and 43 degrees. A shorter one moves the zero
+* away from the second pole and costs margin at ff and 85 C (note 2.17).
 
 XCC     OUT   CZ    sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
-XRZ     CZ    STG1  VSSA  sky130_fd_pr__res_high_po_0p35 l=38
+XRZ     CZ    STG1  VSSA  sky130_fd_pr__res_high_po_0p35 l=27
 
 .ends ota

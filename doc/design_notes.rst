@@ -566,6 +566,112 @@ and stands in signoff/pending. The mend is in the OTA's compensation, a
 nulling resistor that tracks the second stage or a smaller tail at high
 IREF, and the OTA is drawn, so it was not changed here.
 
+2.17 Reset-phase margin with the reference column on VREFC
+----------------------------------------------------------
+
+gain_loop drove VREFC from an ideal 0.70 V through 20 kOhm with 50 fF. In
+the channel VREFC comes from the reference pixel's follower, whose gate
+floats on the 3.6 fF storage MIM once the row's reset has ended, so the
+gate follows the source through its gate-source capacitance and VREFC is
+a much softer source. In the reset phase CS then loads X far less, and
+with the testbench's VREFC and COL driven as in the channel the
+reset-phase margin at code 16 fell to 50.7 degrees at ss_cold (9.9 MHz
+crossover), 42.6 degrees at ss, 1.98 V and -20 C (11.4 MHz) and 55.0
+degrees at tt, 1.98 V and -20 C, and with IREF at 1.2 uA to 33.5 and 25.9
+degrees at ss_cold at 1.62 and 1.98 V (gain_loop and gain_loop_range with
+reference_column and column_line, working tree of commit 6fc879b).
+
+The first corrected testbench held each PD node through a noiseless 1 TOhm,
+as noise.sp did. ngspice's gmin of 1 pS at each junction divides such a
+hold, so PD sat at 0.42 V (0.62 V in the reference pixel), VREFC at 0.10 V
+and COL at 2 mV, with both sinks in triode, and the margins read about one
+degree lower. The testbenches now set each PD's DC level through a 1e12 H
+inductor, which leaves the node floating above a few hertz, and PD sits at
+1.250 V.
+
+Above the zero of its Miller branch the nulling resistor holds the OTA's
+gain near gm1 Rz, about one at ss and -20 C with the 38 um resistor
+(41.8 kOhm at ss_cold) and more at 1.98 V or 1.2 uA, where gm1 is higher.
+The reset phase has a feedback factor near one, so with X lightly loaded
+its loop gain stayed near 0 dB beyond the zero and crossed over on the
+higher poles. The resistor is shortened from 38 to 27 um (27.8 kOhm at tt,
+30.0 kOhm at ss_cold), which lowers the reset crossover at ss, 1.98 V and
+-20 C from 11.4 to 7.5 MHz. A shorter one costs margin at ff and 85 C.
+The following table gives the reset-phase
+margin at code 16 over the length (gain_loop and gain_loop_range, working
+tree of commit 6fc879b; the 27 um row on the redrawn layout, the others on
+the extraction of the 38 um layout with the resistor's length edited).
+
+====== =============== ======= ================ =========== ============= =============
+Rz     ss, 1.98 V,     ss_cold tt, 1.98 V,      ff, 1.62 V, ss_cold,      ss, 1.98 V,
+       -20 C                   -20 C            85 C        1.2 uA        -20 C, 1.2 uA
+====== =============== ======= ================ =========== ============= =============
+38 um  42.6 deg        50.7    55.0             63.2        33.5          25.9
+34 um  55.5 deg        61.5    62.7             62.8        46.5          37.8
+30 um  65.3 deg        67.8    66.4             61.7        59.6          52.6
+27 um  68.8 deg        69.4    67.1             60.6        66.0          62.3
+24 um  69.7 deg        69.3    66.6             59.2        68.8          67.7
+20 um  68.5 deg        67.6    64.7             57.2        68.8          69.3
+====== =============== ======= ================ =========== ============= =============
+
+With 27 um the reset-phase margin over the crossings of tt, ss and ff with
+1.62 and 1.98 V and -20 and 85 C, each with its own resistors and
+capacitors, and at fs_hot is 60.6 degrees or more at trim codes 0, 16 and
+31, least at ff, 1.62 V and 85 C, and the amplify phase keeps 96.7 degrees
+or more. The redrawn OTA covers 18,203 um2 (19,729 before), DRC, LVS and
+extraction clean (signoff run of signoff/ota.toml). The shorter resistor
+also speeds the amplify-phase step, as the following table gives at fs_hot
+(gain_settle, column_settle and column_settle_range on commit 6fc879b and
+on its working tree with the redrawn layout).
+
+======================================== ========== =========
+Figure at fs_hot                         38 um      27 um
+======================================== ========== =========
+gain_settling                            1.619 us   1.559 us
+column_settling, worst of codes          1.916 us   1.867 us
+settle_margin                            0.284 us   0.333 us
+settle_margin_range, 0.8 uA, 5.25 MHz    -0.103 us  -0.062 us
+======================================== ========== =========
+
+settle_margin is met at every corner (0.741, 0.687, 0.783 and 0.333 us at
+tt, ss_cold, ff_hot and fs_hot). settle_margin_range stays in
+signoff/pending, since a shorter resistor gains only about 0.004 us a
+micrometre there (-0.051 us at 24 um, -0.039 us at 21 um) and costs
+reset-phase margin at ff and 85 C. The own row
+loop_phase_margin_tt_cold_high holds tt, 1.98 V and -20 C.
+
+2.18 Readout noise with the reference column on VREFC
+-----------------------------------------------------
+
+noise.sp had the same 1 TOhm holds as gain_loop (note 2.17), so its
+operating point had the followers off and both sinks in triode, and its
+reference pixel held its level on a photodiode junction. With the
+reference column of the testbenches and both PD nodes floating, the
+active pixel's photodiode gave 0.98 mV of the 1.26 mV at OUT in the
+amplify phase at tt, its dark current's shot noise integrated on a
+floating node from 1 kHz. In the channel PD floats for about 10 us, over
+which that noise is far below one electron, so the testbench leaves the
+photodiode out with the pixel's reset noise. The rest is given in the
+following table (noise, working tree of commit 6fc879b with the 27 um
+nulling resistor).
+
+========= ============= ================= ===========
+Corner    Reset phase   Amplify, at input Total
+========= ============= ================= ===========
+tt        280.0 uV      197.5 uV          342.7 uV
+ss_cold   257.9 uV      175.4 uV          311.9 uV
+ff_hot    320.9 uV      229.0 uV          394.2 uV
+fs_hot    309.0 uV      199.7 uV          367.9 uV
+========= ============= ================= ===========
+
+At tt the reference column's sink gives 187 uV of the reset phase's
+280 uV and its bench mirror 112 uV, because the follower with a floating
+gate no longer holds VREFC against their noise current, and the VREFC
+switch gives 99 uV. The stretch row chain_noise (300 uV) is missed at
+every corner and stands in signoff/pending. Lower noise needs a quieter
+or larger reference-column sink, which lies in the sensor, or a larger
+CS, and neither is changed here.
+
 3 Comparator and controller
 ===========================
 

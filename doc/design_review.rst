@@ -715,7 +715,7 @@ changed the plan before it was built.
      - settle_margin_range, settle_margin_range_dark, ready_settled_range,
        reset_isolation_range, first_trial_range, and at the other end of
        the range loop_phase_margin_iref_high (IREF 1.2 uA at ss_cold,
-       missed and pending, design note 2.16)
+       design note 2.17)
    * - 49
      - The first trial's cause is timed in microseconds and slows as IREF
        falls, so a mend sized at 5 MHz and 1 uA leaves the lean at 0.8 uA.
@@ -731,3 +731,27 @@ changed the plan before it was built.
        target.
      - the CI budget table of README section 4.1 and the wall time that
        .ci/run prints
+
+13 Loop testbench against the channel's reference
+=================================================
+
+The gain stage's loop testbench was read against the channel's own drive of
+VREFC. The finding is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 51
+     - gain_loop fed VREFC through an ideal 20 kOhm, so the reference
+       pixel's floating follower, leaving CS unloaded in reset, never
+       entered the loop.
+     - serious
+     - VREFC driven as in the channel, nulling resistor 27 um (note
+       2.17).
+     - loop_phase_margin rows

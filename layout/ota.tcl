@@ -437,7 +437,7 @@ small ota_off5 nfet_01v8 0.5 VSSA OUT ENB VSSA
 # meets the resistor in metal3 below the capacitor, clear of the trunks.
 
 set cap_side   18.5
-set res_length 38.0
+set res_length 27.0
 
 load ota_cc
 box values 0 0 0 0

@@ -22,4 +22,4 @@ XLINE  pixtop col vdda 0 column_line
 * ----------------------------------------------------------------------------
 * Dark reference column
 * ----------------------------------------------------------------------------
-XREF   vrefc vrst rst sel bias_en vbench reference_column
+XREF   vrefc vrst rst sel bias_en vbench pdr reference_column

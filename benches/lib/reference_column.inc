@@ -7,11 +7,12 @@
 * drooped VREFC by 0.78 mV/us at ff_hot, which the SAR read as offset. The
 * 1.3 um square (about 3.6 fF) gives the reset level of a photodiode pixel
 * within 1 mV at tt and ss_cold. The sink takes 0.5 uA from its own bench
-* mirror and follows BIAS_EN.
+* mirror and follows BIAS_EN. STORE is the storage node, which a small-signal
+* testbench holds at its reset level once the row's reset has ended.
 
-.subckt reference_column VREFC VRST RST SEL BIAS_EN VBENCH
-XPIXR  VBENCH 0 VRST RST SEL PDR REFTOP pixel3t
-XCPDR  PDR 0 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+.subckt reference_column VREFC VRST RST SEL BIAS_EN VBENCH STORE
+XPIXR  VBENCH 0 VRST RST SEL STORE REFTOP pixel3t
+XCPDR  STORE 0 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 XLINER REFTOP VREFC VBENCH 0 column_line
 XIREFR IBREF VBENCH bench_iref_half
 XLOADR VREFC IBREF BIAS_EN 0 column_load
