@@ -65,66 +65,75 @@ A pixel brighter than full scale drives OUT to the supply rail, so the next stag
 
 ## 3 Results
 
-Every figure below comes from one run, the signoff run of commit c434693 (`make signoff` in the working tree, which runs `signoff run` on each configuration in signoff/ side by side, 1905 s on 8 cores). All three configurations ended in SIGNOFF PASS, signoff/hailux.toml with its three planted faults caught. In signoff/hailux.toml the OTA and the trim DAC are simulated as extracted from their layouts (capacitance only) and every other block as its schematic with estimated wire loads, which signoff reports as met on the schematic. The row model_settling_agreement sets the Python model against that netlist, and the logic rows come from the controller's testbenches and its OpenROAD flow. Each cell is the worst figure at that corner, over 20 fixed-seed mismatch samples where the row asks for them, for trim_reach the larger magnitude of mean ± 3 sigma, and for the pre-trim rows and offset_after_cal_mean the mean or the sigma of the 20 samples. The table was typed out from that run's spec folder by doc/results_table.py. A sample's mismatch draw follows the order of the devices in the netlist, so a testbench whose netlist changed (trim_range lost its comparator, the comparator and the DAC gained devices) draws other values for the same seed than in earlier runs.
+Every figure below comes from one run, the CI run of commit c6b21bd (`.ci/run` on a clean clone, which runs `make test`, 29 minutes on 8 cores). signoff/ota.toml and signoff/trim_dac.toml ended in SIGNOFF PASS. signoff/hailux.toml ended in SIGNOFF OPEN with its four planted faults caught, because its one failed row, settle_margin_range, stands on the pending list. In signoff/hailux.toml the OTA and the trim DAC are simulated as extracted from their layouts (capacitance only) and every other block as its schematic with estimated wire loads, which signoff reports as met on the schematic. The row model_settling_agreement sets the Python model against that netlist, and the logic rows come from the controller's testbenches and its OpenROAD flow. Each cell is the worst figure at that corner, over 20 fixed-seed mismatch samples where the row asks for them, for trim_reach the larger magnitude of mean ± 3 sigma, and for the pre-trim rows, first_trial_mean and offset_after_cal_mean the mean or the sigma of the 20 samples. A row held at more than one supply or temperature gives the worst of them. The table was typed out from that run's spec folder by doc/results_table.py. A sample's mismatch draw follows the order of the devices in the netlist, so a testbench whose netlist changed (the redrawn OTA's extraction numbers its devices anew) draws other values for the same seed than in earlier runs.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| ota_dc_gain | ≥ 78 | dB | 92.56 | 90.95 | 90.5 | 80.47 | met on the schematic |
-| gain_settling | ≤ 2 | us | 1.323 | 1.399 | 1.247 | 1.694 | met on the schematic |
-| loop_phase_margin | ≥ 55 | deg | 65.31 | 66.01 | 60.9 | 69.2 | met on the schematic |
-| wakeup_time | ≤ 12 | us | 10.45 | 10.45 | 10.45 | 10.45 | met on the schematic |
-| offset_after_cal | ≤ 10 | mV | 1.014 | 0.8821 | 1.528 | 1.151 | met on the schematic |
-| active_current | ≤ 60 | uA | 40.69 |  |  |  | met on the schematic |
+| ota_dc_gain | ≥ 78 | dB | 92.58 | 90.99 | 90.51 | 80.56 | met on the schematic |
+| gain_settling | ≤ 2 | us | 1.216 | 1.274 | 1.156 | 1.559 | met on the schematic |
+| loop_phase_margin | ≥ 55 | deg | 66.86 | 69.44 | 61.3 | 71.05 | met on the schematic |
+| wakeup_time | ≤ 12 | us | 10.85 | 10.85 | 10.85 | 10.85 | met on the schematic |
+| offset_after_cal | ≤ 10 | mV | 1.387 | 0.8979 | 1.158 | 0.8917 | met on the schematic |
+| active_current | ≤ 60 | uA | 41.23 |  |  |  | met on the schematic |
 | powerdown_current | ≤ 500 | nA |  |  | 18.49 |  | met on the schematic |
-| transfer_error_typical | ≤ 20 | mV | 0.8241 |  |  |  | met on the schematic |
-| sample_error | ≤ 20 | mV | 0.77 | 0.614 | 0.7582 | 0.5172 | met on the schematic |
-| bias_startup | ≤ 2 | us | 1.015 | 0.9981 | 1.091 | 1.253 | met on the schematic |
-| model_settling_agreement | ≤ 15 | % | 5.494 | 4.193 | 7.318 | 3.101 | met on the schematic |
+| transfer_error_typical | ≤ 20 | mV | 0.7423 |  |  |  | met on the schematic |
+| sample_error | ≤ 20 | mV | 0.6866 | 0.3562 | 0.8092 | 0.6816 | met on the schematic |
+| bias_startup | ≤ 2 | us | 1.002 | 0.9853 | 1.083 | 1.231 | met on the schematic |
+| model_settling_agreement | ≤ 15 | % | 5.924 | 4.615 | 5.983 | 3.728 | met on the schematic |
 | logic_bench | ≤ 0 |  | 0 |  |  |  | met |
 | logic_reset | ≤ 0 |  | 0 |  |  |  | met |
-| logic_setup_slack | ≥ 0 | ns | 17.49 |  |  |  | met |
-| logic_hold_slack | ≥ 0 | ns | 0.1028 |  |  |  | met |
+| logic_setup_slack | ≥ 0 | ns | 17.44 |  |  |  | met |
+| logic_hold_slack | ≥ 0 | ns | 0.1035 |  |  |  | met |
 | logic_route_violations | ≤ 0 |  | 0 |  |  |  | met |
-| chain_noise | ≤ 300 | uV | 225.6 | 200.3 | 251.9 | 237.2 | met on the schematic (stretch) |
-| ota_dc_gain_typical | ≥ 90 | dB | 92.56 |  |  |  | met on the schematic (stretch) |
-| bias_ratio_error | ≤ 10 | % | 2.775 | 0.9281 | 4.508 | 2.976 | met on the schematic |
-| column_settling | ≤ 2 | us | 1.559 | 1.629 | 1.501 | 1.989 | met on the schematic |
-| column_headroom | ≥ 0 | mV | 415 | 167.9 | 676.6 | 274.6 | met on the schematic |
-| trim_reach | ≥ -0.75 and ≤ 0.75 |  | 0.3499 | 0.3727 | 0.3265 |  | met on the schematic |
+| chain_noise | ≤ 300 | uV | 342.7 | 311.9 | 394.2 | 367.9 | missed on the schematic (stretch) |
+| ota_dc_gain_typical | ≥ 90 | dB | 92.58 |  |  |  | met on the schematic (stretch) |
+| model_phase_margin | ≥ 85 | deg | 92.58 |  |  |  | met on the schematic |
+| bias_ratio_error | ≤ 10 | % | 2.775 | 2.303 | 4.508 | 2.976 | met on the schematic |
+| column_settling | ≤ 2 | us | 1.459 | 1.513 | 1.417 | 1.867 | met on the schematic |
+| column_headroom | ≥ 0 | mV | 415.2 | 167.9 | 676.9 | 274.8 | met on the schematic |
+| trim_reach | ≥ -0.75 and ≤ 0.75 |  | 0.2906 | 0.3087 | 0.2717 |  | met on the schematic |
 | comparator_offset | ≤ 1.4 | mV | 0.3711 | 0.4102 | 0.3711 | 0.4492 | met on the schematic |
 | reference_drift | ≤ 1 | mV | 0.0219 | 0.0031 | 0.035 | 0.0005 | met on the schematic |
 | image_lag | ≤ 1 | mV | 0 | 0 | 0 | 0 | met on the schematic |
 | reset_isolation | ≤ 0 | ns | 0 | 0 | 0 | 0 | met on the schematic |
-| ready_settled | ≤ 1 | mV | 0.06445 | 0.1108 | 0.03001 | 0.5929 | met on the schematic |
-| wakeup_time_late | ≤ 12 | us | 10.6 | 10.6 | 10.6 | 10.6 | met on the schematic |
-| sample_error_late | ≤ 20 | mV | 0.7697 | 0.6128 | 0.7586 | 0.5185 | met on the schematic |
+| ready_settled | ≤ 1 | mV | 0.00886 | 0.01842 | 0.00152 | 0.1366 | met on the schematic |
+| settle_margin | ≥ 0.3 | us | 0.7408 | 0.6868 | 0.7831 | 0.3328 | met on the schematic |
+| settle_margin_range | ≥ 0.1 | us |  |  |  | -0.06193 | missed on the schematic |
+| settle_margin_range_dark | ≥ 0.1 | us |  |  |  | 0.8477 | met on the schematic |
+| ready_settled_range | ≤ 1 | mV |  |  |  | 0.7926 | met on the schematic |
+| loop_phase_margin_iref_high | ≥ 55 | deg |  | 62.31 | 61.83 |  | met on the schematic |
+| first_trial_range | ≥ -0.2 and ≤ 0.2 | mV |  |  | -0.03235 | -0.01613 | met on the schematic |
+| reset_isolation_range | ≤ 0 | ns |  |  |  | 0 | met on the schematic |
+| wakeup_time_late | ≤ 12 | us | 11 | 11 | 11 | 11 | met on the schematic |
+| wakeup_cycles_late | ≤ 55 |  | 55 | 55 | 55 | 55 | met on the schematic |
+| sample_error_late | ≤ 20 | mV | 0.6852 | 0.3564 | 0.8063 | 0.6815 | met on the schematic |
 | reset_isolation_late | ≤ 0 | ns | 0 | 0 | 0 | 0 | met on the schematic |
-| ready_settled_late | ≤ 1 | mV | 0.06439 | 0.1108 | 0.02963 | 0.5941 | met on the schematic |
+| ready_settled_late | ≤ 1 | mV | 0.00858 | 0.01822 | 0.00112 | 0.1365 | met on the schematic |
 | reset_lead | ≥ 0.3 | us | 0.3546 | 0.3546 | 0.3545 | 0.3546 | met on the schematic |
 | reset_lead_late | ≥ 0.3 | us | 0.3546 | 0.3546 | 0.3545 | 0.3546 | met on the schematic |
 | reset_unbiased | ≤ 0 | ns | 0 | 0 | 0 | 0 | met on the schematic |
 | reset_unbiased_late | ≤ 0 | ns | 0 | 0 | 0 | 0 | met on the schematic |
-| wakeup_repeat | ≤ 1 | mV | 0.009586 | 0.01713 | 0.004259 | 0.09183 | met on the schematic |
+| wakeup_repeat | ≤ 1 | mV | 0.0011 | 0.002621 | 0.0003501 | 0.02139 | met on the schematic |
 | overrange_clip | ≥ 1.3 | V | 1.8 | 1.62 | 1.979 | 1.618 | met on the schematic |
-| overrange_recovery | ≤ 1 | mV | 6.07e-05 | 0.0007721 | 0.002111 | 0.001001 | met on the schematic |
-| mode_change_error | ≤ 1 | mV | 0.001185 | 0.003656 | 0.003007 | 0.01158 | met on the schematic |
-| mode_change_ready | ≤ 12 | us | 10.5 | 10.5 | 10.5 | 10.5 | met on the schematic |
+| overrange_recovery | ≤ 1 | mV | 4.997e-05 | 8.703e-05 | 0.001765 | 0.0003592 | met on the schematic |
+| mode_change_error | ≤ 1 | mV | 0.001184 | 0.001853 | 0.002953 | 0.004628 | met on the schematic |
+| mode_change_ready | ≤ 12 | us | 10.9 | 10.9 | 10.9 | 10.9 | met on the schematic |
 | powerdown_delay | ≤ 20 | ns | 3.959 | 3.956 | 3.963 | 3.96 | met on the schematic |
-| decision_error | ≤ 0.25 |  | 0.1325 | 0 | 0 | 0.06754 | met on the schematic |
+| decision_error | ≤ 0.25 |  | 0.1589 | 0.06258 | 0.08608 | 0.0002097 | met on the schematic |
 | trim_limit_clear | ≤ 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
-| pretrim_offset_mean | ≥ -10 and ≤ 10 | mV | 2.009 | 1.595 | 2.481 | 1.277 | met on the schematic |
-| pretrim_offset_sigma | ≤ 2.7 | mV | 2.325 | 2.367 | 2.263 | 2.392 | met on the schematic (stretch) |
-| offset_after_cal_mean | ≥ -0.37 and ≤ 0.37 | mV | -0.08129 | 0.0874 | 0.1024 | 0.3486 | met on the schematic |
-| offset_after_cal_tight | ≤ 1.5 | mV | 1.014 | 0.8821 | 1.528 | 1.151 | missed on the schematic (stretch) |
-| loop_phase_margin_cold_high | ≥ 55 | deg |  | 60.9 |  |  | met on the schematic |
+| first_trial_mean | ≥ -0.2 and ≤ 0.2 | mV | -0.04882 | -0.0577 | -0.02482 | -0.01086 | met on the schematic |
+| pretrim_offset_mean | ≥ -10 and ≤ 10 | mV | 1.432 | 1.016 | 1.903 | 0.6126 | met on the schematic |
+| pretrim_offset_sigma | ≤ 2.7 | mV | 2.023 | 2.082 | 1.946 | 2.067 | met on the schematic (stretch) |
+| offset_after_cal_mean | ≥ -0.37 and ≤ 0.37 | mV | 0.02791 | 0.1609 | 0.04399 | 0.02734 | met on the schematic |
+| offset_after_cal_tight | ≤ 1.5 | mV | 1.387 | 0.8979 | 1.158 | 0.8917 | met on the schematic (stretch) |
+| loop_phase_margin_cold_high | ≥ 55 | deg |  | 68.78 |  |  | met on the schematic |
+| loop_phase_margin_tt_cold_high | ≥ 55 | deg | 67.1 |  |  |  | met on the schematic |
 | powerdown_current_fs | ≤ 500 | nA |  |  |  | 54.88 | met on the schematic |
 | powerdown_current_fs_stretch | ≤ 100 | nA |  |  |  | 54.88 | met on the schematic (stretch) |
 
-Every binding and own row is met. The stretch row offset_after_cal_tight is missed at ff_hot (1.528 mV in sample 8, against 1.5 mV) and stands in signoff/pending with that figure. The stretch row pretrim_offset_sigma is met in this draw (2.263 to 2.392 mV against 2.7 mV), but a sigma of 20 samples is uncertain by about 16%, and another draw of 20 samples gave 3.36 mV at tt and 3.45 mV at fs_hot on an earlier netlist, so its pass is one draw's and not a property of the design. The stretch row ota_dc_gain_typical is met (92.56 dB), since the output branch's power-down switch runs as a cascode near VCM (doc/design_notes.rst, note 2.11).
+Every binding row and every own row but settle_margin_range is met. settle_margin_range, the full-light sample at fs_hot with IREF at 0.8 µA and the clock at 5.25 MHz, settles 0.062 µs after READY, against at least 0.1 µs before it, and stands in signoff/pending (doc/design_notes.rst, note 2.17). The stretch row chain_noise is missed at every corner (311.9 to 394.2 µV against 300 µV) and stands in signoff/pending too. Its testbench drives VREFC from the reference column with the storage node floating, whose sink then gives the largest part of the reset-phase noise (note 2.18). The stretch rows pretrim_offset_sigma (1.95 to 2.08 mV against 2.7 mV) and offset_after_cal_tight (1.387 mV against 1.5 mV) are met in this draw, but a sigma of 20 samples is uncertain by about 16%, and another draw of 20 samples gave 3.36 mV at tt and 3.45 mV at fs_hot on an earlier netlist, so their pass is one draw's and not a property of the design. The stretch row ota_dc_gain_typical is met (92.58 dB), since the output branch's power-down switch runs as a cascode near VCM (note 2.11).
 
-The rows from bias_ratio_error on are the project's own: each bias output's final current against IREF times its ratio, settling from the real pixel, line and sink at trim codes 16, 0 and 31, sink saturation at full light (against the larger of BSIM's vdsat and 4 UT), the trim's reach over mismatch, the comparator's threshold at the last of five decisions, the flushed reset's reference drift, lag and reset window, the settling of OUT from READY on, the same wake-up with EN just after a clock edge, two wake-ups against each other, over-range clipping and recovery, EN falling in each phase, the largest decision error of the search in the channel, the end-of-range flag, the pre-trim offset's mean and spread, the calibrated offset's mean and a 1.5 mV worst, the phase margin at ss, 1.98 V and -20 C (kept for the cold, high-supply crossings, doc/design_notes.rst, note 2.7), and the power-down current at fs, 1.98 V and 85 °C, where it is worst.
-
-READY now comes 11 clock cycles after the sample's amplify edge (2.2 µs at 5 MHz). The rows that this work added or moved, and the design after the table's run, are given in section 3.5.
+The rows from model_phase_margin on are the project's own. They hold the model's amplify-phase margin, each bias output's final current against IREF times its ratio, settling from the real pixel, line and sink at trim codes 16, 0 and 31, sink saturation at full light (against the larger of BSIM's vdsat and 4 UT), the trim's reach over mismatch and the comparator's threshold at the last of five decisions. Then follow the flushed reset's reference drift, lag and reset window, the settling of OUT from READY on and READY's margin over the sample's settling, the operating range of section 3.5, the wake-up with EN just after a clock edge, two wake-ups against each other, over-range clipping and recovery, and EN falling in each phase. The last rows hold the largest decision error of the search in the channel, the end-of-range flag, the first trial's mean, the pre-trim offset's mean and spread, the calibrated offset's mean and a 1.5 mV worst, the phase margin at ss and at tt with 1.98 V and -20 C, where the reset crossover is highest, and the power-down current at fs, 1.98 V and 85 °C, where it is worst. The gain stage's loop rows take the worst of both phases and, in the reset phase, of trim codes 0, 16 and 31, with VREFC and COL driven by the reference column and a selected pixel as in the channel.
 
 ### 3.1 Drawn blocks
 
@@ -132,8 +141,8 @@ The OTA and the trim DAC are drawn by one Magic script each (layout/ota.tcl, lay
 
 | Block | Area | Wiring | DRC | LVS | Row on the extraction |
 |---|---|---|---|---|---|
-| ota | 19,729 µm² | 1,012 fF | no error | 33 devices, 10 ports match | ota_dc_gain, 80.47 dB worst (fs_hot) |
-| trim_dac | 25,889 µm² | 2,419 fF | no error | 153 devices, 12 ports match | trim_reach, 0.373 worst (ss_cold) |
+| ota | 18,203 µm² | 1,011 fF | no error | 33 devices, 10 ports match | ota_dc_gain, 80.56 dB worst (fs_hot) |
+| trim_dac | 25,889 µm² | 2,419 fF | no error | 153 devices, 12 ports match | trim_reach, 0.309 worst (ss_cold) |
 
 The input pair is a common centroid in two diffusion islands with dummies tied to their own midpoints, and the DAC's unit array places each bit symmetrically about its centre inside a ring of dummies. doc/ota_layout.png and doc/trim_dac_layout.png are pictures of the two layouts, made by doc/layout_png.py.
 
@@ -143,52 +152,34 @@ The Python model (hailux/model.py) holds the channel's equations: the pre-trim o
 
 | Corner | t_tran 16 (us) | t_model 16 (us) | t_tran 6 (us) | t_model 6 (us) | t_tran 26 (us) | t_model 26 (us) | error (%) | crossover (MHz) | pole 2 (MHz) | zero (MHz) | feedback | slew (V/us) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.29 | 1.304 | 1.322 | 1.395 | 1.284 | 1.34 | 5.494 | 0.9409 | 5.342 | 3.6 | 0.1654 | 5.831 |
-| ss_cold | 1.363 | 1.357 | 1.396 | 1.455 | 1.36 | 1.391 | 4.193 | 0.9453 | 11.2 | 4.202 | 0.1687 | 5.034 |
-| ff_hot | 1.216 | 1.254 | 1.248 | 1.339 | 1.208 | 1.293 | 7.318 | 0.9235 | 2.686 | 2.48 | 0.1612 | 6.775 |
-| fs_hot | 1.638 | 1.633 | 1.674 | 1.726 | 1.63 | 1.674 | 3.101 | 0.7338 | 5.872 | 3.504 | 0.167 | 5.219 |
+| tt | 1.184 | 1.2 | 1.216 | 1.288 | 1.178 | 1.235 | 5.924 | 0.9871 | 4.197 | 3.487 | 0.1652 | 6.251 |
+| ss_cold | 1.242 | 1.238 | 1.274 | 1.332 | 1.238 | 1.27 | 4.615 | 0.9964 | 11.91 | 5.509 | 0.1686 | 5.443 |
+| ff_hot | 1.126 | 1.143 | 1.157 | 1.226 | 1.118 | 1.18 | 5.983 | 0.9636 | 100.1 | 9630 | 0.161 | 7.206 |
+| fs_hot | 1.515 | 1.515 | 1.554 | 1.612 | 1.506 | 1.558 | 3.728 | 0.7672 | 5.583 | 4.19 | 0.1667 | 5.604 |
 
-The model is within 0.5% of the transistors or slower than them at every corner and code, by up to 7.3%. Its slew rate is the first stage's, so it holds only while the second stage slews well above it, as it does with the specified 1 pF (doc/design_notes.rst, notes 7.1 to 7.4).
+The model is within 0.5% of the transistors or slower than them at every corner and code, by up to 6.0%. At ff_hot the fit sets the second pole (100 MHz) and the zero (9.6 GHz) far above the fitted band, so the model's loop there is in effect one pole. Its slew rate is the first stage's, so it holds only while the second stage slews well above it, as it does with the specified 1 pF (doc/design_notes.rst, notes 7.1 to 7.4).
 
-`make population` draws 10,000 columns a corner from the model. The pre-trim offset and the trim step come from the 20 trim_range samples of the same corner, and the decision threshold, the scatter of the trials about their line (the DAC's step errors and what OUT still moves at the latch) and the sample's shift over its last trial come from the 20 calibrate samples. From this run, the pre-trim output offset has a sigma of 2.26 to 2.39 mV over the corners (each uncertain by about 16%), and after calibration the model's mean is -0.07 to 0.19 mV and its worst 2.43 mV (fs_hot), with no column beyond the trim's reach. Every transistor sample of a corner lies inside the model's range at that corner, which tests/test_model.py checks on the run's figures kept in tests/cases/population_inputs.json. doc/population.rst holds the record and doc/offset_population.png the histograms.
+`make population` draws 10,000 columns a corner from the model. The pre-trim offset and the trim step come from the 20 trim_range samples of the same corner, and the decision threshold, the scatter of the trials about their line (the DAC's step errors and what OUT still moves at the latch) and the sample's shift over its last trial come from the 20 calibrate samples. From this run, the pre-trim output offset has a sigma of 1.95 to 2.08 mV over the corners (each uncertain by about 16%), and after calibration the model's mean is 0.003 to 0.131 mV and its worst 1.88 mV (tt), with no column beyond the trim's reach. Every transistor sample of a corner lies inside the model's range at that corner, which tests/test_model.py checks on the run's figures kept in tests/cases/population_inputs.json. doc/population.rst holds the record and doc/offset_population.png the histograms.
 
 ### 3.3 Controller logic
 
-The figures of this section come from the CI run of commit cbbe3c9, whose controller, testbenches and flow equal the final ones. The controller's self-checking testbench (benches/logic/hailux_ctrl_tb.sv) runs 359 wake-ups against a behavioural comparator that decides on the sign of the offset less the trim's correction, with the half unit in TRIMB through the search and in TRIMA in the sample. They cover every final code at -20, 25 and 85 °C, 200 random offsets, offsets beyond both ends of the reach, a stuck comparator, and EN falling after each clock edge of the sequence. It checked the sample's residual against half a step 4,965 times, HALF against its schedule and the cycles from EN to READY against 55 (55 at the longest), and reported no failure. The Icarus reset test made 350 checks of every output through and after RST_N low and found no unknown value. The OpenROAD flow (flow/run_flow.sh, the stock flow on sky130hd with the slow and fast libraries, a 5% derate and the 5 MHz clock) placed and routed 244 cells (1,952 µm²), with a setup slack of 17.443 ns and a hold slack of 0.104 ns, the worst of the slow and fast corners, and detailed routing ended with no violation. The kit's fastest library stops at 1.95 V, so hold at 1.98 V is not timed (doc/design_review.rst, finding 21).
+The figures of this section come from the CI run of commit c6b21bd. The controller's self-checking testbench (benches/logic/hailux_ctrl_tb.sv) runs 359 wake-ups against a behavioural comparator that decides on the sign of the offset less the trim's correction, with the half unit in TRIMB through the search and in TRIMA in the sample. They cover every final code at -20, 25 and 85 °C, 200 random offsets, offsets beyond both ends of the reach, a stuck comparator, and EN falling after each clock edge of the sequence. It checked the sample's residual against half a step 4,965 times, HALF against its schedule and the cycles from EN to READY against 55 (55 at the longest), and reported no failure. The Icarus reset test made 350 checks of every output through and after RST_N low and found no unknown value. The OpenROAD flow (flow/run_flow.sh, the stock flow on sky130hd with the slow and fast libraries, a 5% derate and the 5 MHz clock) placed and routed 244 cells (1,952 µm²), with a setup slack of 17.443 ns and a hold slack of 0.104 ns, the worst of the slow and fast corners, and detailed routing ended with no violation. The kit's fastest library stops at 1.95 V, so hold at 1.98 V is not timed (doc/design_review.rst, finding 21).
 
 ### 3.4 Planted faults
 
-Each planted fault is a patch in tests/faults that signoff applies to a copy of the project. In the CI run of commit cbbe3c9 every one was caught, as listed in the following table.
+Each planted fault is a patch in tests/faults that signoff applies to a copy of the project. In the CI run of commit c6b21bd every one was caught, as listed in the following table.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | ota_pair_finger.patch | one lower pair finger of the OTA layout wired to the other side | lvs in signoff/ota.toml |
-| bias_ota2_unit.patch | one mirror unit of IB_OTA2 left out | loop_phase_margin, 46.2 degrees at ff_hot |
-| out_route_load_unit.patch | the wire load estimate on OUT typed as 15 pF for 15 fF | loop_phase_margin, 19.0 degrees at ff_hot |
-| out_route_load_unit.patch, planted again as out_route_load_unit_model | the same slip | model_phase_margin, the phase margin of the model's loop fitted to the amplify phase's AC loop gain, 75.3 degrees at tt against at least 85 (95.2 without the slip) |
+| bias_ota2_unit.patch | one mirror unit of IB_OTA2 left out | loop_phase_margin, 48.3 degrees at ff_hot |
+| out_route_load_unit.patch | the wire load estimate on OUT typed as 15 pF for 15 fF | loop_phase_margin, 20.0 degrees at ff_hot |
+| out_route_load_unit.patch, planted again as out_route_load_unit_model | the same slip | model_phase_margin, the phase margin of the model's loop fitted to the amplify phase's AC loop gain, 73.4 degrees at tt against at least 85 (92.6 without the slip) |
 | sar_decision_level.patch | the search clears the trial bit on the wrong comparator level | logic_bench, 23,819 failures |
 
-### 3.5 Operating range and first trial
+### 3.5 Operating range
 
-The table of section 3 comes from the design before the clock and reference range were held. Since then the controller moves the half unit at the start window's reset, gives bit 3 three reset cycles and the sample eleven amplify cycles (55 cycles from EN to READY), the OTA's tail and the DAC's reference are 6% stronger, and the testbenches run the clock and IREF as parameters. The CI run of commit cbbe3c9 had, besides these, a sink boost on the signal column, and met every row but two: offset_after_cal_mean at ff_hot (+0.400 mV against ±0.37 mV) and settle_margin at ff_hot (0.263 µs against 0.3 µs). The boost moved the calibrated offset, so it was removed (doc/design_notes.rst, note 1.13). The rows of this work on the final circuits are given in the following table, with the four corners in the order tt, ss_cold, ff_hot, fs_hot (`signoff sim` on the working tree of commit 87551d8 with the boost removed, calibrate with its 20 fixed-seed samples, schematic with the extracted OTA and trim DAC).
-
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| settle_margin, every corner | ≥ 0.3 µs | 0.704, 0.643, 0.753, 0.284 µs (tt, ss_cold, ff_hot, fs_hot) | missed at fs_hot, pending |
-| settle_margin_range, fs_hot, 0.8 µA, 5.25 MHz | ≥ 0.1 µs | −0.103 µs | missed, pending |
-| settle_margin_range_dark, same | ≥ 0.1 µs | 0.825 µs | met |
-| ready_settled_range, same | ≤ 1 mV | 0.957 mV | met |
-| reset_isolation_range, same | ≤ 0 ns | 0 ns | met |
-| first_trial_range, ff_hot and fs_hot, same | within ±0.2 mV | −0.028 and −0.011 mV | met |
-| loop_phase_margin_iref_high, ss_cold at 1.62 and 1.98 V, 1.2 µA | ≥ 55° | 48.9° and 41.7° | missed, pending |
-| first_trial_mean, 20 samples, every corner | within ±0.2 mV | 0.008, −0.033, −0.012, 0.066 mV | met |
-| offset_after_cal_mean, 20 samples, every corner | within ±0.37 mV | −0.027, 0.098, 0.086, −0.056 mV | met |
-| offset_after_cal, worst of 20 | ≤ 10 mV | 1.062, 0.878, 0.966, 1.455 mV | met, and the 1.5 mV of offset_after_cal_tight at every corner |
-| decision_error, worst of 20 | ≤ 0.25 step | 0.138, 0.153, 0, 0.038 | met |
-| active_current, tt | ≤ 60 µA | 41.23 µA (40.69 µA before the 6% tail and DAC) | met |
-| bias_startup, bias_ratio_error, column_headroom, powerdown rows | as section 3 | 1.231 µs, 4.51 %, 167.9 mV, 18.49 and 54.88 nA at their worst corners | met |
-
-The logic rows and wakeup_cycles_late (55 cycles at every corner) come from the CI run of commit cbbe3c9, whose controller is the final one.
+The clock runs from 4.75 to 5.25 MHz and IREF from 0.8 to 1.2 µA, together. The sequence is counted in cycles while the bias and the column settle in microseconds and slow as IREF falls, so the sample settles slowest at fs_hot with IREF at 0.8 µA and the clock at 5.25 MHz, where READY comes 2.095 µs after the sample's amplify edge. The rows settle_margin_range, settle_margin_range_dark, ready_settled_range, reset_isolation_range and first_trial_range of the table hold that point (testbenches column_settle_range and wakeup_range), and at 4.75 MHz the 55 cycles from EN to READY take 11.58 µs, which wakeup_cycles_late counts at every corner. At the top of the range, loop_phase_margin_iref_high holds the reset-phase margin with IREF at 1.2 µA (testbench gain_loop_range), 66.0 and 62.3 degrees at ss_cold with 1.62 and 1.98 V and 61.8 and 62.5 degrees at ff_hot with the same supplies. settle_margin_range is missed (−0.062 µs), and the dark sample's margin at the same point is 0.848 µs.
 
 ## 4 Use
 
@@ -232,7 +223,7 @@ Pass the tests (pytest, and `signoff run` on every configuration in signoff/, si
 
     make test
 
-It took about 73 minutes on 8 cores in the last CI run (section 4.1). A line is printed as each configuration's run ends, with its exit status, verdict line and minutes, and the whole logs follow once all have ended. It leaves each configuration's log in build/logs and its report and spec folder in build/signoff/NAME. `make pytest` runs the tests alone, in 26 s on one core.
+It took 29 minutes on 8 cores in the last CI run (section 4.1). A line is printed as each configuration's run ends, with its exit status, verdict line and minutes, and the whole logs follow once all have ended. It leaves each configuration's log in build/logs and its report and spec folder in build/signoff/NAME. `make pytest` runs the tests alone, in 26 s on one core.
 
 `make crossings` runs the shortest testbenches at the crossings of the ranges, two cases at a time, and writes doc/crossings.rst, outside CI.
 
@@ -242,7 +233,7 @@ The datasheet, doc/datasheet.md, gives the pins, operating conditions, results o
 
 ### 4.1 CI budget
 
-One CI run's simulation work is the sum over every configuration of run count times run time. The single-run times in the following table were measured at tt with `signoff sim ... --corner tt -j 1`, one run at a time on one core held for it, while the other cores of the same 8-core machine ran other work, so they are not idle-core figures. The benches as they stood at commit 0fed070 were measured that way, and the benches that this work added or changed (calibrate, column_settle, column_settle_range, wakeup, wakeup_late, wakeup_range, mode_change and wakeup_repeat) on commit 3d71f45, with three or four runs side by side on cores held for them.
+One CI run's simulation work is the sum over every configuration of run count times run time. The single-run times in the following table were measured at tt with `signoff sim ... --corner tt -j 1`, one run at a time on one core held for it, while the other cores of the same 8-core machine ran other work, so they are not idle-core figures. The benches as they stood at commit 0fed070 were measured that way, and the benches that later work added or changed (calibrate, column_settle, column_settle_range, wakeup, wakeup_late, wakeup_range, mode_change and wakeup_repeat) on commit 3d71f45, with three or four runs side by side on cores held for them. gain_loop and gain_loop_range, which now run the reset phase at three trim codes, were measured on commit c6b21bd on an otherwise idle machine.
 
 | Configuration | Bench | Runs | s a run | CPU-min |
 |---|---|---|---|---|
@@ -259,14 +250,14 @@ One CI run's simulation work is the sum over every configuration of run count ti
 | hailux | gain_settle | 4 | 158 | 11 |
 | hailux | model, and its new fault at tt | 5 | 125 | 10 |
 | hailux | supply | 3 | 105 | 5 |
-| hailux | gain_loop (5, and 8 fault reruns), gain_loop_range (new, 2) | 15 | 16 | 4 |
+| hailux | gain_loop (6, and 8 fault reruns), gain_loop_range (4) | 18 | 18 | 5 |
 | hailux | bias_startup, column_headroom, noise, column_frames, ota_ac | 20 | 41, 26, 20, 8, 16 | 4 |
 | hailux | logic_flow, logic_bench, logic_reset, logic fault | 4 | 158, 2, 1, 2 | 3 |
 | trim_dac | trim_range | 60 | 33 | 33 |
 | ota | ota_ac, layout checks and fault | 4 | 16 | 1 |
-| | total | | | about 403 |
+| | total | | | about 404 |
 
-The CI run of commit cbbe3c9 on this 8-core machine, the last of this work, took about 73 minutes from start to end (signoff/hailux.toml alone 69.8 minutes) and 535 CPU-minutes (user and system time of every process that `make test` waited for, as .ci/run prints it, builds and pytest included). Both are far over the aim of 200 CPU-minutes and 35 minutes on 8 cores, and on a 2-core machine the same work would take about 4.5 hours, beyond CI's 120 minutes. The same benches took 2 to 2.5 times the single-run times measured for commit c434693 (calibrate 33 s a run there, wakeup 66 s), so most of the growth from about 173 CPU-minutes is this machine's speed, and the runs added here (wakeup_range, column_settle_range, gain_loop_range, the model's fault and two more cycles in every cosimulated record) add about 20 CPU-minutes. The excess is not met by dropping rows or samples and stays open.
+The CI runs of commits 6450567 and c6b21bd on this 8-core machine took 26 and 29 minutes from start to end (signoff/hailux.toml alone 25.1 and 28.2 minutes) and 191 and 213 CPU-minutes (user and system time of every process that `make test` waited for, as .ci/run prints it, builds and pytest included). Both meet the aim of 35 minutes on 8 cores. The first meets the aim of 200 CPU-minutes and the second misses it by 13 CPU-minutes. The two runs differ only by the two runs of loop_phase_margin_iref_high at ff_hot, about one CPU-minute, so the rest of the difference is the machine's. The table's single-run times, taken under load, add up to about twice the CPU time of those runs. On a 2-core machine the second run's work alone would take at least 107 minutes, close to CI's 120 minutes.
 
 ## 5 Layout of the repository
 
