@@ -65,7 +65,7 @@ Figures are given at the conditions in the following table unless a row states o
 | IREF | 1 µA from a long-channel PMOS mirror on its own supply, through 10 kΩ |
 | VCM | 0.30 V through 1 kΩ, with 10 pF to ground |
 | COL | pixel3t follower on a column wire ladder with the unselected pixels' junctions |
-| VREFC | a dark reference column of the same pixel and sink, with the same reset pulse, whose pixel stores its reset level on a 1.3 µm square MIM capacitor |
+| VREFC | a dark reference column of the same pixel and sink, with the same reset pulse, whose pixel stores its reset level on a 1.3 µm square MIM capacitor; the gain stage's phase margin and noise are stated with this column on VREFC, its storage node floating once the row's reset has ended |
 | OUT | next stage of 1 pF (cap_mim_m3_1) behind a closed transmission gate |
 | Controller outputs | 1 kΩ and 3 ns edges on the logic supply |
 
