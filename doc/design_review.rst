@@ -592,8 +592,9 @@ covers.
        2.15) and READY 11 cycles after the sample's amplify edge (note
        1.12). A sink boost driven by the column's own kick (note 1.9)
        shortened the settling but moved the calibrated offset's mean at
-       ff_hot beyond its row, and was removed (note 1.13), so the margins
-       are not met yet. The settling bench takes READY from the
+       ff_hot beyond its row, and was removed (note 1.13). The 27 um
+       nulling resistor of note 2.17 meets settle_margin, and
+       settle_margin_range is not met yet. The settling bench takes READY from the
        controller's cycle count and the bench clock.
      - settle_margin (column_settle, every corner, at least 0.3 us),
        settle_margin_range and settle_margin_range_dark (column_settle_range
@@ -714,8 +715,8 @@ changed the plan before it was built.
      - Rows at fs_hot with IREF 0.8 uA and the clock at 5.25 MHz together.
      - settle_margin_range, settle_margin_range_dark, ready_settled_range,
        reset_isolation_range, first_trial_range, and at the other end of
-       the range loop_phase_margin_iref_high (IREF 1.2 uA at ss_cold,
-       design note 2.17)
+       the range loop_phase_margin_iref_high (IREF 1.2 uA at ss_cold and
+       ff_hot, design note 2.17)
    * - 49
      - The first trial's cause is timed in microseconds and slows as IREF
        falls, so a mend sized at 5 MHz and 1 uA leaves the lean at 0.8 uA.
